@@ -6,9 +6,9 @@ S {}
 E {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
-C {devices/iopin.sym} -400 -340 0 0 {name=p3 lab=out1}
-C {devices/iopin.sym} -400 -310 0 0 {name=p4 lab=out}
-C {devices/iopin.sym} -400 -280 0 0 {name=p5 lab=vbp}
+C {devices/ipin.sym} -400 -340 0 0 {name=p3 lab=out1}
+C {devices/opin.sym} -400 -310 0 0 {name=p4 lab=out}
+C {devices/ipin.sym} -400 -280 0 0 {name=p5 lab=vbp}
 
 T {load 30 uA: 30x the 2u/2u bias reference} 0 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -340 0 0 {name=Mload l=2u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}

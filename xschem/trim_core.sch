@@ -7,13 +7,13 @@ E {}
 T {Pair current is the tail plus both replica currents, less both shunt currents, so it holds as the differential trim moves.} -400 -760 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 -680 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -650 0 0 {name=p2 lab=vss}
-C {devices/iopin.sym} -400 -620 0 0 {name=p3 lab=inp}
-C {devices/iopin.sym} -400 -590 0 0 {name=p4 lab=inm}
-C {devices/iopin.sym} -400 -560 0 0 {name=p5 lab=out1}
+C {devices/ipin.sym} -400 -620 0 0 {name=p3 lab=inp}
+C {devices/ipin.sym} -400 -590 0 0 {name=p4 lab=inm}
+C {devices/opin.sym} -400 -560 0 0 {name=p5 lab=out1}
 C {devices/iopin.sym} -400 -530 0 0 {name=p6 lab=fg_a}
 C {devices/iopin.sym} -400 -500 0 0 {name=p7 lab=fg_b}
 C {devices/iopin.sym} -400 -470 0 0 {name=p8 lab=cg}
-C {devices/iopin.sym} -400 -440 0 0 {name=p9 lab=vbp}
+C {devices/ipin.sym} -400 -440 0 0 {name=p9 lab=vbp}
 
 T {tail 10 uA: 10x the 2u/2u bias reference} 0 -720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -640 0 0 {name=Mtail l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
