@@ -1,0 +1,90 @@
+window_cmp trip point
+.param ref_lo=0.3 ref_mid=0.9 ref_hi=1.5
+.param span=0.03
+
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* Supplies, one sense source per comparator
+vsup vdd 0 {vdd}
+vdig vddd 0 {vddd}
+vsense_lo vdd vdd_lo 0
+vsense_mid vdd vdd_mid 0
+vsense_hi vdd vdd_hi 0
+
+* Bias stand-in until bias_gen exists: 1 uA into a 2u/2u PMOS diode at vdd
+ibias vbp 0 1u
+xbias vbp vbp vdd vdd sg13_hv_pmos w=2u l=2u
+
+* Enable from the tester, low to 4 us and again after 92 us
+ven en_src 0 pwl(0 0 4u 0 4.005u {vdd} 92u {vdd} 92.005u 0)
+ren en_src en 1k
+
+* Slow ramps across each threshold, down from 10 us and back up from 50 us
+vin_lo in_src_lo 0 pwl(0 {ref_lo+span} 10u {ref_lo+span} 50u {ref_lo-span} 90u {ref_lo+span})
+vin_mid in_src_mid 0 pwl(0 {ref_mid+span} 10u {ref_mid+span} 50u {ref_mid-span} 90u {ref_mid+span})
+vin_hi in_src_hi 0 pwl(0 {ref_hi+span} 10u {ref_hi+span} 50u {ref_hi-span} 90u {ref_hi+span})
+rin_lo in_src_lo in_lo 1k
+rin_mid in_src_mid in_mid 1k
+rin_hi in_src_hi in_hi 1k
+
+* Thresholds
+vref_lo ref_src_lo 0 {ref_lo}
+vref_mid ref_src_mid 0 {ref_mid}
+vref_hi ref_src_hi 0 {ref_hi}
+rref_lo ref_src_lo ref_lo 1k
+rref_mid ref_src_mid ref_mid 1k
+rref_hi ref_src_hi ref_hi 1k
+
+* Comparators, each loaded by a logic input on vddd
+xcmp_lo vdd_lo 0 vddd en vbp in_lo ref_lo cmp_lo window_cmp
+xcmp_mid vdd_mid 0 vddd en vbp in_mid ref_mid cmp_mid window_cmp
+xcmp_hi vdd_hi 0 vddd en vbp in_hi ref_hi cmp_hi window_cmp
+xload_lo q_lo cmp_lo vddd 0 sg13g2_buf_1
+xload_mid q_mid cmp_mid vddd 0 sg13g2_buf_1
+xload_hi q_hi cmp_hi vddd 0 sg13g2_buf_1
+
+.control
+set num_threads=1
+save in_lo in_mid in_hi ref_lo ref_mid ref_hi cmp_lo cmp_mid cmp_hi vddd vsense_lo#branch vsense_mid#branch vsense_hi#branch
+tran 20n 100u
+
+* Take each trip as in less ref where cmp crosses half vddd
+let half = v(vddd)/2
+foreach k lo mid hi
+  let diff_$k = v(in_$k)-v(ref_$k)
+  let out_$k = v(cmp_$k)-half
+  meas tran fall_$k find diff_$k when out_$k=0 fall=1 td=10u
+  meas tran rise_$k find diff_$k when out_$k=0 rise=1 td=10u
+  meas tran idd_$k avg i(vsense_$k) from=7u to=10u
+  meas tran off_start_$k max v(cmp_$k) from=1u to=4u
+  meas tran off_end_$k max v(cmp_$k) from=94u to=100u
+  meas tran idd_off_$k avg i(vsense_$k) from=95u to=100u
+end
+
+* Report each trip and the worst
+let trip_rise_lo_mv = 1000*rise_lo
+let trip_fall_lo_mv = 1000*fall_lo
+let trip_rise_mid_mv = 1000*rise_mid
+let trip_fall_mid_mv = 1000*fall_mid
+let trip_rise_hi_mv = 1000*rise_hi
+let trip_fall_hi_mv = 1000*fall_hi
+print trip_rise_lo_mv trip_fall_lo_mv trip_rise_mid_mv trip_fall_mid_mv trip_rise_hi_mv trip_fall_hi_mv
+let trips = abs(vector(6))
+let trips[0] = abs(trip_rise_lo_mv)
+let trips[1] = abs(trip_fall_lo_mv)
+let trips[2] = abs(trip_rise_mid_mv)
+let trips[3] = abs(trip_fall_mid_mv)
+let trips[4] = abs(trip_rise_hi_mv)
+let trips[5] = abs(trip_fall_hi_mv)
+let trip_error_mv = vecmax(trips)
+print trip_error_mv
+
+* Report supply current on and off, and cmp with en low
+let idd_ua = 1e6*max(idd_lo, max(idd_mid, idd_hi))
+let idd_off_na = 1e9*max(idd_off_lo, max(idd_off_mid, idd_off_hi))
+let off_start = max(off_start_lo, max(off_start_mid, off_start_hi))
+let off_end = max(off_end_lo, max(off_end_mid, off_end_hi))
+let cmp_off_mv = 1000*max(off_start, off_end)
+print idd_ua idd_off_na cmp_off_mv
+.endc
+.end

@@ -1,0 +1,84 @@
+"""Trim search and temperature sweep of the follower."""
+
+import os
+import subprocess
+from pathlib import Path
+
+OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def read_points(text, tag):
+    """Read the 'tag x y' lines that a deck echoed, failing on a garbled one."""
+    points = []
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != tag:
+            continue
+        if len(fields) != 3:
+            raise SimulationError(f"garbled line {line!r}")
+        try:
+            points.append((float(fields[1]), float(fields[2])))
+        except ValueError:
+            raise SimulationError(f"not a number in {line!r}") from None
+    if not points:
+        raise SimulationError(f"no '{tag}' lines in the simulator output")
+    return points
+
+
+def worst_abs(values):
+    """Largest magnitude, keeping its sign."""
+    values = list(values)
+    if not values:
+        raise ValueError("no values")
+    return max(values, key=abs)
+
+
+def secant_search(function, first, second, tolerance, limit=20):
+    """Find x with |function(x)| <= tolerance by the secant method."""
+    x0, x1 = first, second
+    y0, y1 = function(x0), function(x1)
+    for _ in range(limit):
+        if abs(y1) <= tolerance:
+            return x1, y1
+        if y1 == y0:
+            raise SimulationError("flat trim response, no search direction")
+        x0, x1 = x1, x1 - y1 * (x1 - x0) / (y1 - y0)
+        y0, y1 = y1, function(x1)
+    if abs(y1) <= tolerance:
+        return x1, y1
+    raise SimulationError(f"no convergence after {limit} steps, last {y1:.3g}")
+
+
+class Ngspice:
+    """Runs batch decks in one folder with the kit's OSDI models loaded."""
+
+    def __init__(self, folder, header, netlist, includes=()):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.header = header
+        self.netlist = netlist
+        self.includes = list(includes)
+        self.count = 0
+        osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+        lines = ["set num_threads=1", "set ng_nomodcheck"]
+        lines += [f"osdi {osdi / name}" for name in OSDI_MODELS]
+        (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+    def run(self, name, body, control):
+        self.count += 1
+        deck = self.folder / f"{name}.sp"
+        includes = [self.header, self.netlist, *self.includes]
+        text = [f"* {name}"]
+        text += [f".include {path}" for path in includes]
+        text += [body, ".control", control, "quit", ".endc", ".end", ""]
+        deck.write_text("\n".join(text))
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
+                                capture_output=True, text=True)
+        (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
+            raise SimulationError(f"ngspice failed on {deck}, see {name}.log")
+        return result.stdout

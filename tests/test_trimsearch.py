@@ -1,0 +1,90 @@
+"""Trim search, worst pick and simulator output parsing."""
+
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import residual  # noqa: E402
+from trimsearch import SimulationError, read_points, secant_search, worst_abs  # noqa: E402
+
+
+class LinearFollower:
+    """Stands in for ngspice: offset = inject + gain * dq + drift * (T - 27)."""
+
+    def __init__(self, gain, drift):
+        self.gain = gain
+        self.drift = drift
+        self.count = 0
+
+    def run(self, name, body, control):
+        self.count += 1
+        dq = float(re.search(r"alterparam dq=(\S+)", control).group(1))
+        inject = float(re.search(r"alterparam inject=(\S+)", control).group(1))
+        lines = []
+        for temperature in re.findall(r"option temp = (\S+)", control):
+            value = inject + self.gain * dq + self.drift * (float(temperature) - 27)
+            lines.append(f"offset {temperature} {value:.9e}")
+        return "\n".join(lines)
+
+
+def test_secant_finds_known_root():
+    root, value = secant_search(lambda x: 0.04e-3 * (x - 373.0), 0.0, 200.0, 1e-9)
+    assert root == pytest.approx(373.0, abs=1e-3)
+    assert abs(value) <= 1e-9
+
+
+def test_secant_follows_a_negative_slope():
+    root, _ = secant_search(lambda x: -0.04e-3 * (x + 200.0), 0.0, 100.0, 1e-9)
+    assert root == pytest.approx(-200.0, abs=1e-3)
+
+
+def test_secant_fails_on_a_flat_response():
+    with pytest.raises(SimulationError):
+        secant_search(lambda x: 1.0, 0.0, 1.0, 1e-6)
+
+
+def test_worst_abs_keeps_sign_in_both_orders():
+    assert worst_abs([1.0, -3.0, 2.0]) == -3.0
+    assert worst_abs([2.0, -3.0, 1.0]) == -3.0
+    assert worst_abs([3.0, -1.0]) == 3.0
+    assert worst_abs([-1.0, 3.0]) == 3.0
+
+
+def test_worst_abs_fails_on_nothing():
+    with pytest.raises(ValueError):
+        worst_abs([])
+
+
+def test_read_points_parses_echoed_lines():
+    text = "Circuit: x\noffset -40 1.5e-3\nnoise\noffset 125 -2.0e-3\n"
+    assert read_points(text, "offset") == [(-40.0, 1.5e-3), (125.0, -2.0e-3)]
+
+
+def test_read_points_fails_on_garbled_or_missing_output():
+    with pytest.raises(SimulationError):
+        read_points("offset 27 nan-ish\n", "offset")
+    with pytest.raises(SimulationError):
+        read_points("offset 27\n", "offset")
+    with pytest.raises(SimulationError):
+        read_points("", "offset")
+
+
+def test_trim_and_sweep_on_a_linear_follower():
+    # 58 mV per volt of differential trim is 0.02 mV per fC, and 10 uV/K of drift
+    follower = LinearFollower(gain=-0.02e-3, drift=10e-6)
+    dq, points = residual.trim_and_sweep(follower, "", 15e-3)
+    assert dq == pytest.approx(750.0, abs=0.6)
+    temperatures = [temperature for temperature, _ in points]
+    assert temperatures[0] == -40 and temperatures[-1] == 125 and len(points) >= 8
+    worst = worst_abs(value for _, value in points)
+    assert worst == pytest.approx(10e-6 * 98, rel=0.02)
+
+
+def test_trim_and_sweep_with_negative_injection():
+    follower = LinearFollower(gain=-0.02e-3, drift=-10e-6)
+    dq, points = residual.trim_and_sweep(follower, "", -15e-3)
+    assert dq == pytest.approx(-750.0, abs=0.6)
+    assert worst_abs(value for _, value in points) == pytest.approx(-10e-6 * 98, rel=0.02)
