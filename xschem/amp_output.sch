@@ -10,8 +10,8 @@ C {devices/ipin.sym} -400 -340 0 0 {name=p3 lab=out1}
 C {devices/opin.sym} -400 -310 0 0 {name=p4 lab=out}
 C {devices/ipin.sym} -400 -280 0 0 {name=p5 lab=vbp}
 
-T {load 30 uA: 30x the 2u/2u bias reference} 0 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -340 0 0 {name=Mload l=2u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {load 36 uA: 36x the 2u/2u bias reference} 0 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -340 0 0 {name=Mload l=2u w=72u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -370 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 -340 0 0 {name=l2 lab=vbp}
 C {devices/lab_pin.sym} 20 -310 0 0 {name=l3 lab=out}

@@ -15,8 +15,8 @@ C {devices/iopin.sym} -400 -500 0 0 {name=p7 lab=fg_b}
 C {devices/iopin.sym} -400 -470 0 0 {name=p8 lab=cg}
 C {devices/ipin.sym} -400 -440 0 0 {name=p9 lab=vbp}
 
-T {tail 10 uA: 10x the 2u/2u bias reference} 0 -720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -640 0 0 {name=Mtail l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {tail 12 uA: 12x the 2u/2u bias reference, gm1 for 5 MHz at slow} 0 -720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -640 0 0 {name=Mtail l=2u w=24u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -670 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 -640 0 0 {name=l2 lab=vbp}
 C {devices/lab_pin.sym} 20 -610 0 0 {name=l3 lab=tail}

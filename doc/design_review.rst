@@ -1,0 +1,160 @@
+Design review
+=============
+
+The plan of the macro was reviewed before any circuit was built, by reviewers who saw only the specification and the plan. Each finding below is a failing case that they could show, with the fix that went into the plan and the bench or run that now covers it. A bench named in the last column is a ``[[bench]]`` of ``signoff/trimbuf.toml``. Where that bench does not exist yet, the pending row that holds its place in ``signoff/pending`` is named instead.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 16
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - B1
+     - high
+     - A one-sided trim feeds up to 6 uA more into the tail. gm1 rises by 1.41 while the second pole stays, so the phase margin falls to about 59 deg and the trim reach shrinks.
+     - Differential trim keeps the sum of the shunt currents, and so the tail, nearly constant. GBW is budgeted at the largest pair current.
+     - loop bench, worst of baseline and both window ends (phase_margin)
+   * - B2
+     - high
+     - A shunt with its FG at 1.5 V carries about 21 uA. The feedback then adds 43 uA (124 uA against 110), the margin falls to 57 deg and the shunt enters triode.
+     - The trim window is V0 +/- 0.25 V on each cell. 0.3 to 1.5 V is the readback range only.
+     - trim bench at the window ends, loop and supply benches at a window end
+   * - B3
+     - medium
+     - A temperature-flat shunt gm at V0 does not make the trimmed increment flat. For 15 mV the increment falls to 0.82 of its 27 C value at 125 C against 0.98 for gm1, about 2.5 mV of residual.
+     - V0 is set where the increment over gm1 is flattest over the whole excursion, with a differential trim.
+     - residual bench (residual_offset and the stretch row)
+   * - L1
+     - high
+     - The 128-cycle wait ran with no cell selected, so the readback loop was open and RB_OUT sat at VDD. At cold, recovery and slewing to 0.3 V took longer than the dwell.
+     - One read device is always selected while the buffer is powered, cell a first, make before break. The dwell holds twice the worst cold settling. Slew rate at least 1 V/us.
+     - readback bench at the sequencer's sample instants (readback_error), top bench (function)
+   * - L2
+     - medium
+     - A one-sided trim drifts by -2.2 mV at 125 C and +2.5 mV at -40 C, which fails the 2 mV stretch row.
+     - Differential trim about V0, so the square-law terms cancel and retention loss is common to both cells.
+     - residual bench, both signs, tt, slow and fast
+   * - L3
+     - medium
+     - At slow and 125 C a shunt with its FG at 1.5 V has -0.32 to +0.08 V of saturation margin. In triode on out1 the DC gain falls to 50 to 64 dB.
+     - Trim window as in B2, and an NMOS load whose Vgs keeps 100 mV of saturation margin at the top of the window.
+     - loop bench, dc_gain at every corner at the window ends
+   * - O1
+     - medium
+     - The shunt on out1 at 1.5 V in triode halves the first-stage gain, and a loop bench that trims one cell only can miss the failing sign.
+     - As L3. The loop bench puts each cell at the top of its window in turn and prints the worst.
+     - loop bench (dc_gain)
+   * - O2
+     - medium
+     - With both drain switches open the follower rails to about 3.3 V, and slewing back to 0.3 V takes 5.8 to 7.0 us against 6.2 us of dwell.
+     - As L1.
+     - readback bench, top bench
+   * - O3
+     - medium
+     - fg_store held a voltage, not a charge, so leakage and the coupling of the drain switch into the FG could not show in any transistor bench.
+     - The hold acts in the operating point only, so the FG floats in a transient. An age parameter removes the charge lost at temperature. Readback error is taken against the FG voltage held with test mode off, with 3 mV budgeted for coupling.
+     - readback bench (readback_error), fgstore bench at age 10 years
+   * - O4
+     - medium
+     - window_cmp had no bias input, so a resistor tail would move its current by about 50 % over the threshold range.
+     - window_cmp takes vbp from bias_gen.
+     - top and supply benches
+   * - R1
+     - high
+     - The read devices' common source floats while the buffer is off, and each FG follows it through about 40 fF of gate. The trimmed offset moves by up to 2.3 mV with test-mode history, and a transient readback reads 22 to 26 mV high.
+     - The read devices' n-well is at VDD, and while the buffer is off their drain switches are open and their common source is pulled to VSS.
+     - readback bench (floating FG), top bench (offset before and after a test-mode visit within 0.2 mV)
+   * - R2
+     - medium
+     - window_cmp's output is undefined while disabled, so the VDDD inverter's input floats and can reach the sequencer as unknown.
+     - en clamps the comparator output low, and the VDDD output inverter is built of hv devices.
+     - top bench with TEST_EN low
+   * - R3
+     - medium
+     - With test mode on and no cell selected the readback draws 0.33 uA instead of 23.6 uA, so a supply bench that only raises TEST_EN reads low.
+     - One read device is always selected while powered. The supply bench runs in that state.
+     - supply bench
+   * - R4
+     - medium
+     - One window checks both cells, and a trimmed part has its cells up to 0.5 V apart, so a window tight enough for one cell fails the other.
+     - A single pass is a range check of the trim window. A cell's value is checked on RB_OUT through SEL_REQ, or by one pass for each cell with its own window.
+     - top bench (both verdicts), logic bench (pending row trimbuf:spec:logic_bench)
+   * - R5
+     - medium
+     - The residuals in a prototype were 0.5 to 1.3 mV, so a model that predicts no drift could pass a 0.5 mV agreement row.
+     - The model bench also compares a one-sided trim with large drift and prints the worst error over all cases.
+     - model bench (pending row trimbuf:spec:model_agreement)
+   * - R6
+     - low
+     - The offset per volt of trim rises with the baseline shunt current. At 3 uA a 15 mV readback error moves the offset by 4.7 mV.
+     - At most 60 mV/V of offset per volt of differential trim, which bounds I0.
+     - trim bench prints sensitivity_mv_per_v
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 16
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - high
+     - Residual offset and slow-corner bandwidth are set on the extracted core, but a drawn core without its wire loads would be judged as a bare schematic (5.2 MHz printed where the extracted core gives 4.8 MHz).
+     - Once drawn, trim_core's layout key goes into the models configuration too, so every bench simulates the extracted core. Until then a pending row says these rows are judged on the schematic with estimated wire loads.
+     - pending row extracted:trim_core
+   * - P2
+     - medium
+     - No bench measured the comparators' trip error, so a cell 50 mV above its target passes a 30 mV window when the upper comparator trips 40 mV late.
+     - Trip error within 10 mV from 0.3 to 1.5 V with mismatch. The mismatch readback bench counts wrong decisions at 0.3, 0.9 and 1.5 V.
+     - cmptrip bench; pending row readback:wrong_decisions until the readback bench counts them
+   * - P3
+     - medium
+     - DONE had no defined clearing, so a second pass could return the first pass's verdict at once.
+     - A rising START edge starts one pass and clears DONE, PASS, FAIL_A and FAIL_B on the accepting clock edge. Results hold until the next START, reset or TEST_EN low.
+     - top bench (two passes with different verdicts), logic bench (pending)
+   * - P4
+     - medium
+     - SEL_REQ had no code, and the two natural readings select opposite cells.
+     - 10 selects cell b. 00, 01 and 11 select cell a.
+     - logic bench, all four codes (pending)
+   * - M1
+     - high
+     - With V0 = 0.82 V and an ideal constant 1 uA reference, the first-cut core leaves 4.3 mV of residual at slow against 4 mV. With a reference rising as T^1.5 the trend reverses.
+     - V0 is chosen by a residual sweep on the whole amplifier with its own bias_gen at tt, slow and fast, and the shunt sized for 50 mV/V there.
+     - residual bench at every corner; the V0 sweep (pending row v0_sweep)
+   * - V1
+     - high
+     - A V0 near the top of the swept range starves the second pole, because out1 sits at the load's Vgs. The phase margin falls from 67 deg at 0.82 V to 36 deg at 1.2 V.
+     - The V0 sweep is bounded from above by the loop's phase margin at every corner with saturated shunts, about 0.9 V with the first cut's compensation.
+     - loop bench at every corner at the window ends
+   * - V2
+     - medium
+     - A window check reads RB_OUT, so it errs by the readback error plus the trip error, up to 25 mV.
+     - The whole check is budgeted at 25 mV and given as the tester's guard band.
+     - readback bench with thresholds 10 mV from RB_OUT and 25 mV from the held FG voltage (pending row readback:wrong_decisions)
+   * - V3
+     - medium
+     - TEST_EN low cleared the results but did not end a pass, so a pass could sample a readback path just powered again.
+     - TEST_EN low, once synchronised, ends any pass and returns the sequencer to idle with its results cleared.
+     - logic bench, TEST_EN dropped during a pass (pending)
+   * - V4
+     - low
+     - With 10 mV trip errors, a window crossed by less than 20 mV can report in window.
+     - The crossed-window guarantee holds for crossings over 20 mV, and a forced fail uses a window at least 50 mV clear of the cell.
+     - top bench, forced fail of cell b
+   * - M2
+     - high
+     - The first-cut loop reached 4.1 to 4.7 MHz at slow against 5 MHz, with an ideal constant reference.
+     - gm1/Cc is brought to 8 MHz at tt, and the slow-corner bandwidth is measured with the macro's own bias_gen.
+     - loop bench, unity_gain_bandwidth at slow
