@@ -1,6 +1,6 @@
 window_cmp trip point
 .param ref_lo=0.3 ref_mid=0.9 ref_hi=1.5
-.param span=0.03
+.param span=0.02
 
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -11,18 +11,17 @@ vsense_lo vdd vdd_lo 0
 vsense_mid vdd vdd_mid 0
 vsense_hi vdd vdd_hi 0
 
-* Bias stand-in until bias_gen exists: 1 uA into a 2u/2u PMOS diode at vdd
-ibias vbp 0 1u
-xbias vbp vbp vdd vdd sg13_hv_pmos w=2u l=2u
+* Bias from the macro's own reference, always on
+xbias vdd 0 vdd vbp vbn bias_gen
 
-* Enable from the tester, low to 4 us and again after 92 us
-ven en_src 0 pwl(0 0 4u 0 4.005u {vdd} 92u {vdd} 92.005u 0)
+* Enable from the tester, low to 4 us and again after 172 us
+ven en_src 0 pwl(0 0 4u 0 4.005u {vdd} 172u {vdd} 172.005u 0)
 ren en_src en 1k
 
-* Slow ramps across each threshold, down from 10 us and back up from 50 us
-vin_lo in_src_lo 0 pwl(0 {ref_lo+span} 10u {ref_lo+span} 50u {ref_lo-span} 90u {ref_lo+span})
-vin_mid in_src_mid 0 pwl(0 {ref_mid+span} 10u {ref_mid+span} 50u {ref_mid-span} 90u {ref_mid+span})
-vin_hi in_src_hi 0 pwl(0 {ref_hi+span} 10u {ref_hi+span} 50u {ref_hi-span} 90u {ref_hi+span})
+* Slow ramps across each threshold, down from 10 us and back up from 90 us
+vin_lo in_src_lo 0 pwl(0 {ref_lo+span} 10u {ref_lo+span} 90u {ref_lo-span} 170u {ref_lo+span})
+vin_mid in_src_mid 0 pwl(0 {ref_mid+span} 10u {ref_mid+span} 90u {ref_mid-span} 170u {ref_mid+span})
+vin_hi in_src_hi 0 pwl(0 {ref_hi+span} 10u {ref_hi+span} 90u {ref_hi-span} 170u {ref_hi+span})
 rin_lo in_src_lo in_lo 1k
 rin_mid in_src_mid in_mid 1k
 rin_hi in_src_hi in_hi 1k
@@ -46,7 +45,8 @@ xload_hi q_hi cmp_hi vddd 0 sg13g2_buf_1
 .control
 set num_threads=1
 save in_lo in_mid in_hi ref_lo ref_mid ref_hi cmp_lo cmp_mid cmp_hi vddd vsense_lo#branch vsense_mid#branch vsense_hi#branch
-tran 20n 100u
+echo "cmptrip: ramping in across 0.3, 0.9 and 1.5 V"
+tran 50n 180u
 
 * Take each trip as in less ref where cmp crosses half vddd
 let half = v(vddd)/2
@@ -57,8 +57,8 @@ foreach k lo mid hi
   meas tran rise_$k find diff_$k when out_$k=0 rise=1 td=10u
   meas tran idd_$k avg i(vsense_$k) from=7u to=10u
   meas tran off_start_$k max v(cmp_$k) from=1u to=4u
-  meas tran off_end_$k max v(cmp_$k) from=94u to=100u
-  meas tran idd_off_$k avg i(vsense_$k) from=95u to=100u
+  meas tran off_end_$k max v(cmp_$k) from=174u to=180u
+  meas tran idd_off_$k avg i(vsense_$k) from=175u to=180u
 end
 
 * Report each trip and the worst

@@ -191,9 +191,11 @@ module fg_check_seq (
   // Gate the outputs
   // TEST_EN and RST_N gate the outputs directly, so the readback switches open
   // and the flags clear at once, not after the synchroniser's two cycles.
+  // RST_N low leaves cell a selected, because TEST_EN alone powers the readback
+  // buffer and its loop must not open during a reset.
   wire enable = test_en & rst_n;
 
-  assign sel_a  = enable & a_on;
+  assign sel_a  = test_en & (a_on | ~rst_n);
   assign sel_b  = enable & b_on;
   assign done   = enable & done_q;
   assign pass   = enable & pass_q;
