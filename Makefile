@@ -5,10 +5,11 @@ export PDK ?= ihp-sg13g2
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/spice/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists test signoff clean
+.PHONY: all netlists rtl test signoff clean
 
-all: netlists
+all: netlists rtl
 
 netlists: $(NETLISTS)
 
@@ -22,11 +23,18 @@ build/spice/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	  sed -i "s/^\.subckt $* .*/& $$params/" $@
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
-test: netlists
+# Compile the sequencer for ngspice's d_cosim
+rtl: build/rtl/fg_check_seq_cosim
+
+build/rtl/fg_check_seq_cosim: rtl/fg_check_seq_cosim.sv rtl/fg_check_seq.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+test: all
 	python3 -m pytest -q tests
 
-signoff: netlists
-	signoff run signoff/trimbuf.toml
+signoff: all
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:
 	rm -rf build spec

@@ -1,10 +1,9 @@
 readback follower loop gain
 .param fg_level=0.9
 
-* Stand in for bias_gen with a constant 1 uA into a 2u/2u diode
+* Bias from the macro's reference
 vsup vdd 0 {vdd}
-ibias vbp 0 1u
-xbias vbp vbp vdd vdd sg13_hv_pmos w=2u l=2u ng=1
+xbias vdd 0 vdd vbp vbn bias_gen
 
 * Hold test mode on with cell a selected
 ven en_src 0 {vdd}

@@ -12,10 +12,9 @@ readback error at the sequencer's sample instants
 .param t_sample_b={t_swap + 64 * t_cycle}
 .param t_off={t_sample_b + 2 * t_cycle}
 
-* Stand in for bias_gen with a constant 1 uA into a 2u/2u diode
+* Bias from the macro's reference
 vsup vdd 0 {vdd}
-ibias vbp 0 1u
-xbias vbp vbp vdd vdd sg13_hv_pmos w=2u l=2u ng=1
+xbias vdd 0 vdd vbp vbn bias_gen
 
 * Supply the buffer alone, so its current can be read
 vrb vdd_rb 0 {vdd}
