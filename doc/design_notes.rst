@@ -30,3 +30,23 @@ In an ngspice ``.control`` block, ``let`` takes ``>`` as an output redirect, so 
 Unity-gain bandwidth short at slow
 ----------------------------------
 With a 10 uA tail and 30 uA in the output stage, the follower reached 4.78 MHz at slow against 5 MHz (loop bench with bias_gen, worst trim state), 5.9 MHz at tt. The input pair runs in weak inversion, so gm1 follows the tail current. The tail is now 12 uA and the output stage 36 uA, which keeps the second pole ahead of the higher bandwidth. The loop bench then gives 5.38 MHz at slow, 6.6 MHz at tt and a worst phase margin of 68.7 deg at fast, and the trim sensitivity falls from 58 to 53 mV/V at tt (trim bench).
+
+Comparator trip lagged the ramp
+-------------------------------
+The first gain stage of window_cmp was two 4u/8u units, which put about 0.4 pF on the first-stage output. At 1.5 mV/us the 13 uS pair reached its trip point late, up to 8.8 mV at 1.5 V against a 10 mV budget. A single 2u/2u gain device with the load's W/L leaves about 100 fF there, and the trip error is now 1.1 to 1.4 mV at the corners and at most 3.3 mV over 20 mismatch samples at tt (cmptrip bench).
+
+Every clock edge counted twice in d_cosim
+-----------------------------------------
+With ``in_low`` below ``in_high`` the adc_bridge hands the Verilog an x while the input lies between them, so a 0 to x to 1 edge clocked every flop twice. The synchronisers collapsed and a pass never finished. The bridges now have one threshold at half of VDDD.
+
+Readback loop opened during a reset
+-----------------------------------
+The sequencer gated sel_a with RST_N, so with TEST_EN high and RST_N low the powered readback buffer had no cell selected and its loop was open. sel_a now follows TEST_EN alone while the sequencer is held in reset, and sel_b is still gated by both (seqcosim bench, which caught it with seq_errors = 1).
+
+The whole-macro transient took a minute per ten microseconds
+------------------------------------------------------------
+With a free-running 10 MHz clock the top bench needed 40 s for every 10 us, because each edge through the kit's transistor-level logic cells costs the whole circuit matrix about 150 time steps. The tester clock now runs only for the reset release and the two passes, which brings the 135 us transient to about 6 minutes at tt.
+
+Floating gates move with the supply
+-----------------------------------
+In the top bench the supplies ramp from zero while both floating gates keep their charge, and the gates settle 36 mV (cell a) and 28 mV (cell b) above q/C. Most of it couples through the read devices' gate to n-well capacitance, with the well at VDD. The shift is common to both cells, so the differential trim cancels most of it, but it raises the effective V0 and the trim sensitivity. With the cells at the ends of the trim window the follower's offset is 29.7 mV at tt against the 30 mV that the top bench allows. This is still open for the corners.

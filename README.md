@@ -24,7 +24,21 @@ Figures at tt (3.3 V, 27 C) unless a corner is named, from the schematics with e
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-RESULTS_TABLE
+| residual offset after trim, -40 to 125 C, both signs | 4 mV max | 0.83 (tt), 1.53 (slow), 0.60 (fast) | residual, schematic core |
+| residual offset, stretch | 2 mV max | 1.53 worst (slow) | residual, schematic core |
+| offset sigma before trim, 50 samples | 5 mV max | 2.2 | offset, schematic |
+| trim reach up, 20 samples, every corner | 15 mV min | 15.0 worst (cold), 19.3 (tt) | trim, schematic |
+| trim reach down, 20 samples, every corner | 15 mV min | 17.7 worst (cold), 22.1 (tt) | trim, schematic |
+| DC gain into 2 pF, worst trim state | 70 dB min | 89.7 worst (slow), 91.1 (tt) | loop, schematic |
+| unity-gain bandwidth into 2 pF, slow | 5 MHz min | 5.38 | loop, schematic core |
+| phase margin, worst trim state | 60 deg min | 68.7 worst (fast), 73.6 (tt) | loop, schematic |
+| readback phase margin into 10 pF and 10 MOhm | 60 deg min | 69.2 worst (fast), 72.1 (tt) | rbloop, schematic |
+| readback error, 0.3 to 1.5 V, 20 samples, every corner | 15 mV max | 8.4 worst (fast), 8.1 (tt) | readback, schematic |
+| comparator trip error, 20 samples, every corner | 10 mV max | 3.5 worst (cold) | cmptrip, schematic |
+| supply current, test mode on, trim at a window end | 110 uA max | 83.3 (tt) | supply, schematic |
+| start-up, 2 us and 200 us ramps | 50 us max | 1.74 worst (cold) | startup, schematic |
+| whole-macro transient at typical | 0 errors | 0 | top, schematic |
+| whole-macro transient at every corner | 0 errors | 1 at fast (follower offset 33.3 mV at the window ends against 30 mV), 0 elsewhere | top, schematic |
 
 ## Layout of the repository
 
