@@ -1,6 +1,6 @@
 Loop gain of the follower
 .include $ROOT/spice/trimbuf_amp.spice
-.param vcm=1.0 q0=1189 dq=0
+.param vcm=1.0 q0=1276 dq=0
 
 * Follower into 2 pF, loop opened at the inverting input
 * The probe source sits where the impedance ahead is a gate, so one voltage injection is exact.

@@ -1,6 +1,6 @@
 Offset before trim
 .include $ROOT/spice/trimbuf_amp.spice
-.param vcm=1.0 q0=1189
+.param vcm=1.0 q0=1276
 
 * Follower at the common mode, cells at V0
 vsupply vdd 0 {vdd}

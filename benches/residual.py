@@ -29,7 +29,7 @@ def settings():
     return {
         "inject_mv": float(os.environ.get("SIGNOFF_INJECT_MV", "15")),
         "vcm": float(os.environ.get("SIGNOFF_VCM", "1.0")),
-        "q0": float(os.environ.get("SIGNOFF_Q0", "1189")),
+        "q0": float(os.environ.get("SIGNOFF_Q0", "1276")),
         "vdd": float(os.environ["SIGNOFF_VDD"]),
     }
 

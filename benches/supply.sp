@@ -2,7 +2,7 @@ Supply current in test mode
 .include $ROOT/spice/trimbuf_amp.spice
 .include $ROOT/spice/trimbuf.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param vcm=1.0 q0=1189 dq=725
+.param vcm=1.0 q0=1276 dq=725
 
 * Supplies
 vsupply vdd 0 {vdd}

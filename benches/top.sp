@@ -2,7 +2,7 @@ Whole macro at work
 .include $ROOT/spice/trimbuf_amp.spice
 .include $ROOT/spice/trimbuf.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param q0=1189 dq=725
+.param q0=1276 dq=725
 .param window_lo=0.50 window_hi=1.15 forced_lo=0.65
 
 * Supplies ramped in 2 us
@@ -37,8 +37,10 @@ vin in_src 0 pwl(0 1.0 112u 1.0 112.1u 0.8 118u 0.8 118.1u 1.2)
 rin in_src inp 1k
 
 * Macro as a follower into 2 pF, test pin into the tester
+* The cells are held at the ends of the trim window until 20 us, as a tester programs them
+* with the macro powered. Released from the start, they would settle about 30 mV higher.
 xmacro vdd 0 vddd inp out out 0 rb_out vth_hi vth_lo test_en_int sel_a sel_b cmp_hi cmp_lo trimbuf
-+ q0={q0} dq={dq}
++ q0={q0} dq={dq} release=20u
 cload out 0 2p
 cpin rb_out 0 10p
 rpin rb_out 0 10meg

@@ -50,3 +50,63 @@ With a free-running 10 MHz clock the top bench needed 40 s for every 10 us, beca
 Floating gates move with the supply
 -----------------------------------
 In the top bench the supplies ramp from zero while both floating gates keep their charge, and the gates settle 36 mV (cell a) and 28 mV (cell b) above q/C. Most of it couples through the read devices' gate to n-well capacitance, with the well at VDD. The shift is common to both cells, so the differential trim cancels most of it, but it raises the effective V0 and the trim sensitivity. With the cells at the ends of the trim window the follower's offset is 29.7 mV at tt against the 30 mV that the top bench allows. This is still open for the corners.
+
+Trim sensitivity spread over the corners
+----------------------------------------
+With V0 = 0.82 V and 1u/4u shunts, the trim moved the offset by 41 mV per volt of differential trim at cold and 58 mV/V at fast (trim bench). The shunt runs at a small overdrive at V0, so its gm follows the process spread of the NMOS threshold much more than gm1 does. At cold the trim reach came to 15.04 mV in the worst of 20 mismatch samples, against 15 mV, and at fast the whole-macro transient saw a follower offset of 33.3 mV at the ends of the trim window, above the 30 mV that it allows. V0 is now 0.88 V with 1u/5.3u shunts and replicas, which narrows the spread to 42.9 mV/V at cold and 53.9 mV/V at fast (48.9 at tt), as the sweep below shows.
+
+V0 sweep
+~~~~~~~~
+At each V0 the shunt and replica length was set for about 48 mV/V at tt, then the trim, residual and loop benches ran on a copy of the trim_core netlist with that length (``signoff sim`` with ``--at q0=...``, schematic, the macro's own bias_gen, no mismatch). Residual is the worst of both injection signs from -40 to 125 C. Phase margin and gain are the worst trim state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - V0 (V)
+     - shunt l (um)
+     - mV/V tt, cold, fast, slow
+     - residual tt, slow, fast (mV)
+     - phase margin fast (deg)
+     - gain slow (dB)
+   * - 0.70
+     - 2.64
+     - 48.2, 35.2, 52.6, 48.2
+     - 2.63, 3.77, 1.70
+     - 68.9
+     - 89.3
+   * - 0.76
+     - 3.48
+     - 47.8, 37.3, 52.0, 46.3
+     - 1.66, 2.28, 0.89
+     - 68.9
+     - 89.6
+   * - 0.82
+     - 4.38
+     - 48.2, 39.8, 52.7, 45.1
+     - 0.87, 1.53, 0.55
+     - 68.9
+     - 89.8
+   * - 0.88
+     - 5.31
+     - 48.9, 42.8, 53.9, 44.4
+     - 0.61, 0.80, 1.14
+     - 68.8
+     - 90.0
+   * - 0.94
+     - 6.23
+     - 49.8, 45.9, 55.3, 44.1
+     - 1.18, 0.70, 1.60
+     - 68.6
+     - 90.0
+   * - 1.00
+     - 7.09
+     - 51.0, 49.2, 57.1, 44.2
+     - 1.62, 1.24, 1.95
+     - 68.4
+     - 90.0
+
+0.88 V has the least worst residual (1.14 mV) and a sensitivity spread of 1.26 from cold to fast. The upper bound of review row V1 does not bind here, because the load keeps its 4u/2u size and the shunts stay saturated (the gain stays near 90 dB at slow).
+
+Floating gates released during the supply ramp
+----------------------------------------------
+The whole-macro bench ramps its supplies from zero, and with the charge fixed from the start both floating gates settled about 30 mV above the window ends. A tester programs the cells with the macro powered and reads them back on RB_OUT, so the window is a voltage with the supply up. fg_store now takes a release time, holding its gate through 1 MOhm until then, and the top bench releases the cells at 20 us, after the ramp and before the first offset reading.

@@ -1,8 +1,8 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname q=@q age=@age cfg=@cfg"
-template="name=x1 q=980 age=0 cfg=1.45p"
+format="@name @pinlist @symname q=@q age=@age cfg=@cfg release=@release"
+template="name=x1 q=980 age=0 cfg=1.45p release=0"
 }
 V {}
 S {}

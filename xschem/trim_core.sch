@@ -70,14 +70,14 @@ C {devices/lab_pin.sym} 180 -260 0 0 {name=l34 lab=mir}
 C {devices/lab_pin.sym} 220 -230 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 220 -260 0 0 {name=l36 lab=vss}
 
-T {FG cell a: shunt on out1 and its replica, 1u/4u, I0 about 0.4 uA and 4.5 uS at V0 = 0.82 V,
-where the shunt gm is flattest over temperature; gm/gm1 gives about 50 mV of offset per volt} 0 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -60 0 0 {name=Mshunt_a l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {FG cell a: shunt on out1 and its replica, 1u/5.3u for 49 mV of offset per volt of differential
+trim at V0 = 0.88 V, where the residual sweep over V0 has its least worst case} 0 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -60 0 0 {name=Mshunt_a l=5.3u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -90 0 0 {name=l37 lab=out1}
 C {devices/lab_pin.sym} -20 -60 0 0 {name=l38 lab=fg_a}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 20 -60 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 150 -60 0 0 {name=Mrep_a l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 150 -60 0 0 {name=Mrep_a l=5.3u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 170 -90 0 0 {name=l41 lab=rep}
 C {devices/lab_pin.sym} 130 -60 0 0 {name=l42 lab=fg_a}
 C {devices/lab_pin.sym} 170 -30 0 0 {name=l43 lab=vss}
@@ -88,12 +88,12 @@ C {devices/lab_pin.sym} 300 -90 0 0 {name=l45 lab=fg_a}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l46 lab=cg}
 
 T {FG cell b, mirrored: shunt on the diode side of the load} 500 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 -60 0 0 {name=Mshunt_b l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -60 0 0 {name=Mshunt_b l=5.3u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 -90 0 0 {name=l47 lab=mir}
 C {devices/lab_pin.sym} 480 -60 0 0 {name=l48 lab=fg_b}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l49 lab=vss}
 C {devices/lab_pin.sym} 520 -60 0 0 {name=l50 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 650 -60 0 0 {name=Mrep_b l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 650 -60 0 0 {name=Mrep_b l=5.3u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 670 -90 0 0 {name=l51 lab=rep}
 C {devices/lab_pin.sym} 630 -60 0 0 {name=l52 lab=fg_b}
 C {devices/lab_pin.sym} 670 -30 0 0 {name=l53 lab=vss}
