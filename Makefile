@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl test signoff clean
+.PHONY: all netlists rtl test signoff crossings clean
 
 all: netlists rtl
 
@@ -35,6 +35,10 @@ test: all
 
 signoff: all
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# Run each block's shortest bench at the crossings of the ranges, outside CI
+crossings: all
+	signoff run crossings/crossings.toml | tee build/crossings.log
 
 clean:
 	rm -rf build spec

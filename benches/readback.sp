@@ -40,10 +40,10 @@ xcap_a fg_a 0 cap_cmim w=30u l=30u
 xcap_b fg_b 0 cap_cmim w=30u l=30u
 xstore_a fg_a 0 0 fg_store q={fg_a_level * 1450}
 xstore_b fg_b 0 0 fg_store q={fg_b_level * 1450}
-xshunt_a 0 fg_a 0 0 sg13_hv_nmos w=1u l=5.3u ng=1
-xrep_a 0 fg_a 0 0 sg13_hv_nmos w=1u l=5.3u ng=1
-xshunt_b 0 fg_b 0 0 sg13_hv_nmos w=1u l=5.3u ng=1
-xrep_b 0 fg_b 0 0 sg13_hv_nmos w=1u l=5.3u ng=1
+xshunt_a 0 fg_a 0 0 sg13_hv_nmos w=1u l=5u ng=1
+xrep_a 0 fg_a 0 0 sg13_hv_nmos w=1u l=5u ng=1
+xshunt_b 0 fg_b 0 0 sg13_hv_nmos w=1u l=5u ng=1
+xrep_b 0 fg_b 0 0 sg13_hv_nmos w=1u l=5u ng=1
 
 * Load the buffer with the test pin and both window comparators
 xrb vdd_rb 0 en en_n sel_a sel_a_n sel_b sel_b_n fg_a fg_b rb_out vbp readback_buf

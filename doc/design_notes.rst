@@ -110,3 +110,15 @@ At each V0 the shunt and replica length was set for about 48 mV/V at tt, then th
 Floating gates released during the supply ramp
 ----------------------------------------------
 The whole-macro bench ramps its supplies from zero, and with the charge fixed from the start both floating gates settled about 30 mV above the window ends. A tester programs the cells with the macro powered and reads them back on RB_OUT, so the window is a voltage with the supply up. fg_store now takes a release time, holding its gate through 1 MOhm until then, and the top bench releases the cells at 20 us, after the ramp and before the first offset reading.
+
+Offset sigma against a hand estimate
+------------------------------------
+The kit gives A_VT = 4.5 mV um for sg13_hv_pmos and 7 mV um for sg13_hv_nmos. Each side of the input pair is two 20u/1u units (40 um2), so the pair contributes 4.5 / sqrt(40) x sqrt(2) = 1.0 mV. The 4u/2u load devices give 3.5 mV of threshold difference, which reaches the input scaled by gm of the load over gm1 (about 51 uS against 180 uS, the pair being in weak inversion), so about 1.0 mV. The two 1u/5.3u shunts add 0.2 mV through the trim sensitivity of 49 mV/V. The estimate is 1.4 mV. The offset bench gives a sigma of 2.2 mV over 50 samples at tt, so the load's share is likely larger than estimated, since its gm/Id is higher in moderate inversion. Both lie well inside 5 mV.
+
+Trim reach short in one cold sample
+-----------------------------------
+With 1u/5.3u shunts and 4u/2u load devices, one of the 20 mismatch samples at cold reached 14.68 mV upward against 15 mV (signoff run, trim bench). That sample carries +6.7 mV of offset before trim, and the nominal reach at cold was 21.4 mV. Two changes were made. The shunts and replicas are now 1u/5u, which raises the sensitivity to 52 mV/V at tt, 43 at cold and 58 at fast. The load devices are now 6u/3u at the same W/L, which brings the offset sigma from 2.2 to 1.7 mV (offset bench, 50 samples). The worst reach over 20 samples is then 16.9 mV at cold and 17.5 mV at slow. An 8u/4u load gave 1.5 mV of sigma but cost 5 deg of phase margin at fast through the mirror pole, so 6u/3u was kept (66.4 deg at fast).
+
+Operating point lost to the transient fallback
+----------------------------------------------
+With the comparators added to the readback bench, two of the 20 samples at fast read 4 wrong window decisions, and their cells sat 30 to 38 mV above the levels that fg_store should hold. In those samples the operating point failed and ngspice fell back to its transient operating point, during which fg_store's hold, which acts only while time is not above zero, let go. The cause was window_cmp's common source, which floated while the comparator was off. An NMOS now pulls it, with the pair's well, to VSS while en is low, and the operating point converges directly again (cmptrip bench at fast, no fallback).

@@ -57,27 +57,27 @@ C {devices/lab_pin.sym} 430 -440 0 0 {name=l26 lab=inm}
 C {devices/lab_pin.sym} 470 -410 0 0 {name=l27 lab=mir}
 C {devices/lab_pin.sym} 470 -440 0 0 {name=l28 lab=tail}
 
-T {mirror load, 4u/2u for Vgs near 0.8 V at 5 uA,
-which keeps every shunt saturated at the top of its window} 0 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -260 0 0 {name=Mload_d l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {mirror load, 6u/3u for Vgs near 0.8 V at 6 uA, which keeps every shunt saturated
+at the top of its window; the area holds the load's share of offset sigma near 1 mV} 0 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -260 0 0 {name=Mload_d l=3u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -290 0 0 {name=l29 lab=mir}
 C {devices/lab_pin.sym} -20 -260 0 0 {name=l30 lab=mir}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 20 -260 0 0 {name=l32 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 -260 0 0 {name=Mload_o l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -260 0 0 {name=Mload_o l=3u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 -290 0 0 {name=l33 lab=out1}
 C {devices/lab_pin.sym} 180 -260 0 0 {name=l34 lab=mir}
 C {devices/lab_pin.sym} 220 -230 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 220 -260 0 0 {name=l36 lab=vss}
 
-T {FG cell a: shunt on out1 and its replica, 1u/5.3u for 49 mV of offset per volt of differential
+T {FG cell a: shunt on out1 and its replica, 1u/5u for 52 mV of offset per volt of differential
 trim at V0 = 0.88 V, where the residual sweep over V0 has its least worst case} 0 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -60 0 0 {name=Mshunt_a l=5.3u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -60 0 0 {name=Mshunt_a l=5.0u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -90 0 0 {name=l37 lab=out1}
 C {devices/lab_pin.sym} -20 -60 0 0 {name=l38 lab=fg_a}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 20 -60 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 150 -60 0 0 {name=Mrep_a l=5.3u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 150 -60 0 0 {name=Mrep_a l=5.0u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 170 -90 0 0 {name=l41 lab=rep}
 C {devices/lab_pin.sym} 130 -60 0 0 {name=l42 lab=fg_a}
 C {devices/lab_pin.sym} 170 -30 0 0 {name=l43 lab=vss}
@@ -88,12 +88,12 @@ C {devices/lab_pin.sym} 300 -90 0 0 {name=l45 lab=fg_a}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l46 lab=cg}
 
 T {FG cell b, mirrored: shunt on the diode side of the load} 500 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 -60 0 0 {name=Mshunt_b l=5.3u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -60 0 0 {name=Mshunt_b l=5.0u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 -90 0 0 {name=l47 lab=mir}
 C {devices/lab_pin.sym} 480 -60 0 0 {name=l48 lab=fg_b}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l49 lab=vss}
 C {devices/lab_pin.sym} 520 -60 0 0 {name=l50 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 650 -60 0 0 {name=Mrep_b l=5.3u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 650 -60 0 0 {name=Mrep_b l=5.0u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 670 -90 0 0 {name=l51 lab=rep}
 C {devices/lab_pin.sym} 630 -60 0 0 {name=l52 lab=fg_b}
 C {devices/lab_pin.sym} 670 -30 0 0 {name=l53 lab=vss}

@@ -95,6 +95,12 @@ C {devices/lab_pin.sym} 430 -260 0 0 {name=l50 lab=dl}
 C {devices/lab_pin.sym} 470 -230 0 0 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 470 -260 0 0 {name=l52 lab=vss}
 T {clamps o1 low with en low} 600 -320 0 0 0.2 0.2 {}
+T {pulls the common source and well of the pair to vss while off, so no node floats} 1400 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -260 0 0 {name=Mpd_tail_n l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -290 0 0 {name=l90 lab=tail}
+C {devices/lab_pin.sym} 1380 -260 0 0 {name=l91 lab=en_b}
+C {devices/lab_pin.sym} 1420 -230 0 0 {name=l92 lab=vss}
+C {devices/lab_pin.sym} 1420 -260 0 0 {name=l93 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 -260 0 0 {name=Mpd_o1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -290 0 0 {name=l53 lab=o1}
 C {devices/lab_pin.sym} 580 -260 0 0 {name=l54 lab=en_b}
