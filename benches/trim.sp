@@ -1,6 +1,6 @@
 Trim reach
 .include $ROOT/spice/trimbuf_amp.spice
-.param vcm=1.0 q0=1276 dq=0 window=725
+.param vcm=1.0 q0=1276 dq=0
 
 * Follower at the common mode
 vsupply vdd 0 {vdd}

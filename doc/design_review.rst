@@ -112,12 +112,12 @@ Second review
      - high
      - Residual offset and slow-corner bandwidth are set on the extracted core, but a drawn core without its wire loads would be judged as a bare schematic (5.2 MHz printed where the extracted core gives 4.8 MHz).
      - Once drawn, trim_core's layout key goes into the models configuration too, so every bench simulates the extracted core. Until then a pending row says these rows are judged on the schematic with estimated wire loads.
-     - pending row extracted:trim_core
+     - pending row extracted_rows until trim_core is drawn
    * - P2
      - medium
      - No bench measured the comparators' trip error, so a cell 50 mV above its target passes a 30 mV window when the upper comparator trips 40 mV late.
      - Trip error within 10 mV from 0.3 to 1.5 V with mismatch. The mismatch readback bench counts wrong decisions at 0.3, 0.9 and 1.5 V.
-     - cmptrip bench; pending row readback:wrong_decisions until the readback bench counts them
+     - cmptrip bench (project row comparator_trip), readback bench (project row window_decisions), 20 samples at every corner
    * - P3
      - medium
      - DONE had no defined clearing, so a second pass could return the first pass's verdict at once.
@@ -132,7 +132,7 @@ Second review
      - high
      - With V0 = 0.82 V and an ideal constant 1 uA reference, the first-cut core leaves 4.3 mV of residual at slow against 4 mV. With a reference rising as T^1.5 the trend reverses.
      - V0 is chosen by a residual sweep on the whole amplifier with its own bias_gen at tt, slow and fast, and the shunt sized for 50 mV/V there.
-     - residual bench at every corner; the V0 sweep (pending row v0_sweep)
+     - residual bench at tt, slow and fast; the V0 sweep in the design notes
    * - V1
      - high
      - A V0 near the top of the swept range starves the second pole, because out1 sits at the load's Vgs. The phase margin falls from 67 deg at 0.82 V to 36 deg at 1.2 V.
@@ -142,7 +142,7 @@ Second review
      - medium
      - A window check reads RB_OUT, so it errs by the readback error plus the trip error, up to 25 mV.
      - The whole check is budgeted at 25 mV and given as the tester's guard band.
-     - readback bench with thresholds 10 mV from RB_OUT and 25 mV from the held FG voltage (pending row readback:wrong_decisions)
+     - readback bench with thresholds 10 mV from RB_OUT and 25 mV from the held FG voltage (project row window_decisions)
    * - V3
      - medium
      - TEST_EN low cleared the results but did not end a pass, so a pass could sample a readback path just powered again.
