@@ -122,3 +122,53 @@ With 1u/5.3u shunts and 4u/2u load devices, one of the 20 mismatch samples at co
 Operating point lost to the transient fallback
 ----------------------------------------------
 With the comparators added to the readback bench, two of the 20 samples at fast read 4 wrong window decisions, and their cells sat 30 to 38 mV above the levels that fg_store should hold. In those samples the operating point failed and ngspice fell back to its transient operating point, during which fg_store's hold, which acts only while time is not above zero, let go. The cause was window_cmp's common source, which floated while the comparator was off. An NMOS now pulls it, with the pair's well, to VSS while en is low, and the operating point converges directly again (cmptrip bench at fast, no fallback).
+
+Crossings
+---------
+``make crossings`` runs each block's shortest bench at three crossings of the specification's ranges (``crossings/crossings.toml``, schematic, no mismatch). Its rows are the locked limits where the specification has one, and the project's own design targets otherwise (at most 60 mV/V of trim sensitivity, at most 20 ns through a level shifter). The cold corner, slow devices at -40 C and 3.0 V, is one of the four corners of every CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff, 125 C, 3.0 V, bcs passives
+     - ss, 125 C, 3.0 V, bcs passives
+     - ff, -40 C, 3.6 V, wcs passives
+   * - trim reach up / down (mV)
+     - 26.1 / 26.1
+     - 19.2 / 19.2
+     - 33.6 / 33.6
+   * - trim sensitivity (mV/V)
+     - 52.2
+     - 38.4
+     - 67.2 (target 60)
+   * - DC gain (dB)
+     - 90.5
+     - 91.2
+     - 93.9
+   * - unity-gain bandwidth (MHz)
+     - 8.16
+     - 7.93
+     - 5.87
+   * - phase margin (deg)
+     - 69.7
+     - 70.0
+     - 71.2
+   * - start-up (us)
+     - 0.81
+     - 0.36
+     - 1.59
+   * - readback phase margin (deg)
+     - 70.4
+     - 70.7
+     - 72.9
+   * - comparator trip error (mV)
+     - 0.86
+     - 0.88
+     - 1.35
+   * - level shifter delay (ns)
+     - 1.44
+     - 1.91
+     - 0.79
+
+Every block works at the three crossings. The trim sensitivity misses its 60 mV/V target with fast devices and slow passives. The input pair runs in weak inversion, so gm1 follows the bias current, and the beta multiplier's current falls as its rppd resistor rises, while the shunt's gm depends on its overdrive alone. The same mechanism lowers the sensitivity to 38 mV/V with slow devices and fast passives, where the nominal reach of 19.2 mV leaves little room for a 3-sigma offset of 5 mV. This case stays on the pending list.

@@ -20,25 +20,28 @@ A 3.3 V precision buffer amplifier for IHP SG13G2, built from sg13_hv devices, w
 
 ## Results
 
-Figures at tt (3.3 V, 27 C) unless a corner is named, from the schematics with estimated wire loads, as printed by `signoff run signoff/trimbuf.toml` and `signoff sim signoff/trimbuf.toml BENCH --corner C`. Rows not met yet, and parts not built yet, are listed in `signoff/pending`.
+Figures from one `signoff run signoff/trimbuf.toml`, on the schematics with estimated wire loads. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 125 C), fast (ff, 3.6 V, -40 C) and cold (ss, 3.0 V, -40 C). Rows marked schematic core are set by the specification on the extracted core, which is not drawn yet.
 
-| Row | Limit | Figure | Run |
+| Row | Limit | Figure | Bench |
 |---|---|---|---|
-| residual offset after trim, -40 to 125 C, both signs | 4 mV max | 0.83 (tt), 1.53 (slow), 0.60 (fast) | residual, schematic core |
-| residual offset, stretch | 2 mV max | 1.53 worst (slow) | residual, schematic core |
-| offset sigma before trim, 50 samples | 5 mV max | 2.2 | offset, schematic |
-| trim reach up, 20 samples, every corner | 15 mV min | 15.0 worst (cold), 19.3 (tt) | trim, schematic |
-| trim reach down, 20 samples, every corner | 15 mV min | 17.7 worst (cold), 22.1 (tt) | trim, schematic |
-| DC gain into 2 pF, worst trim state | 70 dB min | 89.7 worst (slow), 91.1 (tt) | loop, schematic |
-| unity-gain bandwidth into 2 pF, slow | 5 MHz min | 5.38 | loop, schematic core |
-| phase margin, worst trim state | 60 deg min | 68.7 worst (fast), 73.6 (tt) | loop, schematic |
-| readback phase margin into 10 pF and 10 MOhm | 60 deg min | 69.2 worst (fast), 72.1 (tt) | rbloop, schematic |
-| readback error, 0.3 to 1.5 V, 20 samples, every corner | 15 mV max | 8.4 worst (fast), 8.1 (tt) | readback, schematic |
-| comparator trip error, 20 samples, every corner | 10 mV max | 3.5 worst (cold) | cmptrip, schematic |
-| supply current, test mode on, trim at a window end | 110 uA max | 83.3 (tt) | supply, schematic |
-| start-up, 2 us and 200 us ramps | 50 us max | 1.74 worst (cold) | startup, schematic |
-| whole-macro transient at typical | 0 errors | 0 | top, schematic |
-| whole-macro transient at every corner | 0 errors | 1 at fast (follower offset 33.3 mV at the window ends against 30 mV), 0 elsewhere | top, schematic |
+| residual offset after trim, -40 to 125 C, both signs | 4 mV max | 0.64 (tt), 0.79 (slow), 1.16 (fast) | residual, schematic core |
+| residual offset, stretch | 2 mV max | 1.16 worst (fast) | residual, schematic core |
+| offset sigma before trim, 50 samples | 5 mV max | 1.70 | offset |
+| trim reach up, 20 samples, every corner | 15 mV min | 16.9 worst (cold), 19.9 (tt) | trim |
+| trim reach down, 20 samples, every corner | 15 mV min | 19.6 worst (cold), 22.7 (tt) | trim |
+| DC gain into 2 pF, worst trim state | 70 dB min | 91.9 worst (slow), 93.3 (tt) | loop |
+| unity-gain bandwidth into 2 pF, slow | 5 MHz min | 5.41 | loop, schematic core |
+| phase margin, worst trim state | 60 deg min | 66.4 worst (fast), 71.7 (tt) | loop |
+| readback phase margin into 10 pF and 10 MOhm | 60 deg min | 69.2 worst (fast), 72.1 (tt) | rbloop |
+| readback error, 0.3 to 1.5 V, 20 samples, every corner | 15 mV max | 8.4 worst (fast), 8.0 (tt) | readback |
+| comparator trip error, 20 samples, every corner (project row) | 10 mV max | 3.7 worst (slow) | cmptrip |
+| wrong window decisions, 20 samples, every corner (project row) | 0 | 0 | readback |
+| supply current, test mode on, trim at a window end | 110 uA max | 83.3 (tt) | supply |
+| start-up, 2 us and 200 us ramps | 50 us max | 1.74 worst (cold) | startup |
+| whole-macro transient at typical | 0 failed checks | 0 | top |
+| whole-macro transient at every corner | 0 failed checks | 0 at tt, slow, fast and cold | top |
+
+The Verilog-A model, the sequencer's own bench and flow, and the drawn core are not built yet, so model_agreement, logic_bench, logic_reset and the three flow rows stand open in `signoff/pending`, and `signoff run` ends in SIGNOFF OPEN.
 
 ## Layout of the repository
 
