@@ -29,6 +29,19 @@ def read_points(text, tag):
     return points
 
 
+def check_log(text):
+    """Fail on an ngspice error, or on an operating point found only by the transient fallback.
+
+    fg_store holds its charge only while time is not above zero, so a transient operating
+    point lets the floating gates drift and gives a wrong offset without any error.
+    """
+    lowered = text.lower()
+    if "error" in lowered:
+        raise SimulationError("ngspice reported an error")
+    if "transient op started" in lowered:
+        raise SimulationError("operating point found only by the transient fallback")
+
+
 def worst_abs(values):
     """Largest magnitude, keeping its sign."""
     values = list(values)
@@ -78,7 +91,12 @@ class Ngspice:
         deck.write_text("\n".join(text))
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
                                 capture_output=True, text=True)
-        (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
-            raise SimulationError(f"ngspice failed on {deck}, see {name}.log")
+        log = result.stdout + result.stderr
+        (self.folder / f"{name}.log").write_text(log)
+        if result.returncode != 0:
+            raise SimulationError(f"ngspice exited with {result.returncode} on {deck}, see {name}.log")
+        try:
+            check_log(log)
+        except SimulationError as error:
+            raise SimulationError(f"{error} on {deck}, see {name}.log") from None
         return result.stdout

@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import residual  # noqa: E402
-from trimsearch import SimulationError, read_points, secant_search, worst_abs  # noqa: E402
+from trimsearch import SimulationError, check_log, read_points, secant_search, worst_abs  # noqa: E402
 
 
 class LinearFollower:
@@ -88,3 +88,14 @@ def test_trim_and_sweep_with_negative_injection():
     dq, points = residual.trim_and_sweep(follower, "", -15e-3)
     assert dq == pytest.approx(-750.0, abs=0.6)
     assert worst_abs(value for _, value in points) == pytest.approx(-10e-6 * 98, rel=0.02)
+
+
+def test_check_log_passes_a_clean_run():
+    check_log("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+
+
+def test_check_log_fails_on_error_or_transient_fallback():
+    with pytest.raises(SimulationError):
+        check_log("Error: unknown subckt: xamp.xcore\n")
+    with pytest.raises(SimulationError):
+        check_log("Warning: source stepping failed\nNote: Transient op started\n")
