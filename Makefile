@@ -1,15 +1,15 @@
 # Trimmed buffer macro build
 
 export PDK_ROOT ?= /opt/pdk
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl test signoff crossings clean
+.PHONY: all netlists rtl layout plots test signoff crossings clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -29,6 +29,23 @@ rtl: build/rtl/fg_check_seq_cosim
 build/rtl/fg_check_seq_cosim: rtl/fg_check_seq_cosim.sv rtl/fg_check_seq.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+# Draw trim_core with Magic and the kit's PCells
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+layout: build/layout/trim_core.gds
+
+build/layout/trim_core.gds: layout/trim_core.tcl
+	@rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && LAYOUT_OUT=. magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > magic.log 2>&1 </dev/null
+	@if grep -q -i "error\|can.t\|invalid command\|couldn.t" $(@D)/magic.log; then tail -30 $(@D)/magic.log; rm -f $@; exit 1; fi
+	@test -s $@ || { tail -30 $(@D)/magic.log; exit 1; }
+
+# Figures for the documentation (KLayout's Python module: $(PYTHON_EXE))
+PYTHON_EXE ?= python3
+plots: doc/trim_core_layout.png
+
+doc/trim_core_layout.png: build/layout/trim_core.gds layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py $< $@
 
 test: all
 	python3 -m pytest -q tests

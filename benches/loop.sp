@@ -1,56 +1,5 @@
 Loop gain of the follower
 .include $ROOT/spice/trimbuf_amp.spice
 .param vcm=1.0 q0=1276 dq=0
-
-* Follower into 2 pF, loop opened at the inverting input
-* The probe source sits where the impedance ahead is a gate, so one voltage injection is exact.
-vsupply vdd 0 {vdd}
-xbias vdd 0 vdd vbp vbn bias_gen
-vcm inp 0 {vcm}
-vprobe inm out dc 0 ac 1
-xamp vdd 0 inp inm out fg_a fg_b 0 vbp trimbuf_amp q0={q0} dq={dq}
-cload out 0 2p
-.control
-set num_threads=1
-
-* Baseline and each cell at the top of its window
-let states = vector(3)
-let states[0] = 0
-let states[1] = 725
-let states[2] = -725
-let index = 0
-while index < 3
-  let dqv = states[index]
-  alterparam dq = $&dqv
-  reset
-  ac dec 40 1 1e9
-  let loopgain = -v(out)/v(inm)
-  let mag = abs(loopgain)
-  let phase = 180/pi*cph(loopgain)
-  meas ac gain_state find vdb(loopgain) at=1
-  meas ac ugbw_state when mag=1 fall=1
-  meas ac phase_state find phase when mag=1 fall=1
-  let pm_state = 180 + phase_state
-  echo trim state dq $&dqv fC: gain $&gain_state dB, unity gain $&ugbw_state Hz, margin $&pm_state deg
-  let index = index + 1
-end
-
-* Take the worst trim state
-let gains = vector(3)
-let gains[0] = ac1.gain_state
-let gains[1] = ac2.gain_state
-let gains[2] = ac3.gain_state
-let ugbws = vector(3)
-let ugbws[0] = ac1.ugbw_state
-let ugbws[1] = ac2.ugbw_state
-let ugbws[2] = ac3.ugbw_state
-let pms = vector(3)
-let pms[0] = ac1.pm_state
-let pms[1] = ac2.pm_state
-let pms[2] = ac3.pm_state
-let gain_db = vecmin(gains)
-let ugbw_mhz = vecmin(ugbws)/1e6
-let pm_deg = vecmin(pms)
-print gain_db ugbw_mhz pm_deg
-.endc
+.include $ROOT/benches/loop_follower.inc
 .end

@@ -102,22 +102,4 @@ C {sg13g2_pr/cap_cmim.sym} 800 -60 0 0 {name=Cfg_b model=cap_cmim w=30e-6 l=30e-
 C {devices/lab_pin.sym} 800 -90 0 0 {name=l55 lab=fg_b}
 C {devices/lab_pin.sym} 800 -30 0 0 {name=l56 lab=cg}
 
-T {estimated wire loads} 0 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 120 0 0 {name=Cw1 model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} 0 90 0 0 {name=l57 lab=out1}
-C {devices/lab_pin.sym} 0 150 0 0 {name=l58 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 100 120 0 0 {name=Cw2 model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} 100 90 0 0 {name=l59 lab=mir}
-C {devices/lab_pin.sym} 100 150 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 120 0 0 {name=Cw3 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 200 90 0 0 {name=l61 lab=tail}
-C {devices/lab_pin.sym} 200 150 0 0 {name=l62 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 120 0 0 {name=Cw4 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 300 90 0 0 {name=l63 lab=fg_a}
-C {devices/lab_pin.sym} 300 150 0 0 {name=l64 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 120 0 0 {name=Cw5 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 400 90 0 0 {name=l65 lab=fg_b}
-C {devices/lab_pin.sym} 400 150 0 0 {name=l66 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 500 120 0 0 {name=Cw6 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 500 90 0 0 {name=l67 lab=rep}
-C {devices/lab_pin.sym} 500 150 0 0 {name=l68 lab=vss}
+T {wire loads come from the drawn core (layout/trim_core.tcl)} 0 60 0 0 0.2 0.2 {}

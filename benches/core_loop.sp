@@ -1,0 +1,9 @@
+Loop gain of the follower around the drawn trim_core
+* trim_core comes from its extraction; the cells around it from their schematics.
+.include $ROOT/spice/trimbuf_amp.spice
+.include $ROOT/build/spice/amp_output.spice
+.include $ROOT/build/spice/fg_store.spice
+.include $ROOT/build/spice/bias_gen.spice
+.param vcm=1.0 q0=1276 dq=0
+.include $ROOT/benches/loop_follower.inc
+.end

@@ -18,6 +18,12 @@ A 3.3 V precision buffer amplifier for IHP SG13G2, built from sg13_hv devices, w
                             +---------------------+
 ```
 
+## Drawn core
+
+trim_core (input pair, mirror load, tail and both trim cells) is drawn by `layout/trim_core.tcl` with the kit's PCells, and `make layout` writes build/layout/trim_core.gds. Its own configuration, signoff/trim_core.toml, checks DRC and LVS and the follower's unity-gain bandwidth at slow on the extraction. In signoff/trimbuf.toml every bench simulates the extracted core.
+
+![trim_core as drawn](doc/trim_core_layout.png)
+
 ## Results
 
 Figures from one `signoff run signoff/trimbuf.toml`, on the schematics with estimated wire loads. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 125 C), fast (ff, 3.6 V, -40 C) and cold (ss, 3.0 V, -40 C). Rows marked schematic core are set by the specification on the extracted core, which is not drawn yet.
@@ -52,14 +58,15 @@ The Verilog-A model, the sequencer's own bench and flow, and the drawn core are 
 | rtl/ | the sequencer and its d_cosim wrapper |
 | benches/ | ngspice testbenches and the residual trim search |
 | signoff/ | sign-off configuration, locked limits and the pending list |
+| layout/ | the Magic script that draws trim_core, and its plot |
 | doc/ | design review and design notes |
 | tests/ | tests of the project's own measurement code |
 
 ## Running
 
-The project needs the `signoff` command, the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), ngspice 45, xschem, Icarus Verilog and Python 3 with pytest. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in `signoff/pending`.
+The project needs the `signoff` command, the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), ngspice 45, xschem, Magic, Icarus Verilog and Python 3 with pytest. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in `signoff/pending`.
 
-Build the netlists and the sequencer, and run the tests:
+Build the netlists, the sequencer and the drawn core, and run the tests:
 
     make test
 
