@@ -43,6 +43,7 @@ build/layout/trim_core.gds: layout/trim_core.tcl
 # Figures for the documentation (KLayout's Python module: $(PYTHON_EXE))
 PYTHON_EXE ?= python3
 plots: doc/trim_core_layout.png
+	python3 doc/plots.py build/signoff/trimbuf/spec doc
 
 doc/trim_core_layout.png: build/layout/trim_core.gds layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py $< $@

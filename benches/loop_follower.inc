@@ -50,4 +50,12 @@ let gain_db = vecmin(gains)
 let ugbw_mhz = vecmin(ugbws)/1e6
 let pm_deg = vecmin(pms)
 print gain_db ugbw_mhz pm_deg
+
+* List the baseline loop gain for the datasheet's plot
+setplot ac1
+set width=200
+set height=100000
+let curve_db = vdb(loopgain)
+let curve_deg = 180/pi*cph(loopgain)
+print frequency curve_db curve_deg
 .endc

@@ -220,3 +220,33 @@ The figures below were taken with ``signoff sim signoff/trimbuf.toml residual`` 
      - 74.5
 
 The wiring moves none of these by more than 0.01 mV or 0.02 MHz. The largest wire loads sit on nets that the loop does not see at speed: cg to VSS (19 fF) and each floating gate to VSS (8.5 fF, against the 5 fF estimate).
+
+Trim sensitivity at the crossings of passives against devices
+-------------------------------------------------------------
+The crossings table gives 67.2 mV/V of trim sensitivity with ff devices and wcs passives, against the 60 mV/V target. Three changes were tried on a copy of the trim_core netlist with the trim bench (``signoff sim`` at tt, cold and the two crossings, schematic, no mismatch, V0 set by ``--at q0=...``). Each line gives the sensitivity at tt, cold, ff with wcs passives and ss with bcs passives, and the nominal reach at cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - mV/V tt, cold, ff + wcs, ss + bcs
+     - reach at cold (mV)
+     - outcome
+   * - as built: 1u/5u shunts, V0 0.88 V
+     - 51.7, 45.4, 67.2, 38.4
+     - 22.7
+     - target missed at ff + wcs
+   * - 1u/5.7u shunts and replicas, V0 0.88 V
+     - 45.7, 39.9, 59.7, 33.8
+     - 20.0
+     - target met, but the cold reach falls by 2.7 mV, and the worst of 20 mismatch samples at cold (19.4 mV as built on the extraction) would come near the 15 mV limit, with ss + bcs at 16.9 mV nominal
+   * - 1u/7.09u shunts, V0 1.0 V
+     - 51.0, 49.2, 66.9, 36.2
+     - 24.6
+     - no better: the spread follows the bias current, not the shunt's overdrive
+   * - 1u/1u shunts with 100 kOhm in each source, V0 0.88 V
+     - 49.7, 50.9, 56.8, 41.9
+     - 25.5
+     - target met with the reach kept; the resistor here was ideal
+
+The spread comes from gm1, which in weak inversion follows the beta multiplier's current, and that current falls with a slow rppd and rises with fast devices. A degenerated shunt (gm near 1/R) tracks the bias resistor, so the ratio of shunt gm to gm1 holds much better, as the last attempt shows. It changes the trim cell and the drawn core, so it needs its own design review and a kit resistor (rhigh or rppd) with its temperature coefficient in the residual search, and it is not built yet. The row stays on the pending list with its best built figure, 67.2 mV/V.

@@ -1,0 +1,313 @@
+Trimmed buffer macro
+====================
+
+The trimmed buffer is a 3.3 V precision buffer amplifier for IHP SG13G2, built from sg13_hv devices. Its input offset is trimmed by charge stored on two analog floating gates (FG), which your tester programs and reads back. A ±15 mV offset at the input, trimmed at 27 C, leaves a residual within ±4 mV from -40 to 125 C. In test mode a readback buffer brings each FG voltage to a test pin, and a window comparator with a small sequencer checks both cells and reports pass or fail.
+
+Block diagram
+-------------
+
+::
+
+            VDD 3.0-3.6 V                                      VDDD 1.08-1.32 V
+  +----------+    vbp       +------------------------------+      +---------------+
+  | bias_gen |------------->| trim_core       amp_output   |      | fg_check_seq  |
+  | beta mult|              | P pair, N load  N CS stage   |      | (RTL)         |
+  | +startup |              | FG shunt a/b    Miller Cc,Rz |-OUT  |               |
+  +----------+              | replica -> tail              |      +---------------+
+        |                   +-----fg_a----fg_b-------------+        ^   |  ^
+        |                          |       |                        |   |  | cmp_hi/lo
+        |                   +------v-------v------+  RB_OUT   +-----+---v--+--+
+        +------------------>| readback_buf        |---------->| window_cmp x2 |<- VTH_HI, VTH_LO
+                            | FG-gated inputs,    |  test pin | level_up x3   |
+                            | TG mux in drains    |           +---------------+
+                            +---------------------+
+
+A constant-gm beta multiplier biases a two-stage Miller amplifier with a PMOS input pair and an NMOS mirror load. Each FG cell is an NMOS shunt on one drain of the input pair, whose gate is the FG. A replica of each shunt's current is mirrored back into the tail, so the pair current holds as the trim moves. The trim is differential: cell a is raised and cell b lowered by the same charge about the baseline V0 of 0.88 V, and the offset moves by about 50 mV per volt of differential FG voltage.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - VDD, VSS
+     - supply
+     - 3.3 V
+     - analog supply and ground
+   * - VDDD
+     - supply
+     - 1.2 V
+     - logic supply of the sequencer and the level shifters' inputs
+   * - INP, INM
+     - input
+     - VDD
+     - amplifier inputs; INM is tied to OUT for the buffer
+   * - OUT
+     - output
+     - VDD
+     - amplifier output, up to 2 pF
+   * - CG
+     - input
+     - VDD
+     - control gate of both FG cells (bottom plate of each cap_cmim), held at VSS in operation
+   * - RB_OUT
+     - output
+     - VDD
+     - test pin: the selected FG voltage in test mode, up to 10 pF and 10 MOhm
+   * - VTH_HI, VTH_LO
+     - input
+     - VDD
+     - window thresholds from the tester
+   * - CLK
+     - input
+     - VDDD
+     - sequencer clock, up to 10 MHz
+   * - RST_N
+     - input
+     - VDDD
+     - asynchronous reset, released synchronously
+   * - TEST_EN
+     - input
+     - VDDD
+     - powers the readback buffer and the comparators; low ends any pass
+   * - START
+     - input
+     - VDDD
+     - a rising edge in test mode runs one pass
+   * - SEL_REQ[1:0]
+     - input
+     - VDDD
+     - selects the cell on RB_OUT while the sequencer is idle
+   * - DONE, PASS, FAIL_A, FAIL_B
+     - output
+     - VDDD
+     - results of the last pass
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Max
+     - Unit
+   * - VDD
+     - 3.0
+     - 3.6
+     - V
+   * - VDDD
+     - 1.08
+     - 1.32
+     - V
+   * - Junction temperature
+     - -40
+     - 125
+     - C
+   * - Input common mode for the offset figures
+     - 1.0
+     - 1.0
+     - V
+   * - FG voltage read on RB_OUT
+     - 0.3
+     - 1.5
+     - V
+   * - CLK frequency
+     -
+     - 10
+     - MHz
+
+Electrical characteristics
+--------------------------
+
+The figures come from ``signoff run signoff/trimbuf.toml``. trim_core is simulated from its extracted layout (Magic, wiring capacitance) and the other blocks from their schematics. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 125 C, wcs passives), fast (ff, 3.6 V, -40 C, bcs passives) and cold (ss, 3.0 V, -40 C, wcs passives). Rows with samples draw mismatch with fixed seeds, and the worst sample is given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - Typical (tt)
+     - Worst (corner)
+     - Unit
+     - Bench
+   * - Residual offset after trim, -40 to 125 C, ±15 mV injected
+     - 4 max
+     - 0.63
+     - 1.16 (fast)
+     - mV
+     - residual
+   * - Residual offset, stretch goal
+     - 2 max
+     - 0.63
+     - 1.16 (fast)
+     - mV
+     - residual
+   * - Offset sigma before trim, 50 samples
+     - 5 max
+     - 1.54
+     -
+     - mV
+     - offset
+   * - Trim reach up, 20 samples a corner
+     - 15 min
+     - 22.6
+     - 19.4 (cold)
+     - mV
+     - trim
+   * - Trim reach down, 20 samples a corner
+     - 15 min
+     - 22.0
+     - 18.8 (cold)
+     - mV
+     - trim
+   * - DC gain into 2 pF, worst trim state
+     - 70 min
+     - 93.0
+     - 91.6 (slow)
+     - dB
+     - loop
+   * - Unity-gain bandwidth into 2 pF
+     - 5 min at slow
+     - 6.68
+     - 5.41 (slow)
+     - MHz
+     - loop
+   * - Phase margin as a follower, worst trim state
+     - 60 min
+     - 71.1
+     - 65.7 (fast)
+     - deg
+     - loop
+   * - Readback buffer phase margin into the test pin
+     - 60 min
+     - 72.1
+     - 69.2 (fast)
+     - deg
+     - rbloop
+   * - Readback error, 0.3 to 1.5 V, 20 samples a corner
+     - 15 max
+     - 8.0
+     - 8.4 (fast)
+     - mV
+     - readback
+   * - Comparator trip error, 0.3 to 1.5 V, 20 samples a corner
+     - 10 max
+     - 3.6
+     - 3.7 (slow)
+     - mV
+     - cmptrip
+   * - Wrong window decisions, 20 samples a corner
+     - 0
+     - 0
+     - 0
+     -
+     - readback
+   * - VDD current, test mode on, trim at a window end
+     - 110 max
+     - 83.3
+     -
+     - uA
+     - supply
+   * - Bias start-up after a 2 us or 200 us ramp
+     - 50 max
+     - 1.37
+     - 1.74 (cold)
+     - us
+     - startup
+   * - Failed checks of the whole-macro transient
+     - 0
+     - 0
+     - 0 (every corner)
+     -
+     - top
+
+The offset sigma and the supply current are specified at tt alone, and the unity-gain bandwidth at slow alone. The comparator trip error and the window decisions are the project's own rows, which carry the review's 10 mV trip budget.
+
+The sequencer's figures come from the same run: its self-checking Icarus bench and reset test on the RTL (no corner), and the kit's stock OpenROAD flow with slow and fast corners and a 5% derate, timed one corner at a time on the routed design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - Figure
+     - Source
+   * - Failed checks of the logic bench
+     - 0
+     - 0
+     - logic bench, RTL
+   * - Outputs unknown after reset
+     - 0
+     - 0
+     - logic bench, RTL
+   * - Worst setup or hold slack, slow corner
+     - 0 min
+     - 0.26 ns
+     - flow
+   * - Worst setup or hold slack, fast corner
+     - 0 min
+     - 0.11 ns
+     - flow
+   * - Violations after detailed routing
+     - 0
+     - 0
+     - flow
+
+Typical curves
+--------------
+
+Residual offset after trim against temperature, both injection signs, at tt, slow and fast (residual bench, extracted trim_core):
+
+.. image:: residual_offset.png
+
+Loop gain and phase of the follower into 2 pF with both cells at V0 (loop bench, extracted trim_core):
+
+.. image:: loop_gain.png
+
+Readback error at 0.3, 0.9 and 1.5 V for both cells over 20 mismatch samples at each corner (readback bench, schematic). The points of each corner are drawn slightly apart along the axis:
+
+.. image:: readback_error.png
+
+``make plots`` draws these from the folders that the last ``signoff run`` leaves in build/signoff/trimbuf/spec.
+
+Test mode
+---------
+
+TEST_EN powers the readback buffer and both comparators. While the sequencer is idle, SEL_REQ selects the cell on RB_OUT, which your tester uses for its programming loop:
+
+.. list-table::
+   :header-rows: 1
+
+   * - SEL_REQ[1:0]
+     - Cell on RB_OUT
+   * - 00, 01, 11
+     - a
+   * - 10
+     - b
+
+A rising edge of START in test mode runs one pass. The clock edge that accepts START clears DONE, PASS, FAIL_A and FAIL_B. The sequencer selects cell a, waits 128 clock cycles for the readback path to settle, samples both comparators (in window means above VTH_LO and below VTH_HI), selects cell b, waits 64 cycles, samples again and raises DONE with the verdicts. At 10 MHz a pass takes about 20 us. The results hold until the next START edge, a reset or TEST_EN low. A START held high, or an edge during a pass, starts nothing more, and TEST_EN low ends a pass and clears the results. A change of cell closes the new cell's switch before the old one opens, so the readback loop is never open.
+
+The comparators read RB_OUT, so a window check errs by the readback error plus the trip error, 25 mV at most. Make the tester's window 25 mV wider on each side than the tolerance that it checks a cell to. A window crossed by more than 20 mV (VTH_LO above VTH_HI) fails both cells. To check one cell to a tighter tolerance, read its voltage on RB_OUT through SEL_REQ.
+
+Trimming
+--------
+
+Measure the buffer's offset at 27 C with both cells at V0, then program the differential charge that nulls it: cell a up and cell b down by the same charge for a positive correction. At tt a 15 mV offset takes a differential charge of about 418 fC, so each cell moves by 209 fC, about 0.14 V. The window of the trim is V0 ± 0.25 V on each cell, which nulls at least 15 mV of offset either way at every corner.
+
+Layout
+------
+
+trim_core (input pair, mirror load, tail and both trim cells) is drawn in 64 x 100 um. The input pair is a 2 x 2 common-centroid array of 20u/1u units with dummies at both ends of each row. The mirror load is interdigitated, and the two FG cells are mirrored about the pair's axis with their 30 x 30 um plates side by side. The drawn core passes the kit's DRC and matches its schematic (``signoff run signoff/trim_core.toml``).
+
+.. image:: trim_core_layout.png
+
+Not covered
+-----------
+
+The other blocks (bias_gen, amp_output, readback_buf, window_cmp, level_up) are not drawn, so their figures come from schematics with estimated wire loads. The trim sensitivity reaches 67 mV/V with fast devices and slow passives at -40 C, above the 60 mV/V design target, and stays on the project's pending list.

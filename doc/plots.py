@@ -1,0 +1,151 @@
+"""Datasheet curves from the runs that signoff leaves.
+
+Usage: python3 doc/plots.py RUNS OUTDIR
+RUNS is the spec folder of a signoff run or sim (build/signoff/trimbuf/spec).
+"""
+
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+CORNERS = ("tt", "slow", "fast", "cold")
+FIGSIZE = (5.6, 3.6)
+
+
+class MissingRun(Exception):
+    pass
+
+
+def run_logs(runs, bench, name):
+    """Every log of one bench, by corner, mismatch samples included."""
+    found = {}
+    for corner in CORNERS:
+        folders = [runs / bench / corner] + sorted((runs / bench).glob(f"{corner}_sample_*"))
+        logs = [log for folder in folders if folder.is_dir() for log in sorted(folder.rglob(name))]
+        if logs:
+            found[corner] = logs
+    if not found:
+        raise MissingRun(f"no {name} under {runs / bench}")
+    return found
+
+
+def residual_curves(text):
+    """Offset against temperature for each injection sign, from residual.py's log."""
+    curves = {}
+    current = None
+    for line in text.splitlines():
+        head = re.match(r"inject ([+-]?[\d.]+) mV:", line.strip())
+        if head:
+            current = []
+            curves[float(head.group(1))] = current
+            continue
+        point = re.match(r"\s*(-?[\d.]+) C\s+([+-][\d.]+) mV$", line)
+        if point and current is not None:
+            current.append((float(point.group(1)), float(point.group(2))))
+    if not curves or any(len(points) < 2 for points in curves.values()):
+        raise MissingRun("no residual curve in the log")
+    return curves
+
+
+def loop_curve(text):
+    """Frequency, gain (dB) and phase (deg) of the baseline loop gain."""
+    rows = []
+    table = False
+    for line in text.splitlines():
+        if line.startswith("Index") and "curve_db" in line:
+            table = True
+            continue
+        if table:
+            fields = line.split()
+            if len(fields) == 4 and fields[0].isdigit():
+                rows.append(tuple(float(field) for field in fields[1:]))
+    if len(rows) < 10:
+        raise MissingRun("no loop-gain table in the log")
+    return rows
+
+
+def readback_points(text):
+    """(FG level, error in mV) for each cell and case of the readback bench."""
+    held = {}
+    points = []
+    for line in text.splitlines():
+        case = re.match(r"case (\d) held ([\d.e+-]+) and ([\d.e+-]+) V", line)
+        if case:
+            held[case.group(1)] = (float(case.group(2)), float(case.group(3)))
+        error = re.match(r"error_([ab])_mv_case(\d) = ([\d.e+-]+)", line)
+        if error:
+            cell, number, value = error.groups()
+            level = held[number][0 if cell == "a" else 1]
+            points.append((level, float(value)))
+    if not points:
+        raise MissingRun("no readback errors in the log")
+    return points
+
+
+def plot_residual(runs, outdir):
+    fig, axis = plt.subplots(figsize=FIGSIZE)
+    for corner, logs in run_logs(runs, "residual", "command.log").items():
+        for sign, points in residual_curves(logs[0].read_text()).items():
+            temps, offsets = zip(*points)
+            style = "-" if sign > 0 else "--"
+            axis.plot(temps, offsets, style, label=f"{corner}, {sign:+.0f} mV injected")
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("residual offset (mV)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(outdir / "residual_offset.png", dpi=100)
+
+
+def plot_loop(runs, outdir):
+    fig, (gain, phase) = plt.subplots(2, 1, figsize=(5.6, 4.6), sharex=True)
+    for corner, logs in run_logs(runs, "loop", "run.log").items():
+        rows = loop_curve(logs[0].read_text())
+        frequency = [row[0] for row in rows]
+        gain.semilogx(frequency, [row[1] for row in rows], label=corner)
+        phase.semilogx(frequency, [row[2] for row in rows], label=corner)
+    gain.set_ylabel("loop gain (dB)")
+    phase.set_ylabel("phase (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    for axis in (gain, phase):
+        axis.grid(True, alpha=0.3)
+    gain.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(outdir / "loop_gain.png", dpi=100)
+
+
+def plot_readback(runs, outdir):
+    fig, axis = plt.subplots(figsize=FIGSIZE)
+    # Spread the corners apart along x, since all read the same three levels
+    for index, (corner, logs) in enumerate(run_logs(runs, "readback", "run.log").items()):
+        points = [point for log in logs for point in readback_points(log.read_text())]
+        levels, errors = zip(*points)
+        shifted = [level + 0.03 * (index - 1.5) for level in levels]
+        axis.plot(shifted, errors, "o", markersize=3, label=f"{corner} ({len(logs)} runs)")
+    axis.axhline(15, color="k", linewidth=0.8)
+    axis.axhline(-15, color="k", linewidth=0.8)
+    axis.set_xlabel("floating-gate voltage (V)")
+    axis.set_ylabel("readback error (mV)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(outdir / "readback_error.png", dpi=100)
+
+
+def main(runs, outdir):
+    runs, outdir = Path(runs), Path(outdir)
+    outdir.mkdir(parents=True, exist_ok=True)
+
+    # Draw each curve
+    for name, plot in (("residual", plot_residual), ("loop", plot_loop), ("readback", plot_readback)):
+        print(f"plots: {name}")
+        plot(runs, outdir)
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:3])

@@ -26,18 +26,18 @@ trim_core (input pair, mirror load, tail and both trim cells) is drawn by `layou
 
 ## Results
 
-Figures from one `signoff run signoff/trimbuf.toml`, on the schematics with estimated wire loads. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 125 C), fast (ff, 3.6 V, -40 C) and cold (ss, 3.0 V, -40 C). Rows marked schematic core are set by the specification on the extracted core, which is not drawn yet.
+The datasheet, doc/datasheet.rst, gives every row with its typical and worst figures and the main curves. The figures below come from one `signoff run signoff/trimbuf.toml`, with trim_core simulated from its extracted layout and the other blocks from their schematics. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 125 C), fast (ff, 3.6 V, -40 C) and cold (ss, 3.0 V, -40 C).
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
-| residual offset after trim, -40 to 125 C, both signs | 4 mV max | 0.64 (tt), 0.79 (slow), 1.16 (fast) | residual, schematic core |
-| residual offset, stretch | 2 mV max | 1.16 worst (fast) | residual, schematic core |
-| offset sigma before trim, 50 samples | 5 mV max | 1.70 | offset |
-| trim reach up, 20 samples, every corner | 15 mV min | 16.9 worst (cold), 19.9 (tt) | trim |
-| trim reach down, 20 samples, every corner | 15 mV min | 19.6 worst (cold), 22.7 (tt) | trim |
-| DC gain into 2 pF, worst trim state | 70 dB min | 91.9 worst (slow), 93.3 (tt) | loop |
-| unity-gain bandwidth into 2 pF, slow | 5 MHz min | 5.41 | loop, schematic core |
-| phase margin, worst trim state | 60 deg min | 66.4 worst (fast), 71.7 (tt) | loop |
+| residual offset after trim, -40 to 125 C, both signs | 4 mV max | 0.63 (tt), 0.78 (slow), 1.16 (fast) | residual |
+| residual offset, stretch | 2 mV max | 1.16 worst (fast) | residual |
+| offset sigma before trim, 50 samples | 5 mV max | 1.54 | offset |
+| trim reach up, 20 samples, every corner | 15 mV min | 19.4 worst (cold), 22.6 (tt) | trim |
+| trim reach down, 20 samples, every corner | 15 mV min | 18.8 worst (cold), 22.0 (tt) | trim |
+| DC gain into 2 pF, worst trim state | 70 dB min | 91.6 worst (slow), 93.0 (tt) | loop |
+| unity-gain bandwidth into 2 pF, slow | 5 MHz min | 5.41 | loop |
+| phase margin, worst trim state | 60 deg min | 65.7 worst (fast), 71.1 (tt) | loop |
 | readback phase margin into 10 pF and 10 MOhm | 60 deg min | 69.2 worst (fast), 72.1 (tt) | rbloop |
 | readback error, 0.3 to 1.5 V, 20 samples, every corner | 15 mV max | 8.4 worst (fast), 8.0 (tt) | readback |
 | comparator trip error, 20 samples, every corner (project row) | 10 mV max | 3.7 worst (slow) | cmptrip |
@@ -46,8 +46,12 @@ Figures from one `signoff run signoff/trimbuf.toml`, on the schematics with esti
 | start-up, 2 us and 200 us ramps | 50 us max | 1.74 worst (cold) | startup |
 | whole-macro transient at typical | 0 failed checks | 0 | top |
 | whole-macro transient at every corner | 0 failed checks | 0 at tt, slow, fast and cold | top |
+| sequencer bench, RTL | 0 failures | 0 | logic |
+| unknown outputs after reset, RTL | 0 | 0 | logic |
+| slack at slow and fast, 5% derate | 0 ns min | 0.26 (slow), 0.11 (fast) | flow |
+| violations after detailed routing | 0 | 0 | flow |
 
-The Verilog-A model, the sequencer's own bench and flow, and the drawn core are not built yet, so model_agreement, logic_bench, logic_reset and the three flow rows stand open in `signoff/pending`, and `signoff run` ends in SIGNOFF OPEN.
+signoff/trim_core.toml signs off the drawn core alone: DRC, LVS and the unity-gain bandwidth at slow on its extraction (5.41 MHz). What is not met or not built yet stands in `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 
@@ -59,12 +63,13 @@ The Verilog-A model, the sequencer's own bench and flow, and the drawn core are 
 | benches/ | ngspice testbenches and the residual trim search |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | layout/ | the Magic script that draws trim_core, and its plot |
-| doc/ | design review and design notes |
+| flow/ | the sequencer's OpenROAD flow script, constraints and report parser |
+| doc/ | datasheet, design review and design notes, and the script that draws the curves |
 | tests/ | tests of the project's own measurement code |
 
 ## Running
 
-The project needs the `signoff` command, the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), ngspice 45, xschem, Magic, Icarus Verilog and Python 3 with pytest. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in `signoff/pending`.
+The project needs the `signoff` command, the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), ngspice 45, xschem, Magic, KLayout, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, and Python 3 with pytest. `make plots` also needs matplotlib and KLayout's Python module. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in `signoff/pending`.
 
 Build the netlists, the sequencer and the drawn core, and run the tests:
 
