@@ -87,6 +87,17 @@ def readback_points(text):
     return points
 
 
+def finish(fig, axes, xlabel, ylabels, path):
+    """Label, grid and write one figure."""
+    axes[-1].set_xlabel(xlabel)
+    for axis, ylabel in zip(axes, ylabels):
+        axis.set_ylabel(ylabel)
+        axis.grid(True, alpha=0.3)
+    axes[0].legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(path, dpi=100)
+
+
 def plot_residual(runs, outdir):
     fig, axis = plt.subplots(figsize=FIGSIZE)
     for corner, logs in run_logs(runs, "residual", "command.log").items():
@@ -94,12 +105,7 @@ def plot_residual(runs, outdir):
             temps, offsets = zip(*points)
             style = "-" if sign > 0 else "--"
             axis.plot(temps, offsets, style, label=f"{corner}, {sign:+.0f} mV injected")
-    axis.set_xlabel("temperature (C)")
-    axis.set_ylabel("residual offset (mV)")
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(outdir / "residual_offset.png", dpi=100)
+    finish(fig, [axis], "temperature (C)", ["residual offset (mV)"], outdir / "residual_offset.png")
 
 
 def plot_loop(runs, outdir):
@@ -109,14 +115,7 @@ def plot_loop(runs, outdir):
         frequency = [row[0] for row in rows]
         gain.semilogx(frequency, [row[1] for row in rows], label=corner)
         phase.semilogx(frequency, [row[2] for row in rows], label=corner)
-    gain.set_ylabel("loop gain (dB)")
-    phase.set_ylabel("phase (deg)")
-    phase.set_xlabel("frequency (Hz)")
-    for axis in (gain, phase):
-        axis.grid(True, alpha=0.3)
-    gain.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(outdir / "loop_gain.png", dpi=100)
+    finish(fig, [gain, phase], "frequency (Hz)", ["loop gain (dB)", "phase (deg)"], outdir / "loop_gain.png")
 
 
 def plot_readback(runs, outdir):
@@ -129,12 +128,7 @@ def plot_readback(runs, outdir):
         axis.plot(shifted, errors, "o", markersize=3, label=f"{corner} ({len(logs)} runs)")
     axis.axhline(15, color="k", linewidth=0.8)
     axis.axhline(-15, color="k", linewidth=0.8)
-    axis.set_xlabel("floating-gate voltage (V)")
-    axis.set_ylabel("readback error (mV)")
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(outdir / "readback_error.png", dpi=100)
+    finish(fig, [axis], "floating-gate voltage (V)", ["readback error (mV)"], outdir / "readback_error.png")
 
 
 def main(runs, outdir):
