@@ -7,9 +7,9 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl layout plots test signoff crossings clean
+.PHONY: all netlists rtl layout model plots test signoff crossings record-retention record-injection clean
 
-all: netlists rtl layout
+all: netlists rtl layout model
 
 netlists: $(NETLISTS)
 
@@ -29,6 +29,13 @@ rtl: build/rtl/fg_check_seq_cosim
 build/rtl/fg_check_seq_cosim: rtl/fg_check_seq_cosim.sv rtl/fg_check_seq.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+# Compile the Verilog-A model for ngspice
+model: build/model/trimbuf.osdi
+
+build/model/trimbuf.osdi: model/trimbuf.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 # Draw trim_core with Magic and the kit's PCells
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
@@ -57,6 +64,13 @@ signoff: all
 # Run each block's shortest bench at the crossings of the ranges, outside CI
 crossings: all
 	signoff run crossings/crossings.toml | tee build/crossings.log
+
+# Records too long for CI, on the model: results go to doc/records
+record-retention: all
+	signoff sim signoff/trimbuf.toml record_retention --corner tt
+
+record-injection: all
+	signoff sim signoff/trimbuf.toml record_injection --corner tt
 
 clean:
 	rm -rf build spec

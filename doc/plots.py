@@ -52,6 +52,14 @@ def residual_curves(text):
     return curves
 
 
+def model_curves(text):
+    """Residual curves of the differential trim on the model, from model.py's log."""
+    sections = re.split(r"^(\w+) on the (model|transistors)$", text, flags=re.M)
+    model = "".join(sections[index + 2] for index in range(1, len(sections) - 2, 3)
+                    if sections[index].startswith("differential") and sections[index + 1] == "model")
+    return residual_curves(model)
+
+
 def loop_curve(text):
     """Frequency, gain (dB) and phase (deg) of the baseline loop gain."""
     rows = []
@@ -99,12 +107,19 @@ def finish(fig, axes, xlabel, ylabels, path):
 
 
 def plot_residual(runs, outdir):
-    fig, axis = plt.subplots(figsize=FIGSIZE)
-    for corner, logs in run_logs(runs, "residual", "command.log").items():
+    fig, axis = plt.subplots(figsize=(5.6, 4.2))
+    models = run_logs(runs, "model", "command.log")
+    for index, (corner, logs) in enumerate(run_logs(runs, "residual", "command.log").items()):
+        colour = f"C{index}"
         for sign, points in residual_curves(logs[0].read_text()).items():
             temps, offsets = zip(*points)
             style = "-" if sign > 0 else "--"
-            axis.plot(temps, offsets, style, label=f"{corner}, {sign:+.0f} mV injected")
+            axis.plot(temps, offsets, style, color=colour, label=f"{corner}, {sign:+.0f} mV injected")
+        if corner in models:
+            for sign, points in model_curves(models[corner][0].read_text()).items():
+                temps, offsets = zip(*points)
+                label = f"{corner}, model" if sign > 0 else None
+                axis.plot(temps, offsets, ":", color=colour, linewidth=2, label=label)
     finish(fig, [axis], "temperature (C)", ["residual offset (mV)"], outdir / "residual_offset.png")
 
 

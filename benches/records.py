@@ -1,0 +1,134 @@
+"""Long records of the trimmed amplifier on its fitted model."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model  # noqa: E402
+import modelfit  # noqa: E402
+import residual  # noqa: E402
+from trimsearch import SimulationError, worst_abs  # noqa: E402
+
+YEAR = 3.156e7
+RETENTION_YEARS = (1, 2, 5, 10)
+RETENTION_TEMP = 125.0
+INJECTIONS_MV = tuple(-20.0 + 2.5 * step for step in range(17))
+SIGNS = ((+1, "plus"), (-1, "minus"))
+
+
+def table(header, rows):
+    """An RST list-table."""
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header, *rows]:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def retention_control(dq, inject):
+    """Operating point at 125 C, then the leakage of ten years in a transient of ten seconds."""
+    lines = [f"alterparam dq={dq}", f"alterparam inject={inject}", "reset",
+             f"option temp = {RETENTION_TEMP}", "op", "let offset = v(out) - v(in)",
+             "echo aged 0 $&v(fg_a) $&v(fg_b) $&offset",
+             f"tran 0.01 {RETENTION_YEARS[-1]}", "let offset = v(out) - v(in)"]
+    for years in RETENTION_YEARS:
+        lines += [f"meas tran cell_a_{years} find v(fg_a) at={years}",
+                  f"meas tran cell_b_{years} find v(fg_b) at={years}",
+                  f"meas tran offset_{years} find offset at={years}",
+                  f"echo aged {years} $&cell_a_{years} $&cell_b_{years} $&offset_{years}"]
+    return "\n".join(lines)
+
+
+def retention(fitted):
+    """Residual from -40 to 125 C fresh and after ten years at 125 C, from the trim at 27 C."""
+    aged_rows = {}
+    curves = {}
+    for sign, tag in SIGNS:
+        inject = sign * fitted.conditions["inject_mv"] * 1e-3
+        spice = fitted.model(f"retention_{tag}")
+        dq, fresh = residual.trim_and_sweep(spice, fitted.model_body(), inject)
+
+        # Age both cells at 125 C, one simulated second a year
+        body = fitted.model_body().replace("dq={dq}", f"dq={{dq}} aging={YEAR}")
+        rows = modelfit.read_table(spice.run(f"age_{tag}", body, retention_control(dq, inject)), "aged", 4)
+        if len(rows) != len(RETENTION_YEARS) + 1:
+            raise SimulationError(f"retention {tag}: {len(rows)} of {len(RETENTION_YEARS) + 1} ages")
+        lost_fc = (rows[0][1] - rows[-1][1]) * fitted.params["cfg"] * 1e15
+        print(f"inject {inject * 1e3:+.1f} mV: {lost_fc:.2f} fC lost by each cell in "
+              f"{RETENTION_YEARS[-1]} years at {RETENTION_TEMP:.0f} C", flush=True)
+
+        # Sweep again with the charge that remains
+        aged = residual.sweep(spice, fitted.model_body(fitted.conditions["q0"] - lost_fc), dq, inject,
+                              f"aged_{tag}")
+        aged_rows[tag] = rows
+        curves[tag] = (fresh, aged)
+
+    ages = [[f"{rows_plus[0]:.0f}", f"{rows_plus[1]:.4f}", f"{rows_plus[2]:.4f}",
+             f"{rows_plus[3] * 1e3:+.3f}", f"{rows_minus[3] * 1e3:+.3f}"]
+            for rows_plus, rows_minus in zip(aged_rows["plus"], aged_rows["minus"])]
+    sweep = []
+    for index, (temperature, _) in enumerate(curves["plus"][0]):
+        cells = [f"{curves[tag][state][index][1] * 1e3:+.3f}" for tag in ("plus", "minus") for state in (0, 1)]
+        sweep.append([f"{temperature:.0f}", *cells])
+    worst = [f"{worst_abs(value for _, value in curves[tag][state]) * 1e3:+.3f}"
+             for tag in ("plus", "minus") for state in (0, 1)]
+    sweep.append(["worst", *worst])
+
+    text = ("Both cells are trimmed at 27 C for +15 mV and for -15 mV of injected offset. They then leak "
+            f"at {RETENTION_TEMP:.0f} C for {RETENTION_YEARS[-1]} years, by the model's integrated "
+            "Arrhenius law, and the residual is swept from -40 to 125 C with the charge that remains.\n\n"
+            f"Charge loss at {RETENTION_TEMP:.0f} C, with the cell voltages of the +15 mV trim:\n\n")
+    text += table(["years", "V(fg_a) (V)", "V(fg_b) (V)", "offset, +15 mV trim (mV)",
+                   "offset, -15 mV trim (mV)"], ages)
+    text += "\nResidual offset over temperature, fresh and after the charge loss:\n\n"
+    text += table(["temperature (C)", "+15 mV fresh (mV)", "+15 mV aged (mV)", "-15 mV fresh (mV)",
+                   "-15 mV aged (mV)"], sweep)
+    return text
+
+
+def injection(fitted):
+    """Trim and worst residual for injected offsets from -20 to +20 mV."""
+    rows = []
+    for inject_mv in INJECTIONS_MV:
+        spice = fitted.model(f"injection_{inject_mv:+.1f}")
+        dq, points = residual.trim_and_sweep(spice, fitted.model_body(), inject_mv * 1e-3)
+        values = dict(points)
+        worst = worst_abs(value for _, value in points)
+        rows.append([f"{inject_mv:+.1f}", f"{dq:.1f}", f"{values[-40.0] * 1e3:+.3f}",
+                     f"{values[125.0] * 1e3:+.3f}", f"{worst * 1e3:+.3f}"])
+    text = ("Each injected offset is trimmed at 27 C by the differential charge search, and the "
+            "residual is swept from -40 to 125 C.\n\n")
+    text += table(["injected (mV)", "trim dq (fC)", "residual at -40 C (mV)", "residual at 125 C (mV)",
+                   "worst residual (mV)"], rows)
+    return text
+
+
+RECORDS = {"retention": ("Retention", retention), "injection": ("Injected offset", injection)}
+
+
+def main():
+    name, folder = sys.argv[1], Path(sys.argv[2])
+    title, record = RECORDS[name]
+    corner = os.environ["SIGNOFF_CORNER"]
+    target = folder / f"{name}_{corner}.rst"
+    heading = f"{title} record, {corner} corner"
+    preamble = (f"{heading}\n{'=' * len(heading)}\n\n"
+                f"Generated by ``make record-{name}`` (benches/records.py). The figures come from the "
+                "Verilog-A model (model/trimbuf.va), fitted to block runs of the transistors at the "
+                f"{corner} corner, not from a transistor simulation.\n\n")
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        fitted = model.FittedModel(os.environ.get("SIGNOFF_DIR", f"build/records/{name}"))
+        body = record(fitted)
+    except (SimulationError, modelfit.FitError, KeyError, ValueError, OSError) as error:
+        target.write_text(preamble + f"The record failed: {error}\n")
+        print(f"records: {error}", file=sys.stderr)
+        sys.exit(1)
+    target.write_text(preamble + body)
+    print(f"wrote {target}")
+    print(f"simulations = {fitted.count}")
+
+
+if __name__ == "__main__":
+    main()
