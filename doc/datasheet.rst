@@ -227,6 +227,8 @@ The figures come from ``signoff run signoff/trimbuf.toml``. trim_core is simulat
      -
      - top
 
+The Verilog-A model (model/trimbuf.va) is fitted at each corner to block runs of the transistors, then trimmed and swept like them. Its residual offset from -40 to 125 C lies within 0.20 mV of the transistors' at tt, 0.25 mV at slow and 0.24 mV at fast, over both signs of a differential trim and a one-sided trim (model bench, against the 0.5 mV limit).
+
 The offset sigma and the supply current are specified at tt alone, and the unity-gain bandwidth at slow alone. The comparator trip error and the window decisions are the project's own rows, which carry the review's 10 mV trip budget.
 
 The sequencer's figures come from the same run: its self-checking Icarus bench and reset test on the RTL (no corner), and the kit's stock OpenROAD flow with slow and fast corners and a 5% derate, timed one corner at a time on the routed design.
@@ -262,7 +264,7 @@ The sequencer's figures come from the same run: its self-checking Icarus bench a
 Typical curves
 --------------
 
-Residual offset after trim against temperature, both injection signs, at tt, slow and fast (residual bench, extracted trim_core):
+Residual offset after trim against temperature, both injection signs, at tt, slow and fast (residual bench, extracted trim_core), with the model's curves dotted (model bench):
 
 .. image:: residual_offset.png
 
@@ -275,6 +277,11 @@ Readback error at 0.3, 0.9 and 1.5 V for both cells over 20 mismatch samples at 
 .. image:: readback_error.png
 
 ``make plots`` draws these from the folders that the last ``signoff run`` leaves in build/signoff/trimbuf/spec.
+
+Charge retention
+----------------
+
+Each cell loses about 10 mV in 10 years at 125 C by its Arrhenius leakage. The loss is common to both cells, but it lowers the shunt currents and so moves the offset: after 10 years the worst residual from -40 to 125 C rises from 0.43 to 0.86 mV at tt (model, ``make record-retention``, doc/records). For injected offsets from -20 to +20 mV the worst residual stays within 0.56 mV at tt (model, ``make record-injection``).
 
 Test mode
 ---------

@@ -250,3 +250,27 @@ The crossings table gives 67.2 mV/V of trim sensitivity with ff devices and wcs 
      - target met with the reach kept; the resistor here was ideal
 
 The spread comes from gm1, which in weak inversion follows the beta multiplier's current, and that current falls with a slow rppd and rises with fast devices. A degenerated shunt (gm near 1/R) tracks the bias resistor, so the ratio of shunt gm to gm1 holds much better, as the last attempt shows. It changes the trim cell and the drawn core, so it needs its own design review and a kit resistor (rhigh or rppd) with its temperature coefficient in the residual search, and it is not built yet. The row stays on the pending list with its best built figure, 67.2 mV/V.
+
+Thick-oxide slivers on the guard rings
+--------------------------------------
+The first drawn core used the kit's thick-oxide tap types (hvnsc, hvpsc) for its three guard rings, and KLayout's deck reported TGO.f (ThickGateOx narrower than 0.86 um) along every ring, because a 0.3 um ring carries its own thin strip of the marker. The rings now use the thin-oxide taps, which need no marker, and the devices keep the marker that their PCells draw.
+
+Two via3 cuts 0.07 um apart
+---------------------------
+Mtail's drains (2.38 um off the axis) and the pair's sources (2.65 um off it) both dropped a via3 onto the tail bus, 0.27 um apart, which broke V3.b. The two Metal4 stubs are now bridged on Metal4 and share one via3.
+
+Magic drew over its own last result
+-----------------------------------
+Run a second time in the same folder, the script's ``load trim_core`` read the cell saved by the first run, whose generated subcells no longer existed, and Magic wrote a broken GDS with only an I/O error in its log. ``make layout`` now empties build/layout first, the script saves no .mag, and the build fails on any error in Magic's log.
+
+Model: shunt law short of the drift
+-----------------------------------
+The first fit of the Verilog-A model's shunt law, with a constant slope factor and mobility reduction, left up to 4 % error in the differential shunt current over temperature, which put the model's residual 0.5 mV away from the transistors'. Temperature terms on the slope factor and the mobility reduction, a quadratic threshold term and a quadratic slope factor for the pair bring the difference to 0.20 mV at tt (model bench). The fitted pair slope factor, 2.75, shows that the pair runs in moderate rather than weak inversion at 6.5 uA a side.
+
+Model: a one-sided trim could not reach 15 mV downward
+-------------------------------------------------------
+The model bench also compares a one-sided trim, where only one cell moves. Lowering cell a alone turns its shunt off after about 8 mV, so the one-sided case now raises whichever cell must rise. On the transistors the one-sided residual is larger than the differential one (1.59 mV against 0.63 mV at tt, model bench), which is why the tester programs the trim differentially.
+
+Model: a ten-year transient held to second-long steps
+-----------------------------------------------------
+A real-time transient over ten years took 1.2 million points for every 3e6 s, because the follower's time constants hold the step to seconds. The model's instance parameter ``aging`` speeds the leakage up, so the retention record runs one simulated second for each year.

@@ -46,12 +46,15 @@ The datasheet, doc/datasheet.rst, gives every row with its typical and worst fig
 | start-up, 2 us and 200 us ramps | 50 us max | 1.74 worst (cold) | startup |
 | whole-macro transient at typical | 0 failed checks | 0 | top |
 | whole-macro transient at every corner | 0 failed checks | 0 at tt, slow, fast and cold | top |
+| model less transistors on residual offset, both signs | 0.5 mV max | 0.20 (tt), 0.25 (slow), 0.24 (fast) | model |
 | sequencer bench, RTL | 0 failures | 0 | logic |
 | unknown outputs after reset, RTL | 0 | 0 | logic |
 | slack at slow and fast, 5% derate | 0 ns min | 0.26 (slow), 0.11 (fast) | flow |
 | violations after detailed routing | 0 | 0 | flow |
 
-signoff/trim_core.toml signs off the drawn core alone: DRC, LVS and the unity-gain bandwidth at slow on its extraction (5.41 MHz). What is not met or not built yet stands in `signoff/pending`, which CI prints.
+Both configurations end in SIGNOFF PASS. signoff/trim_core.toml signs off the drawn core alone: DRC, LVS and the unity-gain bandwidth at slow on its extraction (5.41 MHz). The project's own items that are not met yet stand in `signoff/pending`, which CI prints: the trim sensitivity reaches 67 mV/V at the crossing of fast devices with slow passives, above the project's 60 mV/V target.
+
+The retention and injected-offset records, too long for CI, run on the model with `make record-retention` and `make record-injection` and write doc/records.
 
 ## Layout of the repository
 
@@ -60,7 +63,8 @@ signoff/trim_core.toml signs off the drawn core alone: DRC, LVS and the unity-ga
 | xschem/ | leaf cells, schematics and symbols |
 | spice/ | hand-written parents: trimbuf_amp (amplifier with both FG cells), trimbuf (analog macro) |
 | rtl/ | the sequencer and its d_cosim wrapper |
-| benches/ | ngspice testbenches and the residual trim search |
+| model/ | the Verilog-A model of the trimmed amplifier, compiled by OpenVAF |
+| benches/ | ngspice testbenches, the residual trim search, the model's fit bench and records, and the sequencer's Icarus bench |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | layout/ | the Magic script that draws trim_core, and its plot |
 | flow/ | the sequencer's OpenROAD flow script, constraints and report parser |
