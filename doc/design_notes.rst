@@ -125,7 +125,7 @@ With the comparators added to the readback bench, two of the 20 samples at fast 
 
 Crossings
 ---------
-``make crossings`` runs each block's shortest bench at three crossings of the specification's ranges (``crossings/crossings.toml``, schematic, no mismatch). Its rows are the locked limits where the specification has one, and the project's own design targets otherwise (at most 60 mV/V of trim sensitivity, at most 20 ns through a level shifter). The cold corner, slow devices at -40 C and 3.0 V, is one of the four corners of every CI run.
+``make crossings`` runs each block's shortest bench at three crossings of the specification's ranges (``crossings/crossings.toml``, no mismatch). The table is from its last run, with trim_core extracted from its drawn layout and the other blocks from their schematics. The first run, on the schematic core, differed by at most 0.8 deg and 0.3 dB. Its rows are the locked limits where the specification has one, and the project's own design targets otherwise (at most 60 mV/V of trim sensitivity, at most 20 ns through a level shifter). The cold corner, slow devices at -40 C and 3.0 V, is one of the four corners of every CI run.
 
 .. list-table::
    :header-rows: 1
@@ -143,17 +143,17 @@ Crossings
      - 38.4
      - 67.2 (target 60)
    * - DC gain (dB)
-     - 90.5
-     - 91.2
-     - 93.9
+     - 90.2
+     - 91.0
+     - 93.6
    * - unity-gain bandwidth (MHz)
-     - 8.16
-     - 7.93
+     - 8.14
+     - 7.92
      - 5.87
    * - phase margin (deg)
-     - 69.7
-     - 70.0
-     - 71.2
+     - 69.0
+     - 69.2
+     - 70.7
    * - start-up (us)
      - 0.81
      - 0.36
