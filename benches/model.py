@@ -91,8 +91,7 @@ def shunt_control(drains):
 
 def measure(spice, conditions, corner_temp):
     """Block runs of the transistors at this corner."""
-    params = f".param vdd={conditions['vdd']} vcm={conditions['vcm']} q0={conditions['q0']}"
-    text = spice.run("probe", params + PROBE, probe_control(corner_temp))
+    text = spice.run("probe", residual.circuit(conditions, PROBE), probe_control(corner_temp))
     probe = modelfit.read_table(text, "probe", 4)
     moved = [modelfit.read_table(text, name, 2) for name in ("plus", "minus")]
     loop = modelfit.read_table(text, "loop", 2)
@@ -212,9 +211,8 @@ class FittedModel:
         return self.transistors(tag) if label == "transistors" else self.model(tag)
 
     def model_body(self, q0=None):
-        conditions = self.conditions
-        charge = conditions["q0"] if q0 is None else q0
-        return f".param vdd={conditions['vdd']} vcm={conditions['vcm']} q0={charge}" + MODEL_FOLLOWER
+        charge = self.conditions["q0"] if q0 is None else q0
+        return residual.circuit({**self.conditions, "q0": charge}, MODEL_FOLLOWER)
 
     @property
     def count(self):

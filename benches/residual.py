@@ -34,9 +34,9 @@ def settings():
     }
 
 
-def circuit(conditions):
+def circuit(conditions, follower=FOLLOWER):
     params = f".param vdd={conditions['vdd']} vcm={conditions['vcm']} q0={conditions['q0']}"
-    return params + FOLLOWER
+    return params + follower
 
 
 def operating_points(temperatures):
