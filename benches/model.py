@@ -155,6 +155,8 @@ def compare(make_spice, bodies, conditions):
             tag = f"{case}_{'plus' if sign > 0 else 'minus'}"
             curves = {}
             for label, body in bodies.items():
+                if body.count("q0={q0}") != 1:
+                    raise SimulationError(f"{label}: the follower deck has no single q0={{q0}} to set")
                 print(f"{tag} on the {label}", flush=True)
                 spice = make_spice(label, tag)
                 _, curves[label] = residual.trim_and_sweep(spice, body.replace("q0={q0}", charge), inject)
