@@ -6,7 +6,7 @@ vsupply vdd 0 {vdd}
 xbias vdd 0 vdd vbp vbn bias_gen
 vcm inp 0 {vcm}
 vprobe inm out dc 0 ac 1
-xamp vdd 0 inp inm out fg_a fg_b 0 vbp trimbuf_amp q0={q0} dq={dq}
+xamp vdd 0 inp inm out fg_a fg_b 0 vbp 0 vdd 0 0 trimbuf_amp q0={q0} dq={dq}
 cload out 0 2p
 .control
 set num_threads=1

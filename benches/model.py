@@ -25,10 +25,11 @@ PROBE = """
 .param dq=0 inject=0
 vsupply vdd 0 {vdd}
 vcm in 0 {vcm}
-vinject inp in {inject}
+vinject source in {inject}
+rsource source inp 1k
 xbias vdd 0 vdd vbp vbn bias_gen
 vprobe inm out dc 0 ac 1
-xamp vdd 0 inp inm out fg_a fg_b 0 vbp trimbuf_amp q0={q0} dq={dq}
+xamp vdd 0 inp inm out fg_a fg_b 0 vbp 0 vdd 0 0 trimbuf_amp q0={q0} dq={dq}
 itest 0 xamp.out1 dc 0
 cload out 0 2p
 xtail_copy tail_copy vbp vdd vdd sg13_hv_pmos w=24u l=2u ng=2
@@ -51,7 +52,8 @@ MODEL_FOLLOWER = """
 .param dq=0 inject=0
 vsupply vdd 0 {vdd}
 vcm in 0 {vcm}
-vinject inp in {inject}
+vinject source in {inject}
+rsource source inp 1k
 xamp vdd 0 inp out out fg_a fg_b 0 trimbuf_model q0={q0} dq={dq}
 cload out 0 2p
 """

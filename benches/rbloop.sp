@@ -24,8 +24,8 @@ vcg_a cg_a 0 dc 0 ac 1
 vcg_b cg_b 0 dc 0
 xcap_a fg_a cg_a cap_cmim w=30u l=30u
 xcap_b fg_b cg_b cap_cmim w=30u l=30u
-xstore_a fg_a cg_a 0 fg_store q={fg_level*1450}
-xstore_b fg_b cg_b 0 fg_store q={0.9*1450}
+xstore_a fg_a cg_a 0 0 fg_store q={fg_level*1450}
+xstore_b fg_b cg_b 0 0 fg_store q={0.9*1450}
 xshunt_a 0 fg_a 0 0 sg13_hv_nmos w=1u l=4u ng=1
 xrep_a 0 fg_a 0 0 sg13_hv_nmos w=1u l=4u ng=1
 xshunt_b 0 fg_b 0 0 sg13_hv_nmos w=1u l=4u ng=1

@@ -38,8 +38,8 @@ rsel_b_n sel_b_n_src sel_b_n 1k
 * Load each FG net as in the macro
 xcap_a fg_a 0 cap_cmim w=30u l=30u
 xcap_b fg_b 0 cap_cmim w=30u l=30u
-xstore_a fg_a 0 0 fg_store q={fg_a_level * 1450}
-xstore_b fg_b 0 0 fg_store q={fg_b_level * 1450}
+xstore_a fg_a 0 0 0 fg_store q={fg_a_level * 1450}
+xstore_b fg_b 0 0 0 fg_store q={fg_b_level * 1450}
 xshunt_a 0 fg_a 0 0 sg13_hv_nmos w=1u l=5u ng=1
 xrep_a 0 fg_a 0 0 sg13_hv_nmos w=1u l=5u ng=1
 xshunt_b 0 fg_b 0 0 sg13_hv_nmos w=1u l=5u ng=1

@@ -14,12 +14,14 @@ TEMPERATURES = tuple(range(-40, 126, 15))
 ROOT = Path(__file__).resolve().parent.parent
 
 FOLLOWER = """
-.param dq=0 inject=0
+.param dq=0 inject=0 age=0 loss_ratio=1 raise_a=0 raise_b=0
 vsupply vdd 0 {vdd}
 vcm in 0 {vcm}
-vinject inp in {inject}
+vinject source in {inject}
+rsource source inp 1k
 xbias vdd 0 vdd vbp vbn bias_gen
-xamp vdd 0 inp out out fg_a fg_b 0 vbp trimbuf_amp q0={q0} dq={dq}
+xamp vdd 0 inp out out fg_a fg_b 0 vbp 0 vdd 0 0 trimbuf_amp q0={q0} dq={dq}
++ age={age} loss_ratio={loss_ratio} raise_a={raise_a} raise_b={raise_b}
 cload out 0 2p
 """
 

@@ -16,6 +16,13 @@ xbuffer_a sel_a sel_a_drive vddd 0 sg13g2_buf_1
 vsel_b sel_b_drive 0 0
 xbuffer_b sel_b sel_b_drive vddd 0 sg13g2_buf_1
 
+* Recalibration idle
+vidle idle_drive 0 0
+xbuffer_cal cal idle_drive vddd 0 sg13g2_buf_1
+xbuffer_open open idle_drive vddd 0 sg13g2_buf_1
+xbuffer_pulse_a pulse_a idle_drive vddd 0 sg13g2_buf_1
+xbuffer_pulse_b pulse_b idle_drive vddd 0 sg13g2_buf_1
+
 * Follower at the common mode, trim at the top of cell a's window
 vcm in 0 {vcm}
 rsource in inp 1k
@@ -27,10 +34,14 @@ vth_lo vth_lo 0 0.5
 cpin rb_out 0 10p
 rpin rb_out 0 10meg
 
-xmacro vdd 0 vddd inp out out 0 rb_out vth_hi vth_lo test_en sel_a sel_b cmp_hi cmp_lo trimbuf
+xmacro vdd 0 vddd inp out out 0 rb_out vth_hi vth_lo tun_a tun_b test_en sel_a sel_b cmp_hi cmp_lo
++ cal open pulse_a pulse_b cmp_cal trimbuf
 + q0={q0} dq={dq}
 ccmp_hi cmp_hi 0 5f
 ccmp_lo cmp_lo 0 5f
+ccmp_cal cmp_cal 0 5f
+ctun_a tun_a 0 1p
+ctun_b tun_b 0 1p
 
 .control
 set num_threads=1

@@ -7,7 +7,7 @@ vsupply vdd 0 {vdd}
 xbias vdd 0 vdd vbp vbn bias_gen
 vcm in 0 {vcm}
 rsource in inp 1k
-xamp vdd 0 inp out out fg_a fg_b 0 vbp trimbuf_amp q0={q0} dq={dq}
+xamp vdd 0 inp out out fg_a fg_b 0 vbp 0 vdd 0 0 trimbuf_amp q0={q0} dq={dq}
 cload out 0 2p
 
 .control

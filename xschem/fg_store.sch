@@ -4,17 +4,28 @@ K {}
 V {}
 S {}
 E {}
-T {Stored charge of one floating gate (bench model). The hold acts in the operating point only,
-where it sets V(fg) = V(cg) + (q - I_leak(T) * age) / cfg through 1 GOhm. A bench that ramps its
-supplies can hold on through 1 MOhm until time = release (1.4 us against the FG capacitance).
-Then the gate floats and keeps its charge. q in fC, age in years, release in seconds.
-I_leak = 4.59e-23 A at 125 C, so that 1.45 pF loses 10 mV in 10 years (after the AFG
-dissertation, section 1.5.3, charge retention). Arrhenius with an assumed 1.1 eV
-(12765 K), an assumption of this model, not a measured figure.} -200 -260 0 0 0.25 0.25 {}
-C {devices/iopin.sym} -200 -120 0 0 {name=p1 lab=fg}
-C {devices/iopin.sym} -200 -80 0 0 {name=p2 lab=cg}
-C {devices/iopin.sym} -200 -40 0 0 {name=p3 lab=vss}
-C {devices/bsource.sym} 0 -60 0 0 {name=Bhold VAR=I
-FUNC="'(1e-9 + 1e-6 * (time > 0)) * (V(fg) - V(cg) - (q * 1e-15 - 4.59e-23 * exp(-12765 * (1 / (temper + 273.15) - 1 / 398.15)) * age * 3.156e7) / cfg) * (time <= release)'"}
-C {devices/lab_pin.sym} 0 -90 0 0 {name=l1 lab=fg}
-C {devices/lab_pin.sym} 0 -30 0 0 {name=l2 lab=vss}
+T {Stored charge of one floating gate, and its tunnelling junction (bench model).
+The hold acts in the operating point only, where it sets V(fg) = V(cg) + (q - q_lost) / cfg
+through 1 GOhm. A bench that ramps its supplies can hold on through 1 MOhm until
+time = release (1.4 us against the FG capacitance). Then the gate floats and keeps its charge.
+q in fC, age in years spent at age_temp (C), release in seconds, tun_rate in fC/us.} -200 -360 0 0 0.25 0.25 {}
+T {Charge lost: q_lost = 180 fC x loss_ratio x (age x AF / 10)^0.55, AF = exp(-12765 K x (1/T - 1/398.15 K)).
+The law is fitted to the AFG dissertation's storage sizes (section 3.1, Charge loss), 11,934 um2
+for 10 mV in 10 years and 864 um2 for 10 mV in one month, which give about 13 fC in the first
+month and 180 fC in 10 years at 125 C, whatever the plate area. loss_ratio sets the difference
+between cells (section 3.2). AF is an assumed 1.1 eV activation, not a measured figure.} -200 -240 0 0 0.2 0.2 {}
+T {Tunnelling junction and its high-voltage driver: neither is in the kit, so this source stands
+for both (the AFG dissertation, section 3.5, Tunnelling). While tun is above 1.5 V it adds
+positive charge at tun_rate, 5 fC/us by default, 2 fC for a 400 ns pulse.} -200 -130 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -200 -40 0 0 {name=p1 lab=fg}
+C {devices/iopin.sym} -200 0 0 0 {name=p2 lab=cg}
+C {devices/iopin.sym} -200 40 0 0 {name=p3 lab=vss}
+C {devices/ipin.sym} -200 80 0 0 {name=p4 lab=tun}
+C {devices/bsource.sym} 0 40 0 0 {name=Bhold VAR=I
+FUNC="'(1e-9 + 1e-6 * (time > 0)) * (V(fg) - V(cg) - (q - 180 * loss_ratio * pwr(age * exp(-12765 * (1 / (age_temp + 273.15) - 1 / 398.15)) / 10, 0.55)) * 1e-15 / cfg) * (time <= release)'"}
+C {devices/lab_pin.sym} 0 10 0 0 {name=l1 lab=fg}
+C {devices/lab_pin.sym} 0 70 0 0 {name=l2 lab=vss}
+C {devices/bsource.sym} 160 40 0 0 {name=Btun VAR=I
+FUNC="'-tun_rate * 1e-9 * 0.5 * (1 + tanh((V(tun, vss) - 1.5) / 0.02)) * (time > 0)'"}
+C {devices/lab_pin.sym} 160 10 0 0 {name=l3 lab=fg}
+C {devices/lab_pin.sym} 160 70 0 0 {name=l4 lab=vss}
