@@ -10,22 +10,40 @@ module fg_check_seq (
     input  logic [1:0] sel_req,
     input  logic       cmp_hi,
     input  logic       cmp_lo,
+    input  logic       cal_req,
+    input  logic       cmp_cal,
     output logic       sel_a,
     output logic       sel_b,
     output logic       done,
     output logic       pass,
     output logic       fail_a,
-    output logic       fail_b
+    output logic       fail_b,
+    output logic       cal,
+    output logic       open,
+    output logic       tun_a,
+    output logic       tun_b,
+    output logic       cal_done,
+    output logic       cal_fail
 );
 
   localparam int unsigned SETTLE_A_CYCLES = 128;
   localparam int unsigned SETTLE_B_CYCLES = 64;
+  localparam int unsigned CLOSED_CYCLES = 32;
+  localparam int unsigned OPEN_CYCLES = 64;
+  localparam int unsigned PULSE_CYCLES = 4;
+  localparam int unsigned MAX_PULSES = 255;
 
   typedef enum logic [1:0] {
     IDLE,
     CHECK_A,
     CHECK_B
   } state_t;
+
+  typedef enum logic [1:0] {
+    CAL_IDLE,
+    CAL_CLOSED,
+    CAL_OPEN
+  } cal_state_t;
 
   // Release reset synchronously
   logic reset_meta, reset_done;
@@ -43,7 +61,7 @@ module fg_check_seq (
   wire areset_n = reset_done;
 
   // Synchronise tester and comparator inputs
-  logic [1:0] test_sync, hi_sync, lo_sync;
+  logic [1:0] test_sync, hi_sync, lo_sync, cal_cmp_sync;
   logic [1:0] req_meta, req_sync, req_last;
 
   always_ff @(posedge clk or negedge areset_n) begin
@@ -51,6 +69,7 @@ module fg_check_seq (
       test_sync <= '0;
       hi_sync   <= '0;
       lo_sync   <= '0;
+      cal_cmp_sync <= '0;
       req_meta  <= '0;
       req_sync  <= '0;
       req_last  <= '0;
@@ -58,6 +77,7 @@ module fg_check_seq (
       test_sync <= {test_sync[0], test_en};
       hi_sync   <= {hi_sync[0], cmp_hi};
       lo_sync   <= {lo_sync[0], cmp_lo};
+      cal_cmp_sync <= {cal_cmp_sync[0], cmp_cal};
       req_meta  <= sel_req;
       req_sync  <= req_meta;
       req_last  <= req_sync;
@@ -66,6 +86,7 @@ module fg_check_seq (
 
   wire test_on   = test_sync[1];
   wire in_window = lo_sync[1] & ~hi_sync[1];
+  wire out_above = cal_cmp_sync[1];
 
   // Detect the START edge
   // The stages reset high, so a START already high at reset release is not an edge.
@@ -78,6 +99,17 @@ module fg_check_seq (
 
   wire start_edge = start_sync[1] & ~start_sync[2];
 
+  // Detect the CAL_REQ edge
+  // The stages reset high as START's do, so a CAL_REQ held across a reset starts nothing.
+  logic [2:0] cal_req_sync;
+
+  always_ff @(posedge clk or negedge areset_n) begin
+    if (!areset_n) cal_req_sync <= '1;
+    else cal_req_sync <= {cal_req_sync[1:0], cal_req};
+  end
+
+  wire cal_req_edge = cal_req_sync[1] & ~cal_req_sync[2];
+
   // Decode SEL_REQ once both bits agree for two cycles
   // The bits can cross the synchroniser a cycle apart, and 00 to 11 would pass through 10.
   logic want_b_idle;
@@ -88,7 +120,9 @@ module fg_check_seq (
   end
 
   // Sequence one pass
-  // A START edge during a pass, or while test mode is off, is dropped and not held for later.
+  // A START edge during a pass, during a recalibration pass, or while test
+  // mode is off, is dropped and not held for later.
+  cal_state_t  cal_state;
   state_t      state;
   logic [6:0]  count;
   logic        a_on, b_on;
@@ -118,7 +152,7 @@ module fg_check_seq (
     end else begin
       case (state)
         IDLE: begin
-          if (start_edge) begin
+          if (start_edge && cal_state == CAL_IDLE) begin
             state    <= CHECK_A;
             count    <= '0;
             done_q   <= 1'b0;
@@ -157,6 +191,103 @@ module fg_check_seq (
         end
 
         default: state <= IDLE;
+      endcase
+    end
+  end
+
+  // Recalibrate the follower
+  // An OUT above INP at the first decision means a positive offset, which
+  // cell a's pulses lower, so every later pulse goes to cell a, and to cell
+  // b otherwise. Test mode aborts a pass and sets CAL_FAIL, which only the
+  // next accepted CAL_REQ edge or a reset clears.
+  logic [5:0] phase_count;
+  logic [7:0] pulses;
+  logic       first_decision;
+  logic       start_above;
+  logic       cal_q, open_q, tun_a_q, tun_b_q;
+  logic       cal_done_q, cal_fail_q;
+
+  always_ff @(posedge clk or negedge areset_n) begin
+    if (!areset_n) begin
+      cal_state      <= CAL_IDLE;
+      phase_count    <= '0;
+      pulses         <= '0;
+      first_decision <= 1'b0;
+      start_above    <= 1'b0;
+      cal_q          <= 1'b0;
+      open_q         <= 1'b0;
+      tun_a_q        <= 1'b0;
+      tun_b_q        <= 1'b0;
+      cal_done_q     <= 1'b0;
+      cal_fail_q     <= 1'b0;
+    end else if (test_on && cal_state != CAL_IDLE) begin
+      cal_state  <= CAL_IDLE;
+      cal_q      <= 1'b0;
+      open_q     <= 1'b0;
+      tun_a_q    <= 1'b0;
+      tun_b_q    <= 1'b0;
+      cal_fail_q <= 1'b1;
+    end else begin
+      case (cal_state)
+        CAL_IDLE: begin
+          if (cal_req_edge && !test_on) begin
+            cal_state      <= CAL_CLOSED;
+            phase_count    <= '0;
+            pulses         <= '0;
+            first_decision <= 1'b1;
+            cal_q          <= 1'b1;
+            cal_done_q     <= 1'b0;
+            cal_fail_q     <= 1'b0;
+          end
+        end
+
+        // Settle as a follower, pulsing for the first cycles
+        CAL_CLOSED: begin
+          if (phase_count == 6'(PULSE_CYCLES - 1)) begin
+            tun_a_q <= 1'b0;
+            tun_b_q <= 1'b0;
+          end
+          if (phase_count == 6'(CLOSED_CYCLES - 1)) begin
+            phase_count <= '0;
+            open_q      <= 1'b1;
+            cal_state   <= CAL_OPEN;
+          end else begin
+            phase_count <= phase_count + 6'd1;
+          end
+        end
+
+        // Integrate open-loop, then decide on the edge that closes the follower
+        CAL_OPEN: begin
+          if (phase_count == 6'(OPEN_CYCLES - 1)) begin
+            phase_count <= '0;
+            open_q      <= 1'b0;
+            if (first_decision) begin
+              first_decision <= 1'b0;
+              start_above    <= out_above;
+              tun_a_q        <= out_above;
+              tun_b_q        <= ~out_above;
+              pulses         <= 8'd1;
+              cal_state      <= CAL_CLOSED;
+            end else if (out_above != start_above) begin
+              cal_q      <= 1'b0;
+              cal_done_q <= 1'b1;
+              cal_state  <= CAL_IDLE;
+            end else if (pulses == 8'(MAX_PULSES)) begin
+              cal_q      <= 1'b0;
+              cal_fail_q <= 1'b1;
+              cal_state  <= CAL_IDLE;
+            end else begin
+              tun_a_q   <= start_above;
+              tun_b_q   <= ~start_above;
+              pulses    <= pulses + 8'd1;
+              cal_state <= CAL_CLOSED;
+            end
+          end else begin
+            phase_count <= phase_count + 6'd1;
+          end
+        end
+
+        default: cal_state <= CAL_IDLE;
       endcase
     end
   end
@@ -201,5 +332,17 @@ module fg_check_seq (
   assign pass   = enable & pass_q;
   assign fail_a = enable & fail_a_q;
   assign fail_b = enable & fail_b_q;
+
+  // Gate the recalibration outputs
+  // TEST_EN high or RST_N low drops the switch, the comparator and the pulses
+  // at once. CAL_DONE and CAL_FAIL stay visible in test mode.
+  wire cal_enable = ~test_en & rst_n;
+
+  assign cal      = cal_enable & cal_q;
+  assign open     = cal_enable & open_q;
+  assign tun_a    = cal_enable & tun_a_q;
+  assign tun_b    = cal_enable & tun_b_q;
+  assign cal_done = rst_n & cal_done_q;
+  assign cal_fail = rst_n & cal_fail_q;
 
 endmodule

@@ -3,24 +3,32 @@
 `timescale 1ns / 1ps
 
 module fg_check_seq_cosim (
-    input  logic [7:0] din,
-    output logic [5:0] dout
+    input  logic [9:0]  din,
+    output logic [11:0] dout
 );
 
   fg_check_seq sequencer (
-      .clk    (din[7]),
-      .rst_n  (din[6]),
-      .test_en(din[5]),
-      .start  (din[4]),
-      .sel_req(din[3:2]),
-      .cmp_hi (din[1]),
-      .cmp_lo (din[0]),
-      .sel_a  (dout[5]),
-      .sel_b  (dout[4]),
-      .done   (dout[3]),
-      .pass   (dout[2]),
-      .fail_a (dout[1]),
-      .fail_b (dout[0])
+      .clk     (din[9]),
+      .rst_n   (din[8]),
+      .test_en (din[7]),
+      .start   (din[6]),
+      .sel_req (din[5:4]),
+      .cmp_hi  (din[3]),
+      .cmp_lo  (din[2]),
+      .cal_req (din[1]),
+      .cmp_cal (din[0]),
+      .sel_a   (dout[11]),
+      .sel_b   (dout[10]),
+      .done    (dout[9]),
+      .pass    (dout[8]),
+      .fail_a  (dout[7]),
+      .fail_b  (dout[6]),
+      .cal     (dout[5]),
+      .open    (dout[4]),
+      .tun_a   (dout[3]),
+      .tun_b   (dout[2]),
+      .cal_done(dout[1]),
+      .cal_fail(dout[0])
   );
 
 endmodule

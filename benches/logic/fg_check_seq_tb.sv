@@ -24,7 +24,10 @@ module fg_check_seq_tb;
   logic start = 1'b0;
   logic [1:0] sel_req = 2'b00;
   logic cmp_hi, cmp_lo;
+  logic cal_req = 1'b0;
+  logic cmp_cal;
   logic sel_a, sel_b, done, pass, fail_a, fail_b;
+  logic cal, open, tun_a, tun_b, cal_done, cal_fail;
   real fg_a = 0.9;
   real fg_b = 0.9;
   real vth_lo = 0.8;
@@ -39,12 +42,20 @@ module fg_check_seq_tb;
       .sel_req(sel_req),
       .cmp_hi (cmp_hi),
       .cmp_lo (cmp_lo),
+      .cal_req(cal_req),
+      .cmp_cal(cmp_cal),
       .sel_a  (sel_a),
       .sel_b  (sel_b),
       .done   (done),
       .pass   (pass),
       .fail_a (fail_a),
-      .fail_b (fail_b)
+      .fail_b (fail_b),
+      .cal    (cal),
+      .open   (open),
+      .tun_a  (tun_a),
+      .tun_b  (tun_b),
+      .cal_done(cal_done),
+      .cal_fail(cal_fail)
   );
 
   analog_model analog (
@@ -59,6 +70,8 @@ module fg_check_seq_tb;
       .cmp_hi (cmp_hi),
       .cmp_lo (cmp_lo)
   );
+
+  assign cmp_cal = 1'b0;
 
   // 10 MHz clock, rising edges at 50 ns + k x 100 ns
   always #50 clk = ~clk;
