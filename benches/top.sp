@@ -19,12 +19,14 @@ vtest test_src 0 pwl(0 0 55u 0 55.005u {vddd} 102u {vddd} 102.005u 0)
 vstart start_src 0 pwl(0 0 57u 0 57.005u {vddd} 60u {vddd} 60.005u 0 80u 0 80.005u {vddd} 83u {vddd} 83.005u 0)
 vreq1 req1_src 0 0
 vreq0 req0_src 0 0
+vcal_req cal_req_src 0 0
 rclk clk_src clk 1k
 rrst rst_src rst_n 1k
 rtest test_src test_en 1k
 rstart start_src start 1k
 rreq1 req1_src sel_req1 1k
 rreq0 req0_src sel_req0 1k
+rcal_req cal_req_src cal_req 1k
 
 * Tester thresholds, moved off cell b for the second pass
 vlo lo_src 0 pwl(0 {window_lo} 78u {window_lo} 78.1u {forced_lo})
@@ -39,11 +41,13 @@ rin in_src inp 1k
 * Macro as a follower into 2 pF, test pin into the tester
 * The cells are held at the ends of the trim window until 20 us, as a tester programs them
 * with the macro powered. Released from the start, they would settle about 30 mV higher.
-xmacro vdd 0 vddd inp out out 0 rb_out vth_hi vth_lo test_en_int sel_a sel_b cmp_hi cmp_lo trimbuf
-+ q0={q0} dq={dq} release=20u
+xmacro vdd 0 vddd inp out out 0 rb_out vth_hi vth_lo tun_a tun_b test_en_int sel_a sel_b cmp_hi cmp_lo
++ cal open pulse_a pulse_b cmp_cal trimbuf q0={q0} dq={dq} release=20u
 cload out 0 2p
 cpin rb_out 0 10p
 rpin rb_out 0 10meg
+ctun_a tun_a 0 1p
+ctun_b tun_b 0 1p
 
 * Input cells and bridges into the sequencer
 xin_clk clk_b clk vddd 0 sg13g2_buf_1
@@ -54,17 +58,22 @@ xin_req1 req1_b sel_req1 vddd 0 sg13g2_buf_1
 xin_req0 req0_b sel_req0 vddd 0 sg13g2_buf_1
 xin_hi hi_b cmp_hi vddd 0 sg13g2_buf_1
 xin_lo lo_b cmp_lo vddd 0 sg13g2_buf_1
+xin_cal_req cal_req_b cal_req vddd 0 sg13g2_buf_1
+xin_cmp_cal cmp_cal_b cmp_cal vddd 0 sg13g2_buf_1
 xin_test_int test_en_int test_en vddd 0 sg13g2_buf_1
-ain [clk_b rst_b test_b start_b req1_b req0_b hi_b lo_b] [d_clk d_rst d_test d_start d_req1 d_req0 d_hi d_lo] to_logic
+ain [clk_b rst_b test_b start_b req1_b req0_b hi_b lo_b cal_req_b cmp_cal_b]
++ [d_clk d_rst d_test d_start d_req1 d_req0 d_hi d_lo d_cal_req d_cmp_cal] to_logic
 * One threshold, since a band between in_low and in_high reaches the Verilog as x and clocks twice
 .model to_logic adc_bridge in_low={0.5*vddd} in_high={0.5*vddd}
 
 * Sequencer RTL, first node to the top bit of each vector
-aseq [d_clk d_rst d_test d_start d_req1 d_req0 d_hi d_lo] [q_sel_a q_sel_b q_done q_pass q_fail_a q_fail_b] sequencer
+aseq [d_clk d_rst d_test d_start d_req1 d_req0 d_hi d_lo d_cal_req d_cmp_cal]
++ [q_sel_a q_sel_b q_done q_pass q_fail_a q_fail_b q_cal q_open q_tun_a q_tun_b q_cal_done q_cal_fail] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/fg_check_seq_cosim"]
 
 * Bridges and output cells back to the analog
-aout [q_sel_a q_sel_b q_done q_pass q_fail_a q_fail_b] [sel_a_d sel_b_d done_d pass_d fail_a_d fail_b_d] to_analog
+aout [q_sel_a q_sel_b q_done q_pass q_fail_a q_fail_b q_cal q_open q_tun_a q_tun_b q_cal_done q_cal_fail]
++ [sel_a_d sel_b_d done_d pass_d fail_a_d fail_b_d cal_d open_d pulse_a_d pulse_b_d cal_done_d cal_fail_d] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n
 xout_sel_a sel_a sel_a_d vddd 0 sg13g2_buf_1
 xout_sel_b sel_b sel_b_d vddd 0 sg13g2_buf_1
@@ -72,16 +81,24 @@ xout_done done done_d vddd 0 sg13g2_buf_1
 xout_pass pass pass_d vddd 0 sg13g2_buf_1
 xout_fail_a fail_a fail_a_d vddd 0 sg13g2_buf_1
 xout_fail_b fail_b fail_b_d vddd 0 sg13g2_buf_1
+xout_cal cal cal_d vddd 0 sg13g2_buf_1
+xout_open open open_d vddd 0 sg13g2_buf_1
+xout_pulse_a pulse_a pulse_a_d vddd 0 sg13g2_buf_1
+xout_pulse_b pulse_b pulse_b_d vddd 0 sg13g2_buf_1
+xout_cal_done cal_done cal_done_d vddd 0 sg13g2_buf_1
+xout_cal_fail cal_fail cal_fail_d vddd 0 sg13g2_buf_1
 
 * Pad loads on the tester outputs
 cdone done 0 1p
 cpass pass 0 1p
 cfail_a fail_a 0 1p
 cfail_b fail_b 0 1p
+ccal_done cal_done 0 1p
+ccal_fail cal_fail 0 1p
 
 .control
 set num_threads=1
-save vdd vddd in_src inp out rb_out cmp_hi cmp_lo sel_a sel_b done pass fail_a fail_b xmacro.fg_a xmacro.fg_b vsupply#branch
+save vdd vddd in_src inp out rb_out cmp_hi cmp_lo sel_a sel_b done pass fail_a fail_b xmacro.fg_a xmacro.fg_b vsupply#branch cal open cal_done cal_fail
 tran 10n 135u
 let offset = v(out) - v(in_src)
 meas tran vddd_final find v(vddd) at=50u
@@ -98,6 +115,13 @@ let job_errors = job_errors + (bias_error_pct gt 5)
 meas tran cmp_hi_idle find v(cmp_hi) at=50u
 meas tran cmp_lo_idle find v(cmp_lo) at=50u
 let job_errors = job_errors + (cmp_hi_idle gt 0.1 * vddd_final) + (cmp_lo_idle gt 0.1 * vddd_final)
+
+* Check that recalibration stays idle with CAL_REQ low
+meas tran cal_max max v(cal) from=5u to=134u
+meas tran open_max max v(open) from=5u to=134u
+meas tran cal_done_end find v(cal_done) at=134u
+meas tran cal_fail_end find v(cal_fail) at=134u
+let job_errors = job_errors + (cal_max gt half) + (open_max gt half) + (cal_done_end gt half) + (cal_fail_end gt half)
 
 * Hold the FG voltages and the offset before test mode
 meas tran fg_a_held avg v(xmacro.fg_a) from=50u to=54u

@@ -34,8 +34,9 @@ xreadback vdd vss en en_n sel_a_hv sel_a_n sel_b_hv sel_b_n fg_a fg_b rb_out vbp
 xcmp_hi vdd vss vddd en vbp rb_out vth_hi cmp_hi window_cmp
 xcmp_lo vdd vss vddd en vbp rb_out vth_lo cmp_lo window_cmp
 
-* Recalibration comparator, OUT against INP
-* Its small pair keeps the gate load on OUT low while it is off, and its trip error
-* divides by the open-loop gain of the pass at the input.
-xcmp_cal vdd vss vddd cal_hv vbp out inp cmp_cal window_cmp w_pair=2.5u
+* Recalibration comparator, high while OUT is below INP
+* cmp_cal high asks for cell a to rise, which moves the offset up. Its small pair keeps the
+* gate load on OUT low while it is off, and its trip error divides by the open-loop gain of
+* the pass at the input.
+xcmp_cal vdd vss vddd cal_hv vbp inp out cmp_cal window_cmp w_pair=2.5u
 .ends

@@ -1,0 +1,288 @@
+Recalibration pass of the whole macro
+.include $ROOT/spice/trimbuf_amp.spice
+.include $ROOT/spice/trimbuf.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param q0=1276 dq=0 raise_b=0 age=0 tun_rate=5 offset_current=0
+.param clock_cycles=1300 step_time=135u target_steps=9.5
+
+* Bench settings, read back in the control section as resistances
+rsetting_rate setting_rate 0 {tun_rate}
+rsetting_target setting_target 0 {target_steps}
+
+* Supplies
+vsupply vdd 0 {vdd}
+vlogic vddd 0 {vddd}
+
+* Input at 1.0 V, then a 50 mV step once the pass is over
+vin in_src 0 pwl(0 1.0 {step_time} 1.0 {step_time+5n} 1.05)
+rin in_src inp 1k
+
+* Offset of the input pair
+* A bench current into the first stage's output stands for the pair's mismatch. Unlike a source
+* in series with INP, the pass sees it, because it lies inside the amplifier.
+iinject 0 xmacro.xamp.out1 {offset_current}
+
+* Tester pins on VDDD, 5 ns edges through 1 kOhm
+* The clock runs only from the reset release to the end of the pass, because each edge costs
+* the whole macro about a hundred time steps.
+vclk clk_src 0 pulse(0 {vddd} 0.5u 5n 5n 45n 100n {clock_cycles})
+vrst rst_src 0 pwl(0 0 1u 0 1.005u {vddd})
+vcal_req cal_req_src 0 pwl(0 0 3u 0 3.005u {vddd})
+vtest test_src 0 0
+vstart start_src 0 0
+vreq1 req1_src 0 0
+vreq0 req0_src 0 0
+rclk clk_src clk 1k
+rrst rst_src rst_n 1k
+rcal_req cal_req_src cal_req 1k
+rtest test_src test_en 1k
+rstart start_src start 1k
+rreq1 req1_src sel_req1 1k
+rreq0 req0_src sel_req0 1k
+
+* Tester thresholds, unused here
+vhi vth_hi 0 1.15
+vlo vth_lo 0 0.5
+
+* Macro as a follower into 2 pF, test pin into the tester, the tunnelling driver on TUN_A and TUN_B
+xmacro vdd 0 vddd inp out out 0 rb_out vth_hi vth_lo tun_a tun_b test_en_int sel_a sel_b cmp_hi cmp_lo
++ cal open pulse_a pulse_b cmp_cal trimbuf q0={q0} dq={dq} raise_b={raise_b} age={age} loss_ratio=1.1
++ tun_rate={tun_rate}
+cload out 0 2p
+cpin rb_out 0 10p
+rpin rb_out 0 10meg
+ctun_a tun_a 0 1p
+ctun_b tun_b 0 1p
+
+* Input cells and bridges into the sequencer
+xin_clk clk_b clk vddd 0 sg13g2_buf_1
+xin_rst rst_b rst_n vddd 0 sg13g2_buf_1
+xin_test test_b test_en vddd 0 sg13g2_buf_1
+xin_start start_b start vddd 0 sg13g2_buf_1
+xin_req1 req1_b sel_req1 vddd 0 sg13g2_buf_1
+xin_req0 req0_b sel_req0 vddd 0 sg13g2_buf_1
+xin_hi hi_b cmp_hi vddd 0 sg13g2_buf_1
+xin_lo lo_b cmp_lo vddd 0 sg13g2_buf_1
+xin_cal_req cal_req_b cal_req vddd 0 sg13g2_buf_1
+xin_cmp_cal cmp_cal_b cmp_cal vddd 0 sg13g2_buf_1
+xin_test_int test_en_int test_en vddd 0 sg13g2_buf_1
+ain [clk_b rst_b test_b start_b req1_b req0_b hi_b lo_b cal_req_b cmp_cal_b]
++ [d_clk d_rst d_test d_start d_req1 d_req0 d_hi d_lo d_cal_req d_cmp_cal] to_logic
+.model to_logic adc_bridge in_low={0.5*vddd} in_high={0.5*vddd}
+
+* Sequencer RTL, first node to the top bit of each vector
+aseq [d_clk d_rst d_test d_start d_req1 d_req0 d_hi d_lo d_cal_req d_cmp_cal]
++ [q_sel_a q_sel_b q_done q_pass q_fail_a q_fail_b q_cal q_open q_tun_a q_tun_b q_cal_done q_cal_fail] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/fg_check_seq_cosim"]
+
+* Bridges and output cells back to the analog
+aout [q_sel_a q_sel_b q_done q_pass q_fail_a q_fail_b q_cal q_open q_tun_a q_tun_b q_cal_done q_cal_fail]
++ [sel_a_d sel_b_d done_d pass_d fail_a_d fail_b_d cal_d open_d pulse_a_d pulse_b_d cal_done_d cal_fail_d] to_analog
+.model to_analog dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n
+xout_sel_a sel_a sel_a_d vddd 0 sg13g2_buf_1
+xout_sel_b sel_b sel_b_d vddd 0 sg13g2_buf_1
+xout_done done done_d vddd 0 sg13g2_buf_1
+xout_pass pass pass_d vddd 0 sg13g2_buf_1
+xout_fail_a fail_a fail_a_d vddd 0 sg13g2_buf_1
+xout_fail_b fail_b fail_b_d vddd 0 sg13g2_buf_1
+xout_cal cal cal_d vddd 0 sg13g2_buf_1
+xout_open open open_d vddd 0 sg13g2_buf_1
+xout_pulse_a pulse_a pulse_a_d vddd 0 sg13g2_buf_1
+xout_pulse_b pulse_b pulse_b_d vddd 0 sg13g2_buf_1
+xout_cal_done cal_done cal_done_d vddd 0 sg13g2_buf_1
+xout_cal_fail cal_fail cal_fail_d vddd 0 sg13g2_buf_1
+
+* Pad loads on the tester outputs
+cdone done 0 1p
+cpass pass 0 1p
+cfail_a fail_a 0 1p
+cfail_b fail_b 0 1p
+ccal_done cal_done 0 1p
+ccal_fail cal_fail 0 1p
+
+.control
+set num_threads=1
+
+* Bench state, kept in the constant plot across operating points
+let corner_temp = 27
+let rate = 5
+let target_steps = 9.5
+let current_per_mv = 0
+let x0 = 0
+let y0 = 0
+let x1 = 0
+let y1 = 0
+let x2 = 0
+let iteration = 0
+let unaged = 0
+let step_mv = 0
+let target_mv = 0
+let lost = 0
+let age_years = 0
+let expected_pulses = 0
+let cycles = 0
+let pass_end = 0
+let offset_now = 0
+
+* Read the corner's temperature and the settings
+op
+let corner_temp = @rin[temp]
+let rate = @rsetting_rate[resistance]
+let target_steps = @rsetting_target[resistance]
+
+* Scale the mismatch current for +15 mV at 27 C
+option temp = 27
+reset
+op
+let y0 = 1000 * (v(out) - v(inp))
+alterparam offset_current = 1u
+reset
+op
+let y1 = 1000 * (v(out) - v(inp))
+let current_per_mv = 1e-6 / (y1 - y0)
+let x0 = (15 - y0) * current_per_mv
+alterparam offset_current = $&x0
+echo mismatch current $&x0 A
+
+* Trim the differential charge at 27 C by the secant method
+let x0 = 0
+let y0 = 15
+let x1 = -400
+alterparam dq = $&x1
+reset
+op
+let y1 = 1000 * (v(out) - v(inp))
+let iteration = 0
+while abs(y1) > 0.002 and iteration < 10
+  let x2 = x1 - y1 * (x1 - x0) / (y1 - y0)
+  let x0 = x1
+  let y0 = y1
+  let x1 = x2
+  alterparam dq = $&x1
+  reset
+  op
+  let offset_now = 1000 * (v(out) - v(inp))
+  let y1 = offset_now
+  let iteration = iteration + 1
+end
+echo trimmed at 27 C: dq $&x1 fC, offset $&y1 mV
+
+* Take the unaged offset and the step of one pulse at the corner's temperature
+option temp = $&corner_temp
+reset
+op
+let unaged = 1000 * (v(out) - v(inp))
+alterparam raise_b = 20
+reset
+op
+let step_mv = abs(1000 * (v(out) - v(inp)) - unaged) / 10 * rate / 5
+alterparam raise_b = 0
+echo at $&corner_temp C: unaged offset $&unaged mV, $&step_mv mV a pulse
+
+* Age the cells until the pass needs about target_steps pulses
+* The charge lost follows age^0.55, so the search runs on the charge and converts it to years.
+let target_mv = target_steps * step_mv
+if target_mv < unaged + 4 * step_mv
+  let target_mv = unaged + 4 * step_mv
+end
+let x0 = 0
+let y0 = unaged - target_mv
+let x1 = 20
+let age_years = 10 * (x1 / 180) ^ (1 / 0.55)
+alterparam age = $&age_years
+reset
+op
+let y1 = 1000 * (v(out) - v(inp)) - target_mv
+let iteration = 0
+while abs(y1) > 0.2 * step_mv and iteration < 10
+  let x2 = x1 - y1 * (x1 - x0) / (y1 - y0)
+  let x0 = x1
+  let y0 = y1
+  let x1 = x2
+  let age_years = 10 * (abs(x1) / 180) ^ (1 / 0.55)
+  alterparam age = $&age_years
+  reset
+  op
+  let offset_now = 1000 * (v(out) - v(inp)) - target_mv
+  let y1 = offset_now
+  let iteration = iteration + 1
+end
+let lost = x1
+echo aged $&age_years years at 125 C: $&lost fC lost, offset $&target_mv mV before the pass
+
+* Size the clock to the pass and run it
+let expected_pulses = ceil(target_mv / step_mv)
+let cycles = 30 + 96 * (expected_pulses + 3)
+let pass_end = 0.5e-6 + 100e-9 * cycles
+let step_at = pass_end + 12e-6
+let stop_at = step_at + 6e-6
+alterparam clock_cycles = $&cycles
+alterparam step_time = $&step_at
+reset
+save in_src inp out cal open pulse_a pulse_b cal_done cal_fail tun_a tun_b xmacro.open_hv xmacro.xamp.gate vddd
+tran 10n $&stop_at
+let half = 0.5 * v(vddd)[0]
+let half_hv = 0.5 * v(xmacro.open_hv)[0]
+let job_errors = 0
+
+* Check that the pass ends with CAL_DONE and without CAL_FAIL
+meas tran cal_rise when v(cal)=half rise=1
+meas tran cal_fall when v(cal)=half fall=1
+meas tran done_end find v(cal_done) at=$&step_at
+meas tran fail_max max v(cal_fail) from=0 to=$&stop_at
+let job_errors = job_errors + (done_end lt half) + (fail_max gt half)
+
+* Count the pulses by their length
+let high_a = v(pulse_a) gt half
+let high_b = v(pulse_b) gt half
+meas tran time_a integ high_a from=0 to=$&stop_at
+meas tran time_b integ high_b from=0 to=$&stop_at
+let pulses_a = floor(time_a / 400e-9 + 0.5)
+let pulses_b = floor(time_b / 400e-9 + 0.5)
+let pulses = pulses_a + pulses_b
+let job_errors = job_errors + ((pulses_a gt 0) and (pulses_b gt 0))
+
+* Check that no pulse overlaps an open phase at VDD level
+let tunnelling = (v(tun_a) gt half_hv) + (v(tun_b) gt half_hv)
+let overlap = tunnelling * (v(xmacro.open_hv) gt half_hv)
+meas tran overlap_time integ overlap from=0 to=$&stop_at
+let job_errors = job_errors + (overlap_time gt 0)
+
+* Check that no pulse is high at a sample, the edge that ends each open phase
+let sample = 1
+let late_pulses = 0
+while sample le pulses + 1
+  meas tran sample_at when v(open)=half fall=$&sample
+  meas tran pulse_level_a find v(pulse_a) at=sample_at
+  meas tran pulse_level_b find v(pulse_b) at=sample_at
+  let late_pulses = late_pulses + (pulse_level_a gt half) + (pulse_level_b gt half)
+  let sample = sample + 1
+end
+let job_errors = job_errors + late_pulses
+
+* Check the follower 10 us after CAL falls, and its offset
+let offset = v(out) - v(inp)
+let window_start = step_at - 2e-6
+let window_end = step_at - 0.2e-6
+let settle_check = cal_fall + 10e-6
+let step_window = stop_at - 1e-6
+meas tran out_settled avg v(out) from=$&window_start to=$&window_end
+meas tran out_10us find v(out) at=$&settle_check
+let settle_error_mv = 1000 * abs(out_10us - out_settled)
+meas tran offset_after avg offset from=$&window_start to=$&window_end
+let offset_mv = 1000 * abs(offset_after)
+let job_errors = job_errors + (settle_error_mv gt 1)
+
+* Check that INM closes the loop again, by a 50 mV input step
+meas tran gate_error avg v(xmacro.xamp.gate) from=$&window_start to=$&window_end
+let gate_error_mv = 1000 * abs(gate_error - out_settled)
+meas tran step_error avg offset from=$&step_window to=$&stop_at
+let step_error_mv = 1000 * abs(step_error - offset_after)
+let job_errors = job_errors + (gate_error_mv gt 1) + (step_error_mv gt 1)
+
+let pass_us = (cal_fall - cal_rise) * 1e6
+print unaged step_mv target_mv lost age_years expected_pulses
+print pass_us settle_error_mv gate_error_mv step_error_mv overlap_time late_pulses
+print pulses offset_mv job_errors
+.endc
+.end
