@@ -50,27 +50,36 @@ def operating_points(temperatures):
     return "\n".join(lines)
 
 
-def offset_at(spice, body, dq, inject, name):
-    """Follower offset V(out) - V(in) at 27 C for one trim charge."""
-    control = f"alterparam dq={dq}\nalterparam inject={inject}\nreset\n" + operating_points([TRIM_TEMP])
+def alterations(**values):
+    """Control lines that set the follower's parameters and rebuild the circuit."""
+    lines = [f"alterparam {name}={value}" for name, value in values.items()]
+    return "\n".join(lines + ["reset", ""])
+
+
+def offset_at(spice, body, dq, inject, name, **state):
+    """Follower offset V(out) - V(in) at 27 C for one trim charge.
+
+    state sets more of the follower's parameters (age, loss_ratio, raise_a, raise_b).
+    """
+    control = alterations(dq=dq, inject=inject, **state) + operating_points([TRIM_TEMP])
     return read_points(spice.run(name, body, control), "offset")[0][1]
 
 
-def sweep(spice, body, dq, inject, name):
+def sweep(spice, body, dq, inject, name, **state):
     """Offsets from -40 to 125 C at a fixed trim charge.
 
     Each temperature gets its own operating point: in a DC sweep ngspice hands the swept
     value to B-sources as time, which would release the charge hold of fg_store.
     """
-    control = f"alterparam dq={dq}\nalterparam inject={inject}\nreset\n" + operating_points(TEMPERATURES)
+    control = alterations(dq=dq, inject=inject, **state) + operating_points(TEMPERATURES)
     points = read_points(spice.run(name, body, control), "offset")
     if len(points) != len(TEMPERATURES):
         raise SimulationError(f"{name}: {len(points)} of {len(TEMPERATURES)} temperatures")
     return points
 
 
-def trim_and_sweep(spice, body, inject):
-    """Search the differential charge that nulls the offset at 27 C, then sweep."""
+def trim(spice, body, inject):
+    """Search the differential charge that nulls the offset at 27 C."""
     steps = iter(range(1000))
     tag = "p" if inject > 0 else "m"
 
@@ -80,10 +89,21 @@ def trim_and_sweep(spice, body, inject):
     dq, left = secant_search(offset, 0.0, 200.0 if inject > 0 else -200.0, TOLERANCE_V)
     print(f"inject {inject * 1e3:+.1f} mV: trim dq = {dq:.1f} fC, offset at 27 C {left * 1e6:.2f} uV",
           flush=True)
+    return dq
+
+
+def trim_and_sweep(spice, body, inject):
+    """Search the differential charge that nulls the offset at 27 C, then sweep."""
+    dq = trim(spice, body, inject)
+    tag = "p" if inject > 0 else "m"
     points = sweep(spice, body, dq, inject, f"sweep_{tag}")
+    print_points(points)
+    return dq, points
+
+
+def print_points(points):
     for temperature, value in points:
         print(f"  {temperature:6.1f} C  {value * 1e3:+.3f} mV", flush=True)
-    return dq, points
 
 
 def main():

@@ -50,10 +50,14 @@ def worst_abs(values):
     return max(values, key=abs)
 
 
-def secant_search(function, first, second, tolerance, limit=20):
-    """Find x with |function(x)| <= tolerance by the secant method."""
+def secant_search(function, first, second, tolerance, limit=20, first_value=None):
+    """Find x with |function(x)| <= tolerance by the secant method.
+
+    A caller that already holds function(first) passes it as first_value to save a simulation.
+    """
     x0, x1 = first, second
-    y0, y1 = function(x0), function(x1)
+    y0 = function(x0) if first_value is None else first_value
+    y1 = function(x1)
     for _ in range(limit):
         if abs(y1) <= tolerance:
             return x1, y1

@@ -41,6 +41,23 @@ def test_secant_follows_a_negative_slope():
     assert root == pytest.approx(-200.0, abs=1e-3)
 
 
+def test_secant_uses_a_known_first_value():
+    calls = []
+
+    def function(x):
+        calls.append(x)
+        return 0.04e-3 * (x - 373.0)
+
+    root, _ = secant_search(function, 0.0, 200.0, 1e-9, first_value=-0.04e-3 * 373.0)
+    assert root == pytest.approx(373.0, abs=1e-3)
+    assert 0.0 not in calls
+
+
+def test_alterations_set_each_parameter_before_the_reset():
+    lines = residual.alterations(dq=-417.5, inject=0.015, raise_b=12.0).splitlines()
+    assert lines == ["alterparam dq=-417.5", "alterparam inject=0.015", "alterparam raise_b=12.0", "reset"]
+
+
 def test_secant_fails_on_a_flat_response():
     with pytest.raises(SimulationError):
         secant_search(lambda x: 1.0, 0.0, 1.0, 1e-6)
