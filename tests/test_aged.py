@@ -1,6 +1,8 @@
 """Recalibration search and figures of the aged bench."""
 
+import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -160,3 +162,11 @@ def test_sweep_with_missing_temperatures_fails():
     follower.run = run
     with pytest.raises(SimulationError):
         aged.run(follower, "", 15.0)
+
+
+def test_bench_exits_non_zero_without_its_settings():
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    bench = Path(__file__).resolve().parent.parent / "benches/aged.py"
+    result = subprocess.run([sys.executable, str(bench)], env=environment, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "aged:" in result.stderr
