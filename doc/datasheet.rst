@@ -310,7 +310,31 @@ Measure the buffer's offset at 27 C with both cells at V0, then program the diff
 Layout
 ------
 
-trim_core (input pair, mirror load, tail and both trim cells) is drawn in 64 x 100 um. The input pair is a 2 x 2 common-centroid array of 20u/1u units with dummies at both ends of each row. The mirror load is interdigitated, and the two FG cells are mirrored about the pair's axis with their 30 x 30 um plates side by side. The drawn core passes the kit's DRC and matches its schematic (``signoff run signoff/trim_core.toml``).
+trim_core (input pair, mirror load, tail and both trim cells) is drawn in 64 x 100 um by layout/trim_core.tcl with the kit's PCells (``make layout``). The cell is mirrored about the input pair's axis. From top to bottom it holds these rows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Devices
+     - Well and ring
+   * - tail
+     - replica mirror diode, tail, replica mirror output
+     - n-well on VDD, its own ring
+   * - input pair
+     - 2 x 2 common-centroid array of 20u/1u units, D A B D over D B A D (A on INP, B on the inverting gate, D dummy)
+     - n-well on the tail node, its own ring
+   * - load
+     - mirror load interdigitated D d o o d D (d diode side, o output side)
+     - p-substrate ring on VSS, shared with the shunt row
+   * - shunts
+     - shunt and replica of cell a, then of cell b, mirrored
+     -
+   * - plates
+     - the two 30 x 30 um cap_cmim plates side by side, top plate on the FG, bottom plate on CG
+     -
+
+The PCells' terminals are on Metal2. Each terminal drops a Metal4 stub to a Metal3 bus in the channel beside its row, and the buses of one net meet on a Metal4 trunk beside the rings. Metal3 runs only horizontally and Metal4 only vertically, so stubs and buses cross without a router. No diffusion touches an FG net. The drawn core passes the kit's DRC and matches its schematic (``signoff run signoff/trim_core.toml``).
 
 .. image:: trim_core_layout.png
 

@@ -158,3 +158,48 @@ Second review
      - The first-cut loop reached 4.1 to 4.7 MHz at slow against 5 MHz, with an ideal constant reference.
      - gm1/Cc is brought to 8 MHz at tt, and the slow-corner bandwidth is measured with the macro's own bias_gen.
      - loop bench, unity_gain_bandwidth at slow
+
+Charge-loss compensation
+------------------------
+
+The retention basis of fg_store was checked against the AFG dissertation (section 3.1, charge loss) at the review of the signed-off macro, and runs on the landed macro measured what the loss does (M3). The recalibration plan that answers it was then read by one more reviewer, who saw the specification, the plan and the built netlists and worked the cases by hand (C1 to C5). The plan was fixed after each. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 16
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - M3
+     - high
+     - fg_store lost 10 mV in 10 years at 125 C, but the dissertation's storage sizes give a cell of this size about 180 fC (125 mV). With both cells 190 fC down, a part trimmed for +15 mV moved to 6.2 mV at 27 C and 7.5 mV at -40 C, and a 100 kOhm degenerated shunt only brought 6.2 mV to 4.4 mV.
+     - fg_store takes the t^0.55 loss law fitted to the dissertation's two sizes, with the loss differing by 10 % between the cells. A recalibration pass nulls the follower again in the field.
+     - aged bench (aged_residual), recal bench (recal_offset, recal_function), loop bench in the aged state
+   * - C1
+     - high
+     - Open-loop, the 1 ms dominant pole makes the amplifier an integrator over a pass, so a comparator that watches OUT stops 1 to 2 mV past the null.
+     - Every decision closes the follower for 32 cycles, opens it for 64 and then samples, so OUT - INP is about 200 times the present offset and the comparator's 10 mV trip error maps to under 50 uV.
+     - recal bench (recal_offset at every corner), logic bench (the analog model integrates the open phase)
+   * - C2
+     - high
+     - Every pass adds at least one pulse, so a pass at every power-up walks a cell out of its trim window within a year or two at 27 C.
+     - The host runs a pass on a schedule, once a month at most and every six months at least. The loop rows hold in the aged, recalibrated state.
+     - loop bench (aged state); a lifetime record on the model (pending)
+   * - C3
+     - medium
+     - The signed-off sequencer forced idle and cleared every result while TEST_EN was low, so a recalibration pass, which runs with TEST_EN low, would last one cycle.
+     - TEST_EN low ends and clears only the test pass and DONE, PASS, FAIL_A and FAIL_B. CAL_DONE and CAL_FAIL clear only on an accepted CAL_REQ edge or a reset.
+     - logic bench, a pass with TEST_EN low throughout, and an abort by TEST_EN followed by TEST_EN low
+   * - C4
+     - medium
+     - A pulse carries tun_rate x 4 / f_clk, so at 2 MHz one pulse moves the offset by 0.34 mV and the pass can't end within 0.2 mV.
+     - The pass runs at 10 MHz within 5 %, and the recal row also holds with the charge per pulse at 0.5 and 1.5 times nominal.
+     - recal bench at tt with tun_rate at 2.5 and 7.5 fC/us (recal_offset_spread)
+   * - C5
+     - low
+     - The recalibration comparator's gate on OUT, about 0.37 pF while it is off, costs about 3 deg of phase margin at fast, and the loop decks left it out.
+     - The loop decks load OUT with the recalibration comparator and put cal_switch in the loop, and the comparator's input pair is narrowed for this instance.
+     - loop bench (phase_margin at fast)

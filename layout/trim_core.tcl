@@ -1,17 +1,4 @@
-# trim_core: the trimmed input stage, drawn on IHP SG13G2 with the kit's PCells.
-# Run by `make layout`: magic -dnull -noconsole -rcfile <kit magicrc> layout/trim_core.tcl
-# Writes $env(LAYOUT_OUT)/trim_core.gds (and a .mag for viewing).
-#
-# Floor plan, top to bottom, mirrored about x = 0 (the pair's axis):
-#   tail row    Mrep_d | Mtail | Mrep_t             n-well on vdd, its own ring
-#   pair array  D A B D / D B A D (A = inp, B = inm)  n-well on tail, its own ring
-#   load row    D d o o d D (d = Mload_d, o = Mload_o)  p-substrate ring on vss,
-#   shunt row   Mshunt_a Mrep_a | Mrep_b Mshunt_b       shared by both NMOS rows
-#   plates      Cfg_a | Cfg_b (cap_cmim 30 x 30, top plate = FG, bottom plate = cg)
-# Wiring: PCell terminals are on Metal2; every terminal drops a Metal4 stub
-# (via2 + via3) to a Metal3 bus in the channel above or below its row, and the
-# buses of one net meet on a Metal4 trunk beside the rings. Metal3 runs only
-# horizontally and Metal4 only vertically, so stubs and buses cross freely.
+# trim_core layout
 
 set out $env(LAYOUT_OUT)
 units microns
