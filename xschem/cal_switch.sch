@@ -1,0 +1,196 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Ties the amplifier's inverting gate to inm (open low) or inp (open high).
+A latch of two NOR gates breaks one transmission gate before it makes the other,
+whatever the skew between open and open_n.} -400 -1000 0 0 0.25 0.25 {}
+C {devices/iopin.sym} -400 -880 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -400 -850 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -400 -820 0 0 {name=p3 lab=open}
+C {devices/ipin.sym} -400 -790 0 0 {name=p4 lab=open_n}
+C {devices/iopin.sym} -400 -760 0 0 {name=p5 lab=inp}
+C {devices/iopin.sym} -400 -730 0 0 {name=p6 lab=inm}
+C {devices/iopin.sym} -400 -700 0 0 {name=p7 lab=gate}
+T {vdd 3.0 < 3.3 < 3.6 V, inp and inm 0.3 to 1.5 V
+open and open_n from level_up, skewed by a few ns
+gate carries MOS gates only, about 0.15 pF, no DC current
+no static current in either state} -400 -640 0 0 0.2 0.2 {}
+T {NOR of open and en_inp, rises only once the other side is off
+no static current} 0 -920 0 0 0.2 0.2 {}
+T {short input device
+about 3 fF on open} 0 -870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -800 0 0 {name=Mnor_inm_in l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -830 0 0 {name=l1 lab=vdd}
+C {devices/lab_pin.sym} -20 -800 0 0 {name=l2 lab=open}
+C {devices/lab_pin.sym} 20 -770 0 0 {name=l3 lab=stack_inm}
+C {devices/lab_pin.sym} 20 -800 0 0 {name=l4 lab=vdd}
+T {0.5u/8u pull-up sets the make delay
+with Mdelay_inm} 150 -870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 150 -730 0 0 {name=Mnor_inm_fb l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 170 -760 0 0 {name=l5 lab=stack_inm}
+C {devices/lab_pin.sym} 130 -730 0 0 {name=l6 lab=en_inp}
+C {devices/lab_pin.sym} 170 -700 0 0 {name=l7 lab=nor_inm}
+C {devices/lab_pin.sym} 170 -730 0 0 {name=l8 lab=vdd}
+T {pull-downs break in under 1 ns
+about 0.2 mA into 25 fF} 0 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -580 0 0 {name=Mnor_inm_na l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -610 0 0 {name=l9 lab=nor_inm}
+C {devices/lab_pin.sym} -20 -580 0 0 {name=l10 lab=open}
+C {devices/lab_pin.sym} 20 -550 0 0 {name=l11 lab=vss}
+C {devices/lab_pin.sym} 20 -580 0 0 {name=l12 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 150 -580 0 0 {name=Mnor_inm_nb l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 170 -610 0 0 {name=l13 lab=nor_inm}
+C {devices/lab_pin.sym} 130 -580 0 0 {name=l14 lab=en_inp}
+C {devices/lab_pin.sym} 170 -550 0 0 {name=l15 lab=vss}
+C {devices/lab_pin.sym} 170 -580 0 0 {name=l16 lab=vss}
+T {MOS capacitor, about 20 fF on nor_inm
+gap 3.4 ns at fast, 5.1 ns at tt, 8.5 ns at slow} 300 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -580 0 0 {name=Mdelay_inm l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 -610 0 0 {name=l17 lab=vss}
+C {devices/lab_pin.sym} 280 -580 0 0 {name=l18 lab=nor_inm}
+C {devices/lab_pin.sym} 320 -550 0 0 {name=l19 lab=vss}
+C {devices/lab_pin.sym} 320 -580 0 0 {name=l20 lab=vss}
+T {en_inm_b drives the PMOS gate of the TG
+en_inm drives its NMOS gate and the other NOR,
+so the other side waits until this NMOS is off} 500 -920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -800 0 0 {name=Minv_inm_b_p l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 520 -830 0 0 {name=l21 lab=vdd}
+C {devices/lab_pin.sym} 480 -800 0 0 {name=l22 lab=nor_inm}
+C {devices/lab_pin.sym} 520 -770 0 0 {name=l23 lab=en_inm_b}
+C {devices/lab_pin.sym} 520 -800 0 0 {name=l24 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -580 0 0 {name=Minv_inm_b_n l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 520 -610 0 0 {name=l25 lab=en_inm_b}
+C {devices/lab_pin.sym} 480 -580 0 0 {name=l26 lab=nor_inm}
+C {devices/lab_pin.sym} 520 -550 0 0 {name=l27 lab=vss}
+C {devices/lab_pin.sym} 520 -580 0 0 {name=l28 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 650 -800 0 0 {name=Minv_inm_p l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 670 -830 0 0 {name=l29 lab=vdd}
+C {devices/lab_pin.sym} 630 -800 0 0 {name=l30 lab=en_inm_b}
+C {devices/lab_pin.sym} 670 -770 0 0 {name=l31 lab=en_inm}
+C {devices/lab_pin.sym} 670 -800 0 0 {name=l32 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 650 -580 0 0 {name=Minv_inm_n l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 670 -610 0 0 {name=l33 lab=en_inm}
+C {devices/lab_pin.sym} 630 -580 0 0 {name=l34 lab=en_inm_b}
+C {devices/lab_pin.sym} 670 -550 0 0 {name=l35 lab=vss}
+C {devices/lab_pin.sym} 670 -580 0 0 {name=l36 lab=vss}
+T {inverters drive about 30 fF in 0.5 ns, but Minv_inm_n is 4u long
+so en_inm falls over about 2 ns and the NMOS channel charge leaves through inm,
+6 fC on gate in the gap at tt against 11 fC with a 0.45u pull-down} 500 -510 0 0 0.2 0.2 {}
+T {TG inm to gate, NMOS 4u/0.45u and PMOS 4u/0.45u
+on-resistance at most 1.50 kOhm from 0.5 to 1.5 V, slow at 1.5 V
+pole with 0.15 pF at 556 MHz at slow, so about 0.8 deg at 8 MHz
+NMOS carries the low half, PMOS helps near 1.5 V
+the switch adds 18 to 46 fF on inm and gate} 900 -920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 -800 0 0 {name=Mtg_inm_n l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 -830 0 0 {name=l37 lab=inm}
+C {devices/lab_pin.sym} 880 -800 0 0 {name=l38 lab=en_inm}
+C {devices/lab_pin.sym} 920 -770 0 0 {name=l39 lab=gate}
+C {devices/lab_pin.sym} 920 -800 0 0 {name=l40 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1050 -800 0 0 {name=Mtg_inm_p l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1070 -830 0 0 {name=l41 lab=gate}
+C {devices/lab_pin.sym} 1030 -800 0 0 {name=l42 lab=en_inm_b}
+C {devices/lab_pin.sym} 1070 -770 0 0 {name=l43 lab=inm}
+C {devices/lab_pin.sym} 1070 -800 0 0 {name=l44 lab=vdd}
+T {NOR of open_n and en_inm, rises only once the other side is off
+no static current} 0 -420 0 0 0.2 0.2 {}
+T {short input device
+about 3 fF on open_n} 0 -370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=Mnor_inp_in l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -330 0 0 {name=l45 lab=vdd}
+C {devices/lab_pin.sym} -20 -300 0 0 {name=l46 lab=open_n}
+C {devices/lab_pin.sym} 20 -270 0 0 {name=l47 lab=stack_inp}
+C {devices/lab_pin.sym} 20 -300 0 0 {name=l48 lab=vdd}
+T {0.5u/8u pull-up sets the make delay
+with Mdelay_inp} 150 -370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 150 -230 0 0 {name=Mnor_inp_fb l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 170 -260 0 0 {name=l49 lab=stack_inp}
+C {devices/lab_pin.sym} 130 -230 0 0 {name=l50 lab=en_inm}
+C {devices/lab_pin.sym} 170 -200 0 0 {name=l51 lab=nor_inp}
+C {devices/lab_pin.sym} 170 -230 0 0 {name=l52 lab=vdd}
+T {pull-downs break in under 1 ns
+about 0.2 mA into 25 fF} 0 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -80 0 0 {name=Mnor_inp_na l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -110 0 0 {name=l53 lab=nor_inp}
+C {devices/lab_pin.sym} -20 -80 0 0 {name=l54 lab=open_n}
+C {devices/lab_pin.sym} 20 -50 0 0 {name=l55 lab=vss}
+C {devices/lab_pin.sym} 20 -80 0 0 {name=l56 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 150 -80 0 0 {name=Mnor_inp_nb l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 170 -110 0 0 {name=l57 lab=nor_inp}
+C {devices/lab_pin.sym} 130 -80 0 0 {name=l58 lab=en_inm}
+C {devices/lab_pin.sym} 170 -50 0 0 {name=l59 lab=vss}
+C {devices/lab_pin.sym} 170 -80 0 0 {name=l60 lab=vss}
+T {MOS capacitor, about 20 fF on nor_inp
+gap 3.4 ns at fast, 5.1 ns at tt, 8.5 ns at slow} 300 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -80 0 0 {name=Mdelay_inp l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 -110 0 0 {name=l61 lab=vss}
+C {devices/lab_pin.sym} 280 -80 0 0 {name=l62 lab=nor_inp}
+C {devices/lab_pin.sym} 320 -50 0 0 {name=l63 lab=vss}
+C {devices/lab_pin.sym} 320 -80 0 0 {name=l64 lab=vss}
+T {en_inp_b drives the PMOS gate of the TG
+en_inp drives its NMOS gate and the other NOR,
+so the other side waits until this NMOS is off} 500 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -300 0 0 {name=Minv_inp_b_p l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 520 -330 0 0 {name=l65 lab=vdd}
+C {devices/lab_pin.sym} 480 -300 0 0 {name=l66 lab=nor_inp}
+C {devices/lab_pin.sym} 520 -270 0 0 {name=l67 lab=en_inp_b}
+C {devices/lab_pin.sym} 520 -300 0 0 {name=l68 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -80 0 0 {name=Minv_inp_b_n l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 520 -110 0 0 {name=l69 lab=en_inp_b}
+C {devices/lab_pin.sym} 480 -80 0 0 {name=l70 lab=nor_inp}
+C {devices/lab_pin.sym} 520 -50 0 0 {name=l71 lab=vss}
+C {devices/lab_pin.sym} 520 -80 0 0 {name=l72 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 650 -300 0 0 {name=Minv_inp_p l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 670 -330 0 0 {name=l73 lab=vdd}
+C {devices/lab_pin.sym} 630 -300 0 0 {name=l74 lab=en_inp_b}
+C {devices/lab_pin.sym} 670 -270 0 0 {name=l75 lab=en_inp}
+C {devices/lab_pin.sym} 670 -300 0 0 {name=l76 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 650 -80 0 0 {name=Minv_inp_n l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 670 -110 0 0 {name=l77 lab=en_inp}
+C {devices/lab_pin.sym} 630 -80 0 0 {name=l78 lab=en_inp_b}
+C {devices/lab_pin.sym} 670 -50 0 0 {name=l79 lab=vss}
+C {devices/lab_pin.sym} 670 -80 0 0 {name=l80 lab=vss}
+T {inverters drive about 30 fF in 0.5 ns, but Minv_inp_n is 4u long
+so en_inp falls over about 2 ns and the NMOS channel charge leaves through inp,
+6 fC on gate in the gap at tt against 11 fC with a 0.45u pull-down} 500 -10 0 0 0.2 0.2 {}
+T {TG inp to gate, NMOS 4u/0.45u and PMOS 4u/0.45u
+on-resistance at most 1.50 kOhm from 0.5 to 1.5 V, slow at 1.5 V
+pole with 0.15 pF at 556 MHz at slow, so about 0.8 deg at 8 MHz
+NMOS carries the low half, PMOS helps near 1.5 V
+the switch adds 18 to 46 fF on inm and gate} 900 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 -300 0 0 {name=Mtg_inp_n l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 -330 0 0 {name=l81 lab=inp}
+C {devices/lab_pin.sym} 880 -300 0 0 {name=l82 lab=en_inp}
+C {devices/lab_pin.sym} 920 -270 0 0 {name=l83 lab=gate}
+C {devices/lab_pin.sym} 920 -300 0 0 {name=l84 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1050 -300 0 0 {name=Mtg_inp_p l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1070 -330 0 0 {name=l85 lab=gate}
+C {devices/lab_pin.sym} 1030 -300 0 0 {name=l86 lab=en_inp_b}
+C {devices/lab_pin.sym} 1070 -270 0 0 {name=l87 lab=inp}
+C {devices/lab_pin.sym} 1070 -300 0 0 {name=l88 lab=vdd}
+T {A switch made with open_n rising before open falls, or the other way round,
+holds both NOR outputs low for the skew, so neither TG is on.} 0 120 0 0 0.2 0.2 {}
+T {estimated wire loads} 0 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 260 0 0 {name=Cw1 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 0 230 0 0 {name=l89 lab=gate}
+C {devices/lab_pin.sym} 0 290 0 0 {name=l90 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 100 260 0 0 {name=Cw2 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 100 230 0 0 {name=l91 lab=nor_inm}
+C {devices/lab_pin.sym} 100 290 0 0 {name=l92 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 200 260 0 0 {name=Cw3 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 200 230 0 0 {name=l93 lab=nor_inp}
+C {devices/lab_pin.sym} 200 290 0 0 {name=l94 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 300 260 0 0 {name=Cw4 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 300 230 0 0 {name=l95 lab=en_inm}
+C {devices/lab_pin.sym} 300 290 0 0 {name=l96 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 400 260 0 0 {name=Cw5 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 400 230 0 0 {name=l97 lab=en_inp}
+C {devices/lab_pin.sym} 400 290 0 0 {name=l98 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 500 260 0 0 {name=Cw6 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 500 230 0 0 {name=l99 lab=en_inm_b}
+C {devices/lab_pin.sym} 500 290 0 0 {name=l100 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 260 0 0 {name=Cw7 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 600 230 0 0 {name=l101 lab=en_inp_b}
+C {devices/lab_pin.sym} 600 290 0 0 {name=l102 lab=vss}
