@@ -46,26 +46,28 @@ C {devices/lab_pin.sym} 620 -810 0 0 {name=l17 lab=tsw}
 C {devices/lab_pin.sym} 580 -780 0 0 {name=l18 lab=en_b}
 C {devices/lab_pin.sym} 620 -750 0 0 {name=l19 lab=tail}
 C {devices/lab_pin.sym} 620 -780 0 0 {name=l20 lab=vdd}
-T {input pair, two 10u/4u units a side for a common-centroid array
-1 uA a side, gm 13 uS a side, A1 about 560 with the load
+T {input pair, two pair_width/4u units a side for a common-centroid array
+at 10u: 1 uA a side, gm 13 uS a side, A1 about 560 with the load
 sigma of dVt 0.7 mV from 4.5 mV um over 80 um2 a side
-well at the common source, |Vgs| about 0.74 V} 0 -600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -460 0 0 {name=Min1 l=4u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+well at the common source, |Vgs| about 0.74 V
+at 2.5u for the recalibration comparator on OUT: 20 um2 a side,
+86 fF on in while off instead of 337 fF, trip sigma about 2 mV} 0 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -460 0 0 {name=Min1 l=4u w=\{pair_width\} ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -490 0 0 {name=l21 lab=tail}
 C {devices/lab_pin.sym} -20 -460 0 0 {name=l22 lab=in}
 C {devices/lab_pin.sym} 20 -430 0 0 {name=l23 lab=dl}
 C {devices/lab_pin.sym} 20 -460 0 0 {name=l24 lab=tail}
-C {sg13g2_pr/sg13_hv_pmos.sym} 150 -460 0 0 {name=Min2 l=4u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 150 -460 0 0 {name=Min2 l=4u w=\{pair_width\} ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 170 -490 0 0 {name=l25 lab=tail}
 C {devices/lab_pin.sym} 130 -460 0 0 {name=l26 lab=in}
 C {devices/lab_pin.sym} 170 -430 0 0 {name=l27 lab=dl}
 C {devices/lab_pin.sym} 170 -460 0 0 {name=l28 lab=tail}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -460 0 0 {name=Mref1 l=4u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -460 0 0 {name=Mref1 l=4u w=\{pair_width\} ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -490 0 0 {name=l29 lab=tail}
 C {devices/lab_pin.sym} 280 -460 0 0 {name=l30 lab=ref}
 C {devices/lab_pin.sym} 320 -430 0 0 {name=l31 lab=o1}
 C {devices/lab_pin.sym} 320 -460 0 0 {name=l32 lab=tail}
-C {sg13g2_pr/sg13_hv_pmos.sym} 450 -460 0 0 {name=Mref2 l=4u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 450 -460 0 0 {name=Mref2 l=4u w=\{pair_width\} ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 470 -490 0 0 {name=l33 lab=tail}
 C {devices/lab_pin.sym} 430 -460 0 0 {name=l34 lab=ref}
 C {devices/lab_pin.sym} 470 -430 0 0 {name=l35 lab=o1}

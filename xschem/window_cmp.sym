@@ -1,8 +1,8 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname"
-template="name=x1"
+format="@name @pinlist @symname pair_width=@pair_width"
+template="name=x1 pair_width=10u"
 }
 V {}
 S {}
@@ -36,4 +36,4 @@ T {in} -55 35 0 0 0.15 0.15 {}
 T {ref} -55 55 0 0 0.15 0.15 {}
 T {cmp} 30 -5 0 0 0.15 0.15 {}
 T {@name} -60 -95 0 0 0.2 0.2 {}
-T {window_cmp} -60 85 0 0 0.2 0.2 {}
+T {window_cmp pair_width=@pair_width} -60 85 0 0 0.2 0.2 {}
