@@ -1,13 +1,9 @@
-Recalibration pass of the whole macro
-.include $ROOT/spice/trimbuf_amp.spice
-.include $ROOT/spice/trimbuf.spice
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param q0=1276 dq=0 raise_b=0 age=0 tun_rate=5 offset_current=0
-.param clock_cycles=1300 step_time=135u target_steps=9.5
+* Whole macro in a recalibration pass, with the sequencer through d_cosim
+* The bench that includes it sets the parameters and the sequencer's model.
 
 * Bench settings, read back in the control section as resistances
-rsetting_rate setting_rate 0 {tun_rate}
-rsetting_target setting_target 0 {target_steps}
+rsetting_stop setting_stop 0 {stop_time}
+rsetting_step setting_step 0 {step_time}
 
 * Supplies
 vsupply vdd 0 {vdd}
@@ -73,7 +69,6 @@ ain [clk_b rst_b test_b start_b req1_b req0_b hi_b lo_b cal_req_b cmp_cal_b]
 * Sequencer RTL, first node to the top bit of each vector
 aseq [d_clk d_rst d_test d_start d_req1 d_req0 d_hi d_lo d_cal_req d_cmp_cal]
 + [q_sel_a q_sel_b q_done q_pass q_fail_a q_fail_b q_cal q_open q_tun_a q_tun_b q_cal_done q_cal_fail] sequencer
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/fg_check_seq_cosim"]
 
 * Bridges and output cells back to the analog
 aout [q_sel_a q_sel_b q_done q_pass q_fail_a q_fail_b q_cal q_open q_tun_a q_tun_b q_cal_done q_cal_fail]
@@ -103,122 +98,9 @@ ccal_fail cal_fail 0 1p
 .control
 set num_threads=1
 
-* Bench state, kept in the constant plot across operating points
-let corner_temp = 27
-let rate = 5
-let target_steps = 9.5
-let current_per_mv = 0
-let x0 = 0
-let y0 = 0
-let x1 = 0
-let y1 = 0
-let x2 = 0
-let iteration = 0
-let unaged = 0
-let step_mv = 0
-let target_mv = 0
-let lost = 0
-let age_years = 0
-let expected_pulses = 0
-let cycles = 0
-let pass_end = 0
-let offset_now = 0
-
-* Read the corner's temperature and the settings
-op
-let corner_temp = @rin[temp]
-let rate = @rsetting_rate[resistance]
-let target_steps = @rsetting_target[resistance]
-
-* Scale the mismatch current for +15 mV at 27 C
-option temp = 27
-reset
-op
-let y0 = 1000 * (v(out) - v(inp))
-alterparam offset_current = 1u
-reset
-op
-let y1 = 1000 * (v(out) - v(inp))
-let current_per_mv = 1e-6 / (y1 - y0)
-let x0 = (15 - y0) * current_per_mv
-alterparam offset_current = $&x0
-echo mismatch current $&x0 A
-
-* Trim the differential charge at 27 C by the secant method
-let x0 = 0
-let y0 = 15
-let x1 = -400
-alterparam dq = $&x1
-reset
-op
-let y1 = 1000 * (v(out) - v(inp))
-let iteration = 0
-while abs(y1) > 0.002 and iteration < 10
-  let x2 = x1 - y1 * (x1 - x0) / (y1 - y0)
-  let x0 = x1
-  let y0 = y1
-  let x1 = x2
-  alterparam dq = $&x1
-  reset
-  op
-  let offset_now = 1000 * (v(out) - v(inp))
-  let y1 = offset_now
-  let iteration = iteration + 1
-end
-echo trimmed at 27 C: dq $&x1 fC, offset $&y1 mV
-
-* Take the unaged offset and the step of one pulse at the corner's temperature
-option temp = $&corner_temp
-reset
-op
-let unaged = 1000 * (v(out) - v(inp))
-alterparam raise_b = 20
-reset
-op
-let step_mv = abs(1000 * (v(out) - v(inp)) - unaged) / 10 * rate / 5
-alterparam raise_b = 0
-echo at $&corner_temp C: unaged offset $&unaged mV, $&step_mv mV a pulse
-
-* Age the cells until the pass needs about target_steps pulses
-* The charge lost follows age^0.55, so the search runs on the charge and converts it to years.
-let target_mv = target_steps * step_mv
-if target_mv < unaged + 4 * step_mv
-  let target_mv = unaged + 4 * step_mv
-end
-let x0 = 0
-let y0 = unaged - target_mv
-let x1 = 20
-let age_years = 10 * (x1 / 180) ^ (1 / 0.55)
-alterparam age = $&age_years
-reset
-op
-let y1 = 1000 * (v(out) - v(inp)) - target_mv
-let iteration = 0
-while abs(y1) > 0.2 * step_mv and iteration < 10
-  let x2 = x1 - y1 * (x1 - x0) / (y1 - y0)
-  let x0 = x1
-  let y0 = y1
-  let x1 = x2
-  let age_years = 10 * (abs(x1) / 180) ^ (1 / 0.55)
-  alterparam age = $&age_years
-  reset
-  op
-  let offset_now = 1000 * (v(out) - v(inp)) - target_mv
-  let y1 = offset_now
-  let iteration = iteration + 1
-end
-let lost = x1
-echo aged $&age_years years at 125 C: $&lost fC lost, offset $&target_mv mV before the pass
-
-* Size the clock to the pass and run it
-let expected_pulses = ceil(target_mv / step_mv)
-let cycles = 30 + 96 * (expected_pulses + 3)
-let pass_end = 0.5e-6 + 100e-9 * cycles
-let step_at = pass_end + 12e-6
-let stop_at = step_at + 6e-6
-alterparam clock_cycles = $&cycles
-alterparam step_time = $&step_at
-reset
+* Run the pass
+let stop_at = @rsetting_stop[resistance]
+let step_at = @rsetting_step[resistance]
 save in_src inp out cal open pulse_a pulse_b cal_done cal_fail tun_a tun_b xmacro.open_hv xmacro.xamp.gate vddd
 tran 10n $&stop_at
 let half = 0.5 * v(vddd)[0]
@@ -253,8 +135,8 @@ let sample = 1
 let late_pulses = 0
 while sample le pulses + 1
   meas tran sample_at when v(open)=half fall=$&sample
-  meas tran pulse_level_a find v(pulse_a) at=sample_at
-  meas tran pulse_level_b find v(pulse_b) at=sample_at
+  meas tran pulse_level_a find v(pulse_a) at=$&sample_at
+  meas tran pulse_level_b find v(pulse_b) at=$&sample_at
   let late_pulses = late_pulses + (pulse_level_a gt half) + (pulse_level_b gt half)
   let sample = sample + 1
 end
@@ -281,7 +163,6 @@ let step_error_mv = 1000 * abs(step_error - offset_after)
 let job_errors = job_errors + (gate_error_mv gt 1) + (step_error_mv gt 1)
 
 let pass_us = (cal_fall - cal_rise) * 1e6
-print unaged step_mv target_mv lost age_years expected_pulses
 print pass_us settle_error_mv gate_error_mv step_error_mv overlap_time late_pulses
 print pulses offset_mv job_errors
 .endc
