@@ -55,3 +55,58 @@ module analog_model #(
   assign cmp_lo = (test_en === 1'b1) && (level > vth_lo);
 
 endmodule
+
+// Follower and recalibration comparator model
+
+module recal_model #(
+    parameter real STEP_NS      = 10.0,
+    parameter real PHASE_NS     = 3.0,
+    parameter real TAU_NS       = 100.0,
+    parameter real UNITY_HZ     = 8.0e6,
+    parameter real INP_V        = 1.0,
+    parameter real RAIL_V       = 3.3,
+    parameter real TRIP_ERROR_V = 0.0,
+    parameter real PULSE_STEP_V = 70.0e-6,
+    parameter real PULSE_NS     = 400.0
+) (
+    input  logic cal,
+    input  logic open,
+    input  logic tun_a,
+    input  logic tun_b,
+    output logic cmp_cal
+);
+
+  real offset = 0.0;
+  real difference = 0.0;
+  real weight, slew, drift;
+
+  // Set the offset, with the follower settled on it
+  task automatic set_offset(input real value);
+    offset = value;
+    difference = value;
+  endtask
+
+  // Step the offset and OUT - INP
+  // Closed, OUT - INP settles on the offset. Open, the inverting gate sits on
+  // INP and OUT integrates the offset at the unity-gain frequency until it
+  // clips at a rail. A pulse moves the offset in proportion to its length.
+  initial begin
+    weight = 1.0 - $exp(-STEP_NS / TAU_NS);
+    slew = 2.0 * 3.14159265358979 * UNITY_HZ * STEP_NS * 1.0e-9;
+    drift = PULSE_STEP_V * STEP_NS / PULSE_NS;
+    #(PHASE_NS);
+    forever begin
+      if (tun_a === 1'b1) offset = offset - drift;
+      if (tun_b === 1'b1) offset = offset + drift;
+      if (open === 1'b1) difference = difference + offset * slew;
+      else difference = difference + (offset - difference) * weight;
+      if (difference > RAIL_V - INP_V) difference = RAIL_V - INP_V;
+      if (difference < -INP_V) difference = -INP_V;
+      #(STEP_NS);
+    end
+  end
+
+  // Compare OUT with INP, low while unpowered
+  assign cmp_cal = (cal === 1'b1) && (difference > TRIP_ERROR_V);
+
+endmodule

@@ -10,6 +10,19 @@ module fg_check_seq_tb;
   localparam int LATENCY_CYCLES = 12;
   localparam int TIMEOUT_CYCLES = 400;
 
+  localparam int CLOSED_CYCLES = 32;
+  localparam int OPEN_CYCLES = 64;
+  localparam int DECISION_CYCLES = CLOSED_CYCLES + OPEN_CYCLES;
+  localparam int PULSE_CYCLES = 4;
+  localparam int MAX_PULSES = 255;
+  localparam int CAL_LATENCY_CYCLES = 5;
+  localparam int CAL_TIMEOUT_CYCLES = DECISION_CYCLES * (MAX_PULSES + 2);
+
+  // A trip error of 8 mV refers to about 26 uV at the input after 62 open
+  // cycles, where the synchronised sample looks, and to 35 uV after 45.
+  localparam real TRIP_ERROR_V = 8.0e-3;
+  localparam real PULSE_STEP_V = 70.0e-6;
+
   localparam int QUIET = 0;
   localparam int START_EDGES = 1;
   localparam int REQUEST_MOVES = 2;
@@ -71,7 +84,16 @@ module fg_check_seq_tb;
       .cmp_lo (cmp_lo)
   );
 
-  assign cmp_cal = 1'b0;
+  recal_model #(
+      .TRIP_ERROR_V(TRIP_ERROR_V),
+      .PULSE_STEP_V(PULSE_STEP_V)
+  ) follower (
+      .cal    (cal),
+      .open   (open),
+      .tun_a  (tun_a),
+      .tun_b  (tun_b),
+      .cmp_cal(cmp_cal)
+  );
 
   // 10 MHz clock, rising edges at 50 ns + k x 100 ns
   always #50 clk = ~clk;
@@ -162,6 +184,25 @@ module fg_check_seq_tb;
     end
   end
 
+  // Watch the recalibration outputs
+  // Test mode and reset hold them all low at once. A pulse never meets OPEN,
+  // the two cells are never pulsed together, and OPEN and the pulses come
+  // only while CAL powers the comparator.
+  initial begin
+    #5;
+    forever begin
+      if (test_en !== 1'b0 || rst_n !== 1'b1)
+        check(cal === 1'b0 && open === 1'b0 && tun_a === 1'b0 && tun_b === 1'b0,
+              $sformatf("CAL %b OPEN %b TUN_A %b TUN_B %b with TEST_EN %b RST_N %b", cal, open, tun_a,
+                        tun_b, test_en, rst_n));
+      check(!(tun_a === 1'b1 && tun_b === 1'b1), "both cells pulsed");
+      check(!(open === 1'b1 && (tun_a === 1'b1 || tun_b === 1'b1)), "a pulse while OPEN is high");
+      check(cal === 1'b1 || (open === 1'b0 && tun_a === 1'b0 && tun_b === 1'b0),
+            $sformatf("OPEN %b TUN_A %b TUN_B %b while CAL is low", open, tun_a, tun_b));
+      #10;
+    end
+  end
+
   // Run one pass from a START edge and check it
   // A disturbed pass gets two more START edges (one while cell a settles, one
   // while cell b settles), or SEL_REQ moves to 10 and back during the pass.
@@ -242,6 +283,148 @@ module fg_check_seq_tb;
     check(!changed, $sformatf("results changed while held for %0d cycles", hold_cycles));
   endtask
 
+  // Run one recalibration pass from a CAL_REQ edge and check it
+  // The offset is set with the follower settled on it. Each decision must be
+  // 32 cycles closed and 64 open, and each pulse 4 cycles long, rising on the
+  // edge that closes the follower, on the cell that moves the offset towards
+  // zero. A pass that ends on a change must stop within one pulse step past
+  // zero.
+  int cal_cycles;
+
+  task automatic run_cal(input real start_offset, input int expect_pulses, input bit expect_fail,
+                         input bit hold_request, input int hold_cycles);
+    bit above, seen, ended, open_last, in_pulse, changed;
+    int cycle, rise, phase_start, pulse_start, decisions;
+    int pulses_a, pulses_b, wrong_closed, wrong_open, wrong_pulses, misplaced;
+    real final_offset;
+
+    above = start_offset > 0.0;
+    follower.set_offset(start_offset);
+    cycle = 0;
+    rise = 0;
+    seen = 1'b0;
+    ended = 1'b0;
+    open_last = 1'b0;
+    in_pulse = 1'b0;
+    phase_start = 0;
+    pulse_start = 0;
+    decisions = 0;
+    pulses_a = 0;
+    pulses_b = 0;
+    wrong_closed = 0;
+    wrong_open = 0;
+    wrong_pulses = 0;
+    misplaced = 0;
+
+    // Raise CAL_REQ and follow the pass cycle by cycle
+    cal_req = 1'b1;
+    while (!ended && cycle < CAL_TIMEOUT_CYCLES) begin
+      cycles(1);
+      cycle++;
+      if (cycle == 5 && !hold_request) cal_req = 1'b0;
+
+      if (!seen) begin
+        if (cal === 1'b1) begin
+          seen = 1'b1;
+          rise = cycle;
+          phase_start = cycle;
+          check(cycle <= CAL_LATENCY_CYCLES, $sformatf("CAL rose %0d cycles after CAL_REQ", cycle));
+          check(cal_done === 1'b0 && cal_fail === 1'b0,
+                $sformatf("CAL_DONE %b CAL_FAIL %b as CAL rose", cal_done, cal_fail));
+        end
+      end else begin
+
+        // Time the closed and open phases
+        if (open !== open_last) begin
+          if (open === 1'b1) begin
+            if (cycle - phase_start != CLOSED_CYCLES) wrong_closed++;
+          end else begin
+            if (cycle - phase_start != OPEN_CYCLES) wrong_open++;
+            decisions++;
+          end
+          phase_start = cycle;
+          open_last = open;
+        end
+
+        // Time the pulses against OPEN
+        if ((tun_a === 1'b1 || tun_b === 1'b1) && !in_pulse) begin
+          in_pulse = 1'b1;
+          pulse_start = cycle;
+          if (tun_a === 1'b1) pulses_a++;
+          else pulses_b++;
+          if (decisions == 0 || open !== 1'b0 || cycle != phase_start) misplaced++;
+        end else if (tun_a !== 1'b1 && tun_b !== 1'b1 && in_pulse) begin
+          in_pulse = 1'b0;
+          if (cycle - pulse_start != PULSE_CYCLES) wrong_pulses++;
+        end
+
+        if (cal !== 1'b1) ended = 1'b1;
+      end
+    end
+    cal_cycles = cycle - rise;
+    final_offset = follower.offset;
+    $display("  %0d pulses on cell a, %0d on cell b, %0d decisions in %0d cycles, offset %.1f to %.1f uV",
+             pulses_a, pulses_b, decisions, cal_cycles, start_offset * 1.0e6, final_offset * 1.0e6);
+
+    // Check the timing and the outcome
+    check(seen, "CAL never rose");
+    check(ended, $sformatf("CAL still high %0d cycles after CAL_REQ", CAL_TIMEOUT_CYCLES));
+    check(wrong_closed == 0, $sformatf("%0d closed phases not %0d cycles long", wrong_closed, CLOSED_CYCLES));
+    check(wrong_open == 0, $sformatf("%0d open phases not %0d cycles long", wrong_open, OPEN_CYCLES));
+    check(wrong_pulses == 0, $sformatf("%0d pulses not %0d cycles long", wrong_pulses, PULSE_CYCLES));
+    check(misplaced == 0, $sformatf("%0d pulses not on the edge that closed the follower", misplaced));
+    check((above ? pulses_a : pulses_b) == expect_pulses && (above ? pulses_b : pulses_a) == 0,
+          $sformatf("cell a %0d and cell b %0d pulses, expected %0d on cell %s", pulses_a, pulses_b,
+                    expect_pulses, above ? "a" : "b"));
+    check(decisions == expect_pulses + 1, $sformatf("%0d decisions, expected %0d", decisions, expect_pulses + 1));
+    check(cal_cycles == DECISION_CYCLES * (expect_pulses + 1),
+          $sformatf("CAL high for %0d cycles, expected %0d", cal_cycles, DECISION_CYCLES * (expect_pulses + 1)));
+    check(open === 1'b0 && tun_a === 1'b0 && tun_b === 1'b0, "OPEN or a pulse high after CAL fell");
+    check(cal_done === !expect_fail && cal_fail === expect_fail,
+          $sformatf("CAL_DONE %b CAL_FAIL %b, expected %b %b", cal_done, cal_fail, !expect_fail, expect_fail));
+    if (!expect_fail)
+      check(above ? (final_offset < 0.0 && final_offset > -PULSE_STEP_V)
+                  : (final_offset > 0.0 && final_offset < PULSE_STEP_V),
+            $sformatf("offset left at %.1f uV", final_offset * 1.0e6));
+
+    // Hold the results, with no second pass
+    changed = 1'b0;
+    repeat (hold_cycles) begin
+      cycles(1);
+      if (cal !== 1'b0 || cal_done !== !expect_fail || cal_fail !== expect_fail) changed = 1'b1;
+    end
+    check(!changed, $sformatf("CAL or its flags changed while held for %0d cycles", hold_cycles));
+    cal_req = 1'b0;
+    cycles(5);
+  endtask
+
+  // Wait and check that no recalibration pass starts or clears its flags
+  task automatic expect_no_cal(input int count, input string what);
+    bit started, flags_moved;
+    logic done_before, fail_before;
+    started = 1'b0;
+    flags_moved = 1'b0;
+    done_before = cal_done;
+    fail_before = cal_fail;
+    repeat (count) begin
+      cycles(1);
+      if (cal !== 1'b0) started = 1'b1;
+      if (cal_done !== done_before || cal_fail !== fail_before) flags_moved = 1'b1;
+    end
+    check(!started, {"CAL rose ", what});
+    check(!flags_moved, $sformatf("CAL_DONE %b to %b, CAL_FAIL %b to %b %s", done_before, cal_done, fail_before,
+                                  cal_fail, what));
+  endtask
+
+  // Run into a pass for a number of cycles after CAL rises
+  task automatic enter_cal(input real start_offset, input int count);
+    follower.set_offset(start_offset);
+    cal_req = 1'b1;
+    wait (cal === 1'b1);
+    cycles(count);
+    check(cal === 1'b1, $sformatf("CAL low %0d cycles into a pass", count));
+  endtask
+
   // Wait and check that no pass is running or finishing
   task automatic expect_idle(input int count, input string what);
     bit flagged;
@@ -264,6 +447,7 @@ module fg_check_seq_tb;
 
   logic [1:0] codes[7] = '{2'b00, 2'b10, 2'b01, 2'b10, 2'b11, 2'b10, 2'b00};
   bit b_seen;
+  int abort_cycles[2] = '{2 * DECISION_CYCLES + CLOSED_CYCLES + 20, 2 * DECISION_CYCLES + 1};
 
   initial begin
     $timeformat(-9, 0, " ns", 0);
@@ -455,13 +639,128 @@ module fg_check_seq_tb;
     check(!b_seen, "cell b selected during a move between 00 and 11");
     end_case;
 
+    // Offsets put the last decision 35 uV past the trip point for a positive
+    // start and 24 uV past it for a negative one, so a sample taken before
+    // about 45 open cycles, or after the follower closed, ends a pulse early.
+    begin_case("recalibration with TEST_EN low throughout, offset positive");
+    test_en = 1'b0;
+    cycles(10);
+    run_cal(525.0e-6, 8, 1'b0, 1'b0, 50);
+    check(test_en === 1'b0 && flags_clear(), {"test flags with TEST_EN low, ", flags_text()});
+    end_case;
+
+    begin_case("recalibration, offset negative");
+    run_cal(-440.0e-6, 7, 1'b0, 1'b0, 50);
+    end_case;
+
+    begin_case("recalibration from the first decision's sign, small offsets");
+    run_cal(100.0e-6, 2, 1'b0, 1'b0, 20);
+    run_cal(-30.0e-6, 1, 1'b0, 1'b0, 20);
+    end_case;
+
+    // 254 pulses leave 35 uV, so the 255th ends the first pass and is one too few for the second
+    begin_case("recalibration ends on a change at the 255th pulse");
+    run_cal(17.815e-3, 255, 1'b0, 1'b0, 20);
+    end_case;
+
+    begin_case("recalibration fails after 255 pulses");
+    run_cal(17.885e-3, 255, 1'b1, 1'b0, 20);
+    end_case;
+
+    begin_case("CAL_REQ held high runs one pass");
+    run_cal(-440.0e-6, 7, 1'b0, 1'b1, 400);
+    end_case;
+
+    begin_case("START during a recalibration pass is ignored");
+    follower.set_offset(525.0e-6);
+    cal_req = 1'b1;
+    cycles(40);
+    cal_req = 1'b0;
+    for (int round = 0; round < 3; round++) begin
+      cycles(150);
+      pulse_start();
+    end
+    wait (cal === 1'b0);
+    cycles(2);
+    check(cal_done === 1'b1 && cal_fail === 1'b0, $sformatf("CAL_DONE %b CAL_FAIL %b", cal_done, cal_fail));
+    check(follower.offset < 0.0 && follower.offset > -PULSE_STEP_V,
+          $sformatf("offset left at %.1f uV", follower.offset * 1.0e6));
+    test_en = 1'b1;
+    expect_idle(250, "after START edges during a recalibration pass");
+    check(cal_done === 1'b1, "CAL_DONE hidden in test mode");
+    end_case;
+
+    begin_case("CAL_REQ in test mode starts nothing");
+    cal_req = 1'b1;
+    expect_no_cal(5, "on a CAL_REQ edge in test mode");
+    cal_req = 1'b0;
+    expect_no_cal(50, "after a CAL_REQ edge in test mode");
+    cal_req = 1'b1;
+    expect_no_cal(20, "under a CAL_REQ raised in test mode");
+    test_en = 1'b0;
+    expect_no_cal(300, "when TEST_EN fell under a CAL_REQ raised in test mode");
+    cal_req = 1'b0;
+    cycles(5);
+    run_cal(525.0e-6, 8, 1'b0, 1'b0, 20);
+    end_case;
+
+    // Once while OPEN is high, and once during a pulse with START rising
+    // with TEST_EN, which must not start a test pass
+    begin_case("TEST_EN aborts a pass, and CAL_FAIL stays when it falls");
+    foreach (abort_cycles[i]) begin
+      enter_cal(525.0e-6, abort_cycles[i]);
+      check(open === (i == 0) && (tun_a === (i == 1)), $sformatf("OPEN %b TUN_A %b before the abort", open, tun_a));
+      #30 test_en = 1'b1;
+      start = (i == 1);
+      #5 check(cal === 1'b0 && open === 1'b0 && tun_a === 1'b0 && tun_b === 1'b0,
+               "CAL, OPEN or a pulse still high 5 ns after TEST_EN rose");
+      cal_req = 1'b0;
+      cycles(4);
+      check(cal_fail === 1'b1 && cal_done === 1'b0,
+            $sformatf("CAL_DONE %b CAL_FAIL %b in test mode after an abort", cal_done, cal_fail));
+      start = 1'b0;
+      expect_idle(250, "after the abort");
+      setup(0.90, 1.10, 0.85, 0.95, 2'b00);
+      run_pass(QUIET, 1'b0, 20);
+      check(cal_fail === 1'b1, "CAL_FAIL cleared by a test pass");
+      test_en = 1'b0;
+      expect_no_cal(300, "after TEST_EN fell");
+      check(cal_fail === 1'b1 && cal_done === 1'b0,
+            $sformatf("CAL_DONE %b CAL_FAIL %b after TEST_EN fell", cal_done, cal_fail));
+    end
+    run_cal(-440.0e-6, 7, 1'b0, 1'b0, 20);
+    end_case;
+
+    begin_case("reset during a recalibration pass");
+    enter_cal(-440.0e-6, 2 * DECISION_CYCLES + 50);
+    #30 rst_n = 1'b0;
+    #5 check(cal === 1'b0 && open === 1'b0 && tun_a === 1'b0 && tun_b === 1'b0 && cal_done === 1'b0 &&
+             cal_fail === 1'b0, "a recalibration output high 5 ns into a reset");
+    cycles(4);
+    rst_n = 1'b1;
+    expect_no_cal(300, "after a reset under a held CAL_REQ");
+    check(cal_done === 1'b0 && cal_fail === 1'b0, $sformatf("CAL_DONE %b CAL_FAIL %b after reset", cal_done, cal_fail));
+    cal_req = 1'b0;
+    cycles(5);
+
+    // Clear held results
+    run_cal(525.0e-6, 8, 1'b0, 1'b0, 20);
+    rst_n = 1'b0;
+    cycles(3);
+    rst_n = 1'b1;
+    cycles(8);
+    check(cal_done === 1'b0 && cal_fail === 1'b0,
+          $sformatf("results not cleared by reset, CAL_DONE %b CAL_FAIL %b", cal_done, cal_fail));
+    run_cal(525.0e-6, 8, 1'b0, 1'b0, 20);
+    end_case;
+
     $display("failures = %0d", failures);
     $finish;
   end
 
   // Stop a run that hangs, without a figure line
   initial begin
-    #10ms;
+    #60ms;
     $display("testbench timed out at %0t", $realtime);
     $fatal(1);
   end
