@@ -1,4 +1,4 @@
-// Sequencer testbench around the readback model
+// Sequencer testbench around the analog models
 
 `timescale 1ns / 1ps
 
@@ -641,7 +641,7 @@ module fg_check_seq_tb;
 
     // Offsets put the last decision 35 uV past the trip point for a positive
     // start and 24 uV past it for a negative one, so a sample taken before
-    // about 45 open cycles, or after the follower closed, ends a pulse early.
+    // about 45 open cycles, or after the follower closed, changes the count.
     begin_case("recalibration with TEST_EN low throughout, offset positive");
     test_en = 1'b0;
     cycles(10);
