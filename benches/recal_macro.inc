@@ -166,4 +166,3 @@ let pass_us = (cal_fall - cal_rise) * 1e6
 print pass_us settle_error_mv gate_error_mv step_error_mv overlap_time late_pulses
 print pulses offset_mv job_errors
 .endc
-.end

@@ -56,12 +56,12 @@ def alterations(**values):
     return "\n".join(lines + ["reset", ""])
 
 
-def offset_at(spice, body, dq, inject, name, **state):
-    """Follower offset V(out) - V(in) at 27 C for one trim charge.
+def offset_at(spice, body, dq, inject, name, temperature=TRIM_TEMP, **state):
+    """Follower offset V(out) - V(in) for one trim charge, at 27 C unless told.
 
     state sets more of the follower's parameters (age, loss_ratio, raise_a, raise_b).
     """
-    control = alterations(dq=dq, inject=inject, **state) + operating_points([TRIM_TEMP])
+    control = alterations(dq=dq, inject=inject, **state) + operating_points([temperature])
     return read_points(spice.run(name, body, control), "offset")[0][1]
 
 

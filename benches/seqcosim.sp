@@ -44,15 +44,15 @@ rhi hi_src vth_hi 1k
 xcmp_hi vdd 0 vddd cmp_en vbp rb_out vth_hi cmp_hi window_cmp
 xcmp_lo vdd 0 vddd cmp_en vbp rb_out vth_lo cmp_lo window_cmp
 
-* Follower output for the recalibration pass, above INP for the first decision and below it for the second
+* Follower output for the recalibration pass, below INP for the first decision and above it for the second
 vinp inp_src 0 1.0
-vout out_src 0 pwl(0 1.02 60u 1.02 60.005u 0.98)
+vout out_src 0 pwl(0 0.98 60u 0.98 60.005u 1.02)
 rinp inp_src inp 1k
 rout out_src out 1k
 
-* Recalibration comparator, powered by CAL through a level shifter
+* Recalibration comparator, high while OUT is below INP, powered by CAL through a level shifter
 xcal_up vddd vdd 0 cal cal_en cal_en_b level_up
-xcmp_cal vdd 0 vddd cal_en vbp out inp cmp_cal window_cmp
+xcmp_cal vdd 0 vddd cal_en vbp inp out cmp_cal window_cmp pair_width=2.5u
 
 * Input cells and bridges into the sequencer
 xin_clk clk_b clk vddd 0 sg13g2_buf_1

@@ -85,7 +85,7 @@ class Ngspice:
         lines += [f"osdi {osdi / name}" for name in OSDI_MODELS]
         (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
-    def run(self, name, body, control):
+    def run(self, name, body, control, check=check_log):
         self.count += 1
         deck = self.folder / f"{name}.sp"
         includes = [self.header, self.netlist, *self.includes]
@@ -100,7 +100,7 @@ class Ngspice:
         if result.returncode != 0:
             raise SimulationError(f"ngspice exited with {result.returncode} on {deck}, see {name}.log")
         try:
-            check_log(log)
+            check(log)
         except SimulationError as error:
             raise SimulationError(f"{error} on {deck}, see {name}.log") from None
         return result.stdout

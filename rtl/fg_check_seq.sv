@@ -86,7 +86,7 @@ module fg_check_seq (
 
   wire test_on   = test_sync[1];
   wire in_window = lo_sync[1] & ~hi_sync[1];
-  wire out_above = cal_cmp_sync[1];
+  wire out_low   = cal_cmp_sync[1];
 
   // Detect the START edge
   // The stages reset high, so a START already high at reset release is not an edge.
@@ -196,14 +196,15 @@ module fg_check_seq (
   end
 
   // Recalibrate the follower
-  // An OUT above INP at the first decision means a positive offset, which
-  // cell a's pulses lower, so every later pulse goes to cell a, and to cell
-  // b otherwise. Test mode aborts a pass and sets CAL_FAIL, which only the
-  // next accepted CAL_REQ edge or a reset clears.
+  // CMP_CAL high at the first decision means OUT below INP, a negative
+  // offset, which cell a's pulses raise, so every later pulse goes to cell a,
+  // and to cell b otherwise. Test mode aborts a pass and sets CAL_FAIL, which
+  // only the next accepted CAL_REQ edge or a reset clears.
   logic [5:0] phase_count;
   logic [7:0] pulses;
   logic       first_decision;
-  logic       start_above;
+  logic       start_low;
+  logic       pulse_due;
   logic       cal_q, open_q, tun_a_q, tun_b_q;
   logic       cal_done_q, cal_fail_q;
 
@@ -213,7 +214,8 @@ module fg_check_seq (
       phase_count    <= '0;
       pulses         <= '0;
       first_decision <= 1'b0;
-      start_above    <= 1'b0;
+      start_low      <= 1'b0;
+      pulse_due      <= 1'b0;
       cal_q          <= 1'b0;
       open_q         <= 1'b0;
       tun_a_q        <= 1'b0;
@@ -222,6 +224,7 @@ module fg_check_seq (
       cal_fail_q     <= 1'b0;
     end else if (test_on && cal_state != CAL_IDLE) begin
       cal_state  <= CAL_IDLE;
+      pulse_due  <= 1'b0;
       cal_q      <= 1'b0;
       open_q     <= 1'b0;
       tun_a_q    <= 1'b0;
@@ -235,15 +238,23 @@ module fg_check_seq (
             phase_count    <= '0;
             pulses         <= '0;
             first_decision <= 1'b1;
+            pulse_due      <= 1'b0;
             cal_q          <= 1'b1;
             cal_done_q     <= 1'b0;
             cal_fail_q     <= 1'b0;
           end
         end
 
-        // Settle as a follower, pulsing for the first cycles
+        // Settle as a follower, pulsing in closed cycles 1 to 4
+        // The pulse waits one cycle after the sample, so it never meets OPEN
+        // or a sample through the skew of the level shifters.
         CAL_CLOSED: begin
-          if (phase_count == 6'(PULSE_CYCLES - 1)) begin
+          if (phase_count == 6'd0 && pulse_due) begin
+            tun_a_q   <= start_low;
+            tun_b_q   <= ~start_low;
+            pulse_due <= 1'b0;
+          end
+          if (phase_count == 6'(PULSE_CYCLES)) begin
             tun_a_q <= 1'b0;
             tun_b_q <= 1'b0;
           end
@@ -263,12 +274,11 @@ module fg_check_seq (
             open_q      <= 1'b0;
             if (first_decision) begin
               first_decision <= 1'b0;
-              start_above    <= out_above;
-              tun_a_q        <= out_above;
-              tun_b_q        <= ~out_above;
+              start_low      <= out_low;
+              pulse_due      <= 1'b1;
               pulses         <= 8'd1;
               cal_state      <= CAL_CLOSED;
-            end else if (out_above != start_above) begin
+            end else if (out_low != start_low) begin
               cal_q      <= 1'b0;
               cal_done_q <= 1'b1;
               cal_state  <= CAL_IDLE;
@@ -277,8 +287,7 @@ module fg_check_seq (
               cal_fail_q <= 1'b1;
               cal_state  <= CAL_IDLE;
             end else begin
-              tun_a_q   <= start_above;
-              tun_b_q   <= ~start_above;
+              pulse_due <= 1'b1;
               pulses    <= pulses + 8'd1;
               cal_state <= CAL_CLOSED;
             end

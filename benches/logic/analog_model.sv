@@ -96,8 +96,8 @@ module recal_model #(
     drift = PULSE_STEP_V * STEP_NS / PULSE_NS;
     #(PHASE_NS);
     forever begin
-      if (tun_a === 1'b1) offset = offset - drift;
-      if (tun_b === 1'b1) offset = offset + drift;
+      if (tun_a === 1'b1) offset = offset + drift;
+      if (tun_b === 1'b1) offset = offset - drift;
       if (open === 1'b1) difference = difference + offset * slew;
       else difference = difference + (offset - difference) * weight;
       if (difference > RAIL_V - INP_V) difference = RAIL_V - INP_V;
@@ -106,7 +106,7 @@ module recal_model #(
     end
   end
 
-  // Compare OUT with INP, low while unpowered
-  assign cmp_cal = (cal === 1'b1) && (difference > TRIP_ERROR_V);
+  // Compare INP with OUT, low while unpowered
+  assign cmp_cal = (cal === 1'b1) && (difference < TRIP_ERROR_V);
 
 endmodule

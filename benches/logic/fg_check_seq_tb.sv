@@ -285,9 +285,9 @@ module fg_check_seq_tb;
 
   // Run one recalibration pass from a CAL_REQ edge and check it
   // The offset is set with the follower settled on it. Each decision must be
-  // 32 cycles closed and 64 open, and each pulse 4 cycles long, rising on the
-  // edge that closes the follower, on the cell that moves the offset towards
-  // zero. A pass that ends on a change must stop within one pulse step past
+  // 32 cycles closed and 64 open, and each pulse 4 cycles long, rising one
+  // cycle after the edge that closes the follower, on the cell that moves the
+  // offset towards zero. A pass that ends on a change must stop within one pulse step past
   // zero.
   int cal_cycles;
 
@@ -352,7 +352,7 @@ module fg_check_seq_tb;
           pulse_start = cycle;
           if (tun_a === 1'b1) pulses_a++;
           else pulses_b++;
-          if (decisions == 0 || open !== 1'b0 || cycle != phase_start) misplaced++;
+          if (decisions == 0 || open !== 1'b0 || cycle != phase_start + 1) misplaced++;
         end else if (tun_a !== 1'b1 && tun_b !== 1'b1 && in_pulse) begin
           in_pulse = 1'b0;
           if (cycle - pulse_start != PULSE_CYCLES) wrong_pulses++;
@@ -372,10 +372,10 @@ module fg_check_seq_tb;
     check(wrong_closed == 0, $sformatf("%0d closed phases not %0d cycles long", wrong_closed, CLOSED_CYCLES));
     check(wrong_open == 0, $sformatf("%0d open phases not %0d cycles long", wrong_open, OPEN_CYCLES));
     check(wrong_pulses == 0, $sformatf("%0d pulses not %0d cycles long", wrong_pulses, PULSE_CYCLES));
-    check(misplaced == 0, $sformatf("%0d pulses not on the edge that closed the follower", misplaced));
-    check((above ? pulses_a : pulses_b) == expect_pulses && (above ? pulses_b : pulses_a) == 0,
+    check(misplaced == 0, $sformatf("%0d pulses not one cycle after the edge that closed the follower", misplaced));
+    check((above ? pulses_b : pulses_a) == expect_pulses && (above ? pulses_a : pulses_b) == 0,
           $sformatf("cell a %0d and cell b %0d pulses, expected %0d on cell %s", pulses_a, pulses_b,
-                    expect_pulses, above ? "a" : "b"));
+                    expect_pulses, above ? "b" : "a"));
     check(decisions == expect_pulses + 1, $sformatf("%0d decisions, expected %0d", decisions, expect_pulses + 1));
     check(cal_cycles == DECISION_CYCLES * (expect_pulses + 1),
           $sformatf("CAL high for %0d cycles, expected %0d", cal_cycles, DECISION_CYCLES * (expect_pulses + 1)));
@@ -709,7 +709,7 @@ module fg_check_seq_tb;
     begin_case("TEST_EN aborts a pass, and CAL_FAIL stays when it falls");
     foreach (abort_cycles[i]) begin
       enter_cal(525.0e-6, abort_cycles[i]);
-      check(open === (i == 0) && (tun_a === (i == 1)), $sformatf("OPEN %b TUN_A %b before the abort", open, tun_a));
+      check(open === (i == 0) && (tun_b === (i == 1)), $sformatf("OPEN %b TUN_B %b before the abort", open, tun_b));
       #30 test_en = 1'b1;
       start = (i == 1);
       #5 check(cal === 1'b0 && open === 1'b0 && tun_a === 1'b0 && tun_b === 1'b0,

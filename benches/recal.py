@@ -1,0 +1,194 @@
+"""Recalibration pass of the whole macro."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import residual  # noqa: E402
+from trimsearch import Ngspice, SimulationError, secant_search  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+SEQUENCER = ROOT / "build/rtl/fg_check_seq_cosim"
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+INJECT_MV = 15.0
+LOSS_RATIO = 1.1
+NOMINAL_TUN_RATE = 5.0
+PROBE_RAISE_FC = 20.0
+PULSE_FC = 2.0
+TARGET_PULSES = 9.5
+LEAST_PULSES_MORE = 4
+LOSS_10_YEARS_FC = 180.0
+LOSS_EXPONENT = 0.55
+
+CLOCK_START_S = 0.5e-6
+CLOCK_PERIOD_S = 100e-9
+RESET_CYCLES = 30
+DECISION_CYCLES = 96
+SPARE_DECISIONS = 3
+SETTLE_S = 12e-6
+STEP_S = 6e-6
+
+FIGURES = ("pulses", "offset_mv", "job_errors", "pass_us", "settle_error_mv", "gate_error_mv",
+           "step_error_mv", "overlap_time", "late_pulses")
+
+# Follower of the searches, with the pair's mismatch as a current into the first stage's output
+FOLLOWER = residual.FOLLOWER + """.param offset_current=0
+iinject 0 xamp.out1 {offset_current}
+"""
+
+FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def settings():
+    """Bench conditions from signoff's environment, with the tunnelling rate of --at."""
+    return {
+        **residual.settings(),
+        "temperature": float(os.environ["SIGNOFF_TEMP"]),
+        "tun_rate": float(os.environ.get("SIGNOFF_TUN_RATE", str(NOMINAL_TUN_RATE))),
+    }
+
+
+def age_for_loss(lost_fc):
+    """Years at 125 C after which fg_store has lost lost_fc."""
+    if lost_fc < 0:
+        raise SimulationError(f"a charge gain of {-lost_fc:.1f} fC, not a loss, would be needed")
+    return 10.0 * (lost_fc / LOSS_10_YEARS_FC) ** (1.0 / LOSS_EXPONENT)
+
+
+def clock_plan(expected_pulses):
+    """Clock cycles, input step time and stop time of the transient for a pass of n pulses."""
+    cycles = RESET_CYCLES + DECISION_CYCLES * (expected_pulses + 1 + SPARE_DECISIONS)
+    step_time = CLOCK_START_S + cycles * CLOCK_PERIOD_S + SETTLE_S
+    return cycles, step_time, step_time + STEP_S
+
+
+def check_transient_log(text):
+    """Fail on an ngspice error line, or on the transient fallback of the operating point."""
+    for line in text.splitlines():
+        if re.match(r"\s*error\b", line, re.IGNORECASE):
+            raise SimulationError(f"ngspice reported {line.strip()!r}")
+    if "transient op started" in text.lower():
+        raise SimulationError("operating point found only by the transient fallback")
+
+
+def read_figures(text, names=FIGURES):
+    """The figures that the deck printed, each once and as a number."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if not match or match.group(1) not in names:
+            continue
+        if match.group(1) in found:
+            raise SimulationError(f"{match.group(1)} printed twice")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise SimulationError(f"not a number in {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise SimulationError(f"not a finite number in {line.strip()!r}")
+        found[match.group(1)] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError(f"no {', '.join(missing)} in the simulator output")
+    return found
+
+
+class Follower:
+    """Operating points of the follower in one state, in mV."""
+
+    def __init__(self, spice, body):
+        self.spice = spice
+        self.body = body
+        self.runs = iter(range(1000))
+
+    def offset_mv(self, temperature=residual.TRIM_TEMP, dq=0.0, **state):
+        name = f"point{next(self.runs)}"
+        return 1e3 * residual.offset_at(self.spice, self.body, dq, 0.0, name, temperature, **state)
+
+
+def prepare(follower, conditions):
+    """Trim the pair's mismatch at 27 C, then age the cells until the pass needs about ten pulses.
+
+    The aged state is set for the nominal charge per pulse, so a pass at another tunnelling
+    rate starts from the same cells and takes more or fewer pulses.
+    """
+
+    # Scale the mismatch current for +15 mV at 27 C
+    base = follower.offset_mv()
+    per_microamp = follower.offset_mv(offset_current=1e-6) - base
+    current = (INJECT_MV - base) / per_microamp * 1e-6
+    print(f"mismatch current {current * 1e6:.3f} uA for {INJECT_MV:+.1f} mV", flush=True)
+
+    # Trim the differential charge at 27 C
+    dq, left = secant_search(lambda x: follower.offset_mv(dq=x, offset_current=current) * 1e-3,
+                             0.0, -200.0, residual.TOLERANCE_V)
+    print(f"trim dq = {dq:.1f} fC, offset at 27 C {left * 1e6:.2f} uV", flush=True)
+
+    # Take the offset and the step of one pulse at the corner's temperature
+    temperature = conditions["temperature"]
+    state = {"dq": dq, "offset_current": current, "loss_ratio": LOSS_RATIO}
+    unaged = follower.offset_mv(temperature, **state)
+    raised = follower.offset_mv(temperature, raise_b=PROBE_RAISE_FC, **state)
+    nominal_step = abs(raised - unaged) * PULSE_FC / PROBE_RAISE_FC
+    step = nominal_step * conditions["tun_rate"] / NOMINAL_TUN_RATE
+    target = max(TARGET_PULSES * nominal_step, unaged + LEAST_PULSES_MORE * nominal_step)
+    print(f"at {temperature:.0f} C: unaged offset {unaged:+.4f} mV, {step * 1e3:.1f} uV a pulse, "
+          f"aged to {target:+.4f} mV", flush=True)
+
+    # Age the cells on the charge lost, which the offset follows nearly linearly
+    def aged(lost_fc):
+        age = age_for_loss(lost_fc)
+        return (follower.offset_mv(temperature, age=age, **state) - target) * 1e-3
+
+    lost, left = secant_search(aged, 0.0, 20.0, 0.2 * nominal_step * 1e-3)
+    age = age_for_loss(lost)
+    expected = math.ceil(target / step)
+    print(f"aged {age:.4f} years at 125 C, {lost:.2f} fC lost, {(left * 1e3 + target):+.4f} mV before "
+          f"the pass, about {expected} pulses", flush=True)
+    return {"dq": dq, "offset_current": current, "age": age, "expected_pulses": expected,
+            "lost_fc": lost, "unaged_mv": unaged, "step_uv": step * 1e3}
+
+
+def transient_body(conditions, state):
+    cycles, step_time, stop_time = clock_plan(state["expected_pulses"])
+    stdcells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS
+    return "\n".join([
+        f".param vdd={conditions['vdd']} q0={conditions['q0']} dq={state['dq']} raise_b=0",
+        f".param age={state['age']} tun_rate={conditions['tun_rate']} offset_current={state['offset_current']}",
+        f".param clock_cycles={cycles} step_time={step_time} stop_time={stop_time}",
+        f".include {ROOT / 'spice/trimbuf.spice'}",
+        f".include {stdcells}",
+        f'.model sequencer d_cosim simulation="ivlng" sim_args=["{SEQUENCER}"]',
+        f".include {ROOT / 'benches/recal_macro.inc'}",
+        "",
+    ])
+
+
+def main():
+    conditions = settings()
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/recal"))
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    spice = Ngspice(folder, header, netlist, [ROOT / "spice/trimbuf_amp.spice"])
+    follower = Follower(spice, residual.circuit(conditions, FOLLOWER))
+    state = prepare(follower, conditions)
+
+    print("running the pass on the whole macro", flush=True)
+    text = spice.run("pass", transient_body(conditions, state), "", check=check_transient_log)
+    figures = read_figures(text)
+    for name in ("expected_pulses", "lost_fc", "unaged_mv", "step_uv"):
+        print(f"{name} = {state[name]:.4g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"simulations = {spice.count}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, KeyError, ValueError) as error:
+        print(f"recal: {error}", file=sys.stderr)
+        sys.exit(1)
