@@ -32,7 +32,7 @@ SPARE_DECISIONS = 3
 SETTLE_S = 12e-6
 STEP_S = 6e-6
 
-FIGURES = ("pulses", "offset_mv", "job_errors", "pass_us", "settle_error_mv", "gate_error_mv",
+FIGURES = ("pulses", "offset_mv", "offset_signed_uv", "job_errors", "pass_us", "settle_error_mv", "gate_error_mv",
            "step_error_mv", "overlap_time", "late_pulses")
 
 # Follower of the searches, with the pair's mismatch as a current into the first stage's output
@@ -178,6 +178,9 @@ def main():
 
     print("running the pass on the whole macro", flush=True)
     text = spice.run("pass", transient_body(conditions, state), "", check=check_transient_log)
+    for line in text.splitlines():
+        if line.startswith("decision "):
+            print(f"  {line}", flush=True)
     figures = read_figures(text)
     for name in ("expected_pulses", "lost_fc", "unaged_mv", "step_uv"):
         print(f"{name} = {state[name]:.4g}")

@@ -19,8 +19,9 @@ rin in_src inp 1k
 iinject 0 xmacro.xamp.out1 {offset_current}
 
 * Tester pins on VDDD, 5 ns edges through 1 kOhm
-* The clock runs only from the reset release to the end of the pass, because each edge costs
-* the whole macro about a hundred time steps.
+* The clock runs only from the reset release to the end of the pass. It reaches only the
+* sequencer, so it enters the bridge without a logic cell, whose 50 ps edges cost the whole
+* macro about 150 time steps each and made the pass five times slower.
 vclk clk_src 0 pulse(0 {vddd} 0.5u 5n 5n 45n 100n {clock_cycles})
 vrst rst_src 0 pwl(0 0 1u 0 1.005u {vddd})
 vcal_req cal_req_src 0 pwl(0 0 3u 0 3.005u {vddd})
@@ -51,7 +52,6 @@ ctun_a tun_a 0 1p
 ctun_b tun_b 0 1p
 
 * Input cells and bridges into the sequencer
-xin_clk clk_b clk vddd 0 sg13g2_buf_1
 xin_rst rst_b rst_n vddd 0 sg13g2_buf_1
 xin_test test_b test_en vddd 0 sg13g2_buf_1
 xin_start start_b start vddd 0 sg13g2_buf_1
@@ -62,7 +62,7 @@ xin_lo lo_b cmp_lo vddd 0 sg13g2_buf_1
 xin_cal_req cal_req_b cal_req vddd 0 sg13g2_buf_1
 xin_cmp_cal cmp_cal_b cmp_cal vddd 0 sg13g2_buf_1
 xin_test_int test_en_int test_en vddd 0 sg13g2_buf_1
-ain [clk_b rst_b test_b start_b req1_b req0_b hi_b lo_b cal_req_b cmp_cal_b]
+ain [clk rst_b test_b start_b req1_b req0_b hi_b lo_b cal_req_b cmp_cal_b]
 + [d_clk d_rst d_test d_start d_req1 d_req0 d_hi d_lo d_cal_req d_cmp_cal] to_logic
 .model to_logic adc_bridge in_low={0.5*vddd} in_high={0.5*vddd}
 
@@ -101,10 +101,10 @@ set num_threads=1
 * Run the pass
 let stop_at = @rsetting_stop[resistance]
 let step_at = @rsetting_step[resistance]
-save in_src inp out cal open pulse_a pulse_b cal_done cal_fail tun_a tun_b xmacro.open_hv xmacro.xamp.gate vddd
+save vdd vddd in_src inp out cal open pulse_a pulse_b cal_done cal_fail tun_a tun_b xmacro.open_hv xmacro.xamp.gate
 tran 10n $&stop_at
 let half = 0.5 * v(vddd)[0]
-let half_hv = 0.5 * v(xmacro.open_hv)[0]
+let half_hv = 0.5 * v(vdd)[0]
 let job_errors = 0
 
 * Check that the pass ends with CAL_DONE and without CAL_FAIL
@@ -131,6 +131,8 @@ meas tran overlap_time integ overlap from=0 to=$&stop_at
 let job_errors = job_errors + (overlap_time gt 0)
 
 * Check that no pulse is high at a sample, the edge that ends each open phase
+* Take the settled offset at the end of each closed phase too, for the decisions' record.
+let offset = v(out) - v(inp)
 let sample = 1
 let late_pulses = 0
 while sample le pulses + 1
@@ -138,12 +140,17 @@ while sample le pulses + 1
   meas tran pulse_level_a find v(pulse_a) at=$&sample_at
   meas tran pulse_level_b find v(pulse_b) at=$&sample_at
   let late_pulses = late_pulses + (pulse_level_a gt half) + (pulse_level_b gt half)
+  meas tran opened_at when v(open)=half rise=$&sample
+  let settled_from = opened_at - 300e-9
+  let settled_to = opened_at - 20e-9
+  meas tran settled avg offset from=$&settled_from to=$&settled_to
+  let settled_uv = settled * 1e6
+  echo decision $&sample: offset $&settled_uv uV before opening
   let sample = sample + 1
 end
 let job_errors = job_errors + late_pulses
 
 * Check the follower 10 us after CAL falls, and its offset
-let offset = v(out) - v(inp)
 let window_start = step_at - 2e-6
 let window_end = step_at - 0.2e-6
 let settle_check = cal_fall + 10e-6
@@ -153,6 +160,7 @@ meas tran out_10us find v(out) at=$&settle_check
 let settle_error_mv = 1000 * abs(out_10us - out_settled)
 meas tran offset_after avg offset from=$&window_start to=$&window_end
 let offset_mv = 1000 * abs(offset_after)
+let offset_signed_uv = 1e6 * offset_after
 let job_errors = job_errors + (settle_error_mv gt 1)
 
 * Check that INM closes the loop again, by a 50 mV input step
@@ -164,5 +172,5 @@ let job_errors = job_errors + (gate_error_mv gt 1) + (step_error_mv gt 1)
 
 let pass_us = (cal_fall - cal_rise) * 1e6
 print pass_us settle_error_mv gate_error_mv step_error_mv overlap_time late_pulses
-print pulses offset_mv job_errors
+print pulses offset_signed_uv offset_mv job_errors
 .endc
