@@ -8,13 +8,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import residual  # noqa: E402
+from aged import RAISED_CELL  # noqa: E402
 from trimsearch import Ngspice, SimulationError, secant_search  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SEQUENCER = ROOT / "build/rtl/fg_check_seq_cosim"
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-INJECT_MV = 15.0
 LOSS_RATIO = 1.1
 NOMINAL_TUN_RATE = 5.0
 PROBE_RAISE_FC = 20.0
@@ -32,8 +32,8 @@ SPARE_DECISIONS = 3
 SETTLE_S = 12e-6
 STEP_S = 6e-6
 
-FIGURES = ("pulses", "offset_mv", "offset_signed_uv", "job_errors", "pass_us", "settle_error_mv", "gate_error_mv",
-           "step_error_mv", "overlap_time", "late_pulses")
+FIGURES = ("pulses", "offset_mv", "offset_signed_uv", "job_errors", "pass_us", "pulse_ns", "settle_error_mv",
+           "gate_error_mv", "step_error_mv", "overlap_time", "late_pulses", "wrong_decisions")
 
 # Follower of the searches, with the pair's mismatch as a current into the first stage's output
 FOLLOWER = residual.FOLLOWER + """.param offset_current=0
@@ -41,10 +41,12 @@ iinject 0 xamp.out1 {offset_current}
 """
 
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
+REVERSAL_LINE = re.compile(r"^Error: time reversal \(([-+.0-9eE]+)->([-+.0-9eE]+)\) in Icarus Shim VPI!$")
+MAX_REVERSAL_S = 5e-9
 
 
 def settings():
-    """Bench conditions from signoff's environment, with the tunnelling rate of --at."""
+    """Bench conditions from signoff's environment, with the injection and tunnelling rate of --at."""
     return {
         **residual.settings(),
         "temperature": float(os.environ["SIGNOFF_TEMP"]),
@@ -66,13 +68,34 @@ def clock_plan(expected_pulses):
     return cycles, step_time, step_time + STEP_S
 
 
+def time_reversals(text):
+    """Count and largest size of the co-simulator's time reversals.
+
+    The Icarus shim of d_cosim reports an error when the logic has run more than one
+    time unit ahead of a time point that ngspice then retreats to after a rejected step. The
+    logic then waits for ngspice to catch up, so an input reaches it that much late. Up
+    to MAX_REVERSAL_S that is harmless against the 100 ns clock, and the bench records it.
+    """
+    sizes = []
+    for line in text.splitlines():
+        match = REVERSAL_LINE.match(line.strip())
+        if match:
+            sizes.append(float(match.group(1)) - float(match.group(2)))
+    return len(sizes), max(sizes, default=0.0)
+
+
 def check_transient_log(text):
     """Fail on an ngspice error line, or on the transient fallback of the operating point."""
     for line in text.splitlines():
+        if REVERSAL_LINE.match(line.strip()):
+            continue
         if re.match(r"\s*error\b", line, re.IGNORECASE):
             raise SimulationError(f"ngspice reported {line.strip()!r}")
     if "transient op started" in text.lower():
         raise SimulationError("operating point found only by the transient fallback")
+    count, largest = time_reversals(text)
+    if largest > MAX_REVERSAL_S:
+        raise SimulationError(f"the logic ran {largest * 1e9:.2f} ns ahead of the analog")
 
 
 def read_figures(text, names=FIGURES):
@@ -114,51 +137,57 @@ def prepare(follower, conditions):
     """Trim the pair's mismatch at 27 C, then age the cells until the pass needs about ten pulses.
 
     The aged state is set for the nominal charge per pulse, so a pass at another tunnelling
-    rate starts from the same cells and takes more or fewer pulses.
+    rate starts from the same cells and takes more or fewer pulses. For a negative mismatch
+    cell b loses 10 % more than cell a, so both signs age the cell that trimmed low the least.
     """
+    inject = conditions["inject_mv"]
+    sign = 1 if inject > 0 else -1
 
-    # Scale the mismatch current for +15 mV at 27 C
+    # Scale the mismatch current at 27 C
     base = follower.offset_mv()
     per_microamp = follower.offset_mv(offset_current=1e-6) - base
-    current = (INJECT_MV - base) / per_microamp * 1e-6
-    print(f"mismatch current {current * 1e6:.3f} uA for {INJECT_MV:+.1f} mV", flush=True)
+    current = (inject - base) / per_microamp * 1e-6
+    print(f"mismatch current {current * 1e6:.3f} uA for {inject:+.1f} mV", flush=True)
 
     # Trim the differential charge at 27 C
     dq, left = secant_search(lambda x: follower.offset_mv(dq=x, offset_current=current) * 1e-3,
-                             0.0, -200.0, residual.TOLERANCE_V)
+                             0.0, -200.0 * sign, residual.TOLERANCE_V)
     print(f"trim dq = {dq:.1f} fC, offset at 27 C {left * 1e6:.2f} uV", flush=True)
 
     # Take the offset and the step of one pulse at the corner's temperature
     temperature = conditions["temperature"]
-    state = {"dq": dq, "offset_current": current, "loss_ratio": LOSS_RATIO}
+    loss_ratio = LOSS_RATIO if sign > 0 else 1 / LOSS_RATIO
+    state = {"dq": dq, "offset_current": current, "loss_ratio": loss_ratio}
     unaged = follower.offset_mv(temperature, **state)
-    raised = follower.offset_mv(temperature, raise_b=PROBE_RAISE_FC, **state)
+    raise_name = f"raise_{RAISED_CELL[sign]}"
+    raised = follower.offset_mv(temperature, **{raise_name: PROBE_RAISE_FC}, **state)
     nominal_step = abs(raised - unaged) * PULSE_FC / PROBE_RAISE_FC
     step = nominal_step * conditions["tun_rate"] / NOMINAL_TUN_RATE
-    target = max(TARGET_PULSES * nominal_step, unaged + LEAST_PULSES_MORE * nominal_step)
-    print(f"at {temperature:.0f} C: unaged offset {unaged:+.4f} mV, {step * 1e3:.1f} uV a pulse, "
-          f"aged to {target:+.4f} mV", flush=True)
+    target = sign * max(TARGET_PULSES * nominal_step, sign * unaged + LEAST_PULSES_MORE * nominal_step)
+    print(f"at {temperature:.0f} C: unaged offset {unaged:+.4f} mV, {step * 1e3:.1f} uV a pulse on cell "
+          f"{RAISED_CELL[sign]}, aged to {target:+.4f} mV", flush=True)
 
     # Age the cells on the charge lost, which the offset follows nearly linearly
-    def aged(lost_fc):
+    def aged_offset(lost_fc):
         age = age_for_loss(lost_fc)
         return (follower.offset_mv(temperature, age=age, **state) - target) * 1e-3
 
-    lost, left = secant_search(aged, 0.0, 20.0, 0.2 * nominal_step * 1e-3)
+    lost, left = secant_search(aged_offset, 0.0, 20.0, 0.2 * nominal_step * 1e-3)
     age = age_for_loss(lost)
-    expected = math.ceil(target / step)
+    expected = math.ceil(abs(target) / step)
     print(f"aged {age:.4f} years at 125 C, {lost:.2f} fC lost, {(left * 1e3 + target):+.4f} mV before "
           f"the pass, about {expected} pulses", flush=True)
-    return {"dq": dq, "offset_current": current, "age": age, "expected_pulses": expected,
-            "lost_fc": lost, "unaged_mv": unaged, "step_uv": step * 1e3}
+    return {"dq": dq, "offset_current": current, "age": age, "loss_ratio": loss_ratio,
+            "expected_pulses": expected, "lost_fc": lost, "unaged_mv": unaged, "step_uv": step * 1e3}
 
 
 def transient_body(conditions, state):
     cycles, step_time, stop_time = clock_plan(state["expected_pulses"])
     stdcells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS
     return "\n".join([
-        f".param vdd={conditions['vdd']} q0={conditions['q0']} dq={state['dq']} raise_b=0",
-        f".param age={state['age']} tun_rate={conditions['tun_rate']} offset_current={state['offset_current']}",
+        f".param vdd={conditions['vdd']} q0={conditions['q0']} dq={state['dq']}",
+        f".param age={state['age']} loss_ratio={state['loss_ratio']} tun_rate={conditions['tun_rate']}",
+        f".param offset_current={state['offset_current']}",
         f".param clock_cycles={cycles} step_time={step_time} stop_time={stop_time}",
         f".include {ROOT / 'spice/trimbuf.spice'}",
         f".include {stdcells}",
@@ -178,6 +207,7 @@ def main():
 
     print("running the pass on the whole macro", flush=True)
     text = spice.run("pass", transient_body(conditions, state), "", check=check_transient_log)
+    reversals, largest = time_reversals((folder / "pass.log").read_text())
     for line in text.splitlines():
         if line.startswith("decision "):
             print(f"  {line}", flush=True)
@@ -186,6 +216,8 @@ def main():
         print(f"{name} = {state[name]:.4g}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"time_reversals = {reversals}")
+    print(f"time_reversal_max_ns = {largest * 1e9:.3f}")
     print(f"simulations = {spice.count}")
 
 

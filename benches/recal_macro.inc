@@ -43,7 +43,7 @@ vlo vth_lo 0 0.5
 
 * Macro as a follower into 2 pF, test pin into the tester, the tunnelling driver on TUN_A and TUN_B
 xmacro vdd 0 vddd inp out out 0 rb_out vth_hi vth_lo tun_a tun_b test_en_int sel_a sel_b cmp_hi cmp_lo
-+ cal open pulse_a pulse_b cmp_cal trimbuf q0={q0} dq={dq} raise_b={raise_b} age={age} loss_ratio=1.1
++ cal open pulse_a pulse_b cmp_cal trimbuf q0={q0} dq={dq} age={age} loss_ratio={loss_ratio}
 + tun_rate={tun_rate}
 cload out 0 2p
 cpin rb_out 0 10p
@@ -114,15 +114,22 @@ meas tran done_end find v(cal_done) at=$&step_at
 meas tran fail_max max v(cal_fail) from=0 to=$&stop_at
 let job_errors = job_errors + (done_end lt half) + (fail_max gt half)
 
-* Count the pulses by their length
+* Count the pulses by their rising edges, and check that one cell alone is pulsed
 let high_a = v(pulse_a) gt half
 let high_b = v(pulse_b) gt half
-meas tran time_a integ high_a from=0 to=$&stop_at
-meas tran time_b integ high_b from=0 to=$&stop_at
-let pulses_a = floor(time_a / 400e-9 + 0.5)
-let pulses_b = floor(time_b / 400e-9 + 0.5)
+let points = length(high_a)
+let rising_a = (high_a[1,points-1] - high_a[0,points-2]) gt 0.5
+let rising_b = (high_b[1,points-1] - high_b[0,points-2]) gt 0.5
+let pulses_a = mean(rising_a) * length(rising_a)
+let pulses_b = mean(rising_b) * length(rising_b)
 let pulses = pulses_a + pulses_b
-let job_errors = job_errors + ((pulses_a gt 0) and (pulses_b gt 0))
+let job_errors = job_errors + ((pulses_a gt 0) and (pulses_b gt 0)) + (pulses lt 1)
+
+* Check the pulse length where the junction sees it, above 1.5 V at TUN_A or TUN_B
+let tunnelling_1v5 = (v(tun_a) gt 1.5) + (v(tun_b) gt 1.5)
+meas tran time_high integ tunnelling_1v5 from=0 to=$&stop_at
+let pulse_ns = 1e9 * time_high / (pulses + (pulses lt 1))
+let job_errors = job_errors + (abs(pulse_ns / 400 - 1) gt 0.05)
 
 * Check that no pulse overlaps an open phase at VDD level
 let tunnelling = (v(tun_a) gt half_hv) + (v(tun_b) gt half_hv)
@@ -133,8 +140,12 @@ let job_errors = job_errors + (overlap_time gt 0)
 * Check that no pulse is high at a sample, the edge that ends each open phase
 * Take the settled offset at the end of each closed phase too, for the decisions' record.
 let offset = v(out) - v(inp)
+* A decision before the last must see the start sign and the last one the other sign, so a pass
+* that ends a pulse early or late counts.
 let sample = 1
 let late_pulses = 0
+let wrong_decisions = 0
+let start_uv = 0
 while sample le pulses + 1
   meas tran sample_at when v(open)=half fall=$&sample
   meas tran pulse_level_a find v(pulse_a) at=$&sample_at
@@ -144,11 +155,22 @@ while sample le pulses + 1
   let settled_from = opened_at - 300e-9
   let settled_to = opened_at - 20e-9
   meas tran settled avg offset from=$&settled_from to=$&settled_to
+  let sampled_at = sample_at - 10e-9
+  meas tran swing find offset at=$&sampled_at
   let settled_uv = settled * 1e6
-  echo decision $&sample: offset $&settled_uv uV before opening
+  let swing_mv = swing * 1e3
+  echo decision $&sample: offset $&settled_uv uV before opening, OUT - INP $&swing_mv mV at the sample
+  if sample eq 1
+    let start_uv = settled_uv
+  end
+  if sample le pulses
+    let wrong_decisions = wrong_decisions + ((settled_uv * start_uv) le 0)
+  else
+    let wrong_decisions = wrong_decisions + ((settled_uv * start_uv) ge 0)
+  end
   let sample = sample + 1
 end
-let job_errors = job_errors + late_pulses
+let job_errors = job_errors + late_pulses + wrong_decisions
 
 * Check the follower 10 us after CAL falls, and its offset
 let window_start = step_at - 2e-6
@@ -171,6 +193,6 @@ let step_error_mv = 1000 * abs(step_error - offset_after)
 let job_errors = job_errors + (gate_error_mv gt 1) + (step_error_mv gt 1)
 
 let pass_us = (cal_fall - cal_rise) * 1e6
-print pass_us settle_error_mv gate_error_mv step_error_mv overlap_time late_pulses
+print pass_us pulse_ns settle_error_mv gate_error_mv step_error_mv overlap_time late_pulses wrong_decisions
 print pulses offset_signed_uv offset_mv job_errors
 .endc

@@ -73,7 +73,7 @@ Pins
    * - TEST_EN
      - input
      - VDDD
-     - powers the readback buffer and the comparators; low ends any pass
+     - powers the readback buffer and the comparators; low ends a test pass, high aborts a recalibration pass
    * - START
      - input
      - VDDD
@@ -85,7 +85,19 @@ Pins
    * - DONE, PASS, FAIL_A, FAIL_B
      - output
      - VDDD
-     - results of the last pass
+     - results of the last test pass
+   * - CAL_REQ
+     - input
+     - VDDD
+     - a rising edge with TEST_EN low runs one recalibration pass
+   * - CAL_DONE, CAL_FAIL
+     - output
+     - VDDD
+     - the last recalibration pass ended on a change of sign, or after 255 pulses or an abort
+   * - TUN_A, TUN_B
+     - output
+     - VDD
+     - tunnelling pulses for the driver outside the macro, 400 ns each, on cell a or cell b
 
 Operating conditions
 --------------------

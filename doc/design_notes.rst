@@ -274,3 +274,39 @@ The model bench also compares a one-sided trim, where only one cell moves. Lower
 Model: a ten-year transient held to second-long steps
 -----------------------------------------------------
 A real-time transient over ten years took 1.2 million points for every 3e6 s, because the follower's time constants hold the step to seconds. The model's instance parameter ``aging`` speeds the leakage up, so the retention record runs one simulated second for each year.
+
+Recalibration: the cell that moves the offset down
+--------------------------------------------------
+The first sequencing of the recalibration pass sent the pulses of a positive offset to cell a. The residual bench's trim shows the opposite: +15 mV is nulled by dq = -418 fC (tt), that is with cell a lowered, and at the trimmed, aged state +20 fC on cell a moved the offset by +0.13 mV and on cell b by -0.78 mV (aged bench, tt). The recalibration comparator now has INP on its positive input and OUT on the other, so CMP_CAL is high while OUT is below INP, and a start sign of 1 sends the pulses to TUN_A. The aged bench fails when a raise moves the offset away from zero.
+
+Recalibration: a mismatch in series with INP is invisible to the pass
+---------------------------------------------------------------------
+The residual bench injects its offset by a source in series with INP, outside the macro. The pass nulls OUT against the INP pin, so such a source can't be nulled, and a bench built that way would have had to walk the cells by the whole 15 mV. The recal bench stands for the pair's mismatch by a bench current into the first stage's output (xamp.out1), scaled for +15 mV at 27 C, which both the follower and the open-loop decisions see.
+
+Recalibration: the sequencer died after the first operating point
+-----------------------------------------------------------------
+The first recalibration deck searched the trim and the age in its own control section with ``alterparam``, ``reset`` and ``op`` on the whole macro. After the first operating point every ``reset`` reloaded the d_cosim instance, and Icarus refused to start again ("This VVP simulation has already run and can not be reused"), so the transient ran with a dead sequencer and CAL never rose. The searches now run in small follower decks from a Python command bench (benches/recal.py), which then runs the whole macro once.
+
+Recalibration: pulses on the sample edge
+----------------------------------------
+The first RTL raised a pulse on the clock edge that took the sample and dropped OPEN. OPEN and the pulses cross to VDD through separate level shifters, and the first recal run at tt counted 0.3 ns of overlap between TUN_B and OPEN at VDD level. The pulse now occupies closed cycles 1 to 4, one cycle after the sample, and the logic bench checks that placement.
+
+Recalibration transient five times slower through the clock buffer
+-------------------------------------------------------------------
+The first recal transient, with the tester clock through a transistor-level logic cell as in the top bench, took about 15 minutes for 1,374 cycles at tt. The clock reaches only the sequencer, so it now enters the bridge through its 1 kOhm alone. The same 230-cycle test deck took 45 s instead of 3 min 36 s, and a whole pass at tt about 4 minutes.
+
+Recalibration: the switch's dead time biased every decision
+-----------------------------------------------------------
+The first recal run at tt ended at -150 uV, more than its 112 uV pulse step, because the decision at -38 uV still read positive (decision record of the recal bench). At each open transition cal_switch's INM gate turns off first and leaves the inverting gate floating for the dead time, during which its channel charge holds the gate 34 to 60 mV low. The open-loop amplifier integrates that dip, which moves the decision's zero by the integral of the dip over the 6.4 us open phase, about 40 uV.
+
+cal_switch: dead time of 1.5 ns at fast
+---------------------------------------
+In the first cal_switch the long pull-up of each NOR gate alone could not hold the other side off, because it conducts as soon as the other drive falls below VDD - |Vt|. A 2u/2u MOS capacitor on each NOR output gives 3.4 ns at fast and 8.5 ns at slow (calswitch bench).
+
+cal_switch: 10.8 fC left on the gate
+------------------------------------
+With a 0.45 um pull-down, the NMOS of the closing transmission gate turned off last and fast, and put its channel charge on the floating gate (76 mV at 0.5 V). A 4 um long pull-down slows that edge, so most of the charge leaves through the driven side (6.3 fC at tt).
+
+fg_store: loss taken at the bench's temperature
+-----------------------------------------------
+The signed-off fg_store subtracted the leakage of its age at the temperature of the simulation, so an aged cell held a different charge at each point of a temperature sweep. The loss is history, not a function of the present temperature. fg_store now takes the years spent at a storage temperature (age_temp, 125 C by default) with the t^0.55 law, and the charge it holds is the same at every temperature of a sweep.

@@ -12,6 +12,7 @@ from trimsearch import SimulationError  # noqa: E402
 PER_MICROAMP_MV = -10.0
 TRIM_MV_PER_FC = 0.036
 RAISE_B_MV_PER_FC = -0.05
+RAISE_A_MV_PER_FC = 0.04
 LOSS_MV_PER_FC = 0.03
 DRIFT_MV_PER_C = 0.002
 
@@ -23,16 +24,18 @@ class LinearFollower:
         self.drift = drift
         self.runs = 0
 
-    def offset_mv(self, temperature=27.0, dq=0.0, offset_current=0.0, raise_b=0.0, age=0.0,
+    def offset_mv(self, temperature=27.0, dq=0.0, offset_current=0.0, raise_a=0.0, raise_b=0.0, age=0.0,
                   loss_ratio=1.0):
         self.runs += 1
         lost = recal.LOSS_10_YEARS_FC * (age / 10) ** recal.LOSS_EXPONENT
-        return (PER_MICROAMP_MV * offset_current * 1e6 + TRIM_MV_PER_FC * dq + RAISE_B_MV_PER_FC * raise_b
-                + LOSS_MV_PER_FC * lost + self.drift * (temperature - 27.0))
+        trim_sign = -1 if dq > 0 else 1
+        return (PER_MICROAMP_MV * offset_current * 1e6 + TRIM_MV_PER_FC * dq + RAISE_A_MV_PER_FC * raise_a
+                + RAISE_B_MV_PER_FC * raise_b + trim_sign * LOSS_MV_PER_FC * lost
+                + self.drift * (temperature - 27.0))
 
 
-def conditions(temperature=27.0, tun_rate=5.0):
-    return {"vdd": 3.3, "vcm": 1.0, "q0": 1276.0, "inject_mv": 15.0,
+def conditions(temperature=27.0, tun_rate=5.0, inject_mv=15.0):
+    return {"vdd": 3.3, "vcm": 1.0, "q0": 1276.0, "inject_mv": inject_mv,
             "temperature": temperature, "tun_rate": tun_rate}
 
 
@@ -66,6 +69,19 @@ def test_prepare_trims_and_ages_a_known_follower():
     assert state["expected_pulses"] == 10
     assert state["lost_fc"] == pytest.approx(0.95 / LOSS_MV_PER_FC, rel=0.01)
     assert state["age"] == pytest.approx(recal.age_for_loss(state["lost_fc"]), rel=1e-9)
+    assert state["loss_ratio"] == pytest.approx(1.1)
+
+
+def test_prepare_trims_and_ages_a_negative_mismatch():
+    state = recal.prepare(LinearFollower(), conditions(inject_mv=-15.0))
+
+    # The trim and the aging both change sign, and cell a, 80 uV a pulse, is the one raised
+    assert state["offset_current"] == pytest.approx(1.5e-6, rel=1e-6)
+    assert state["dq"] == pytest.approx(15.0 / TRIM_MV_PER_FC, abs=0.01)
+    assert state["step_uv"] == pytest.approx(80.0, rel=1e-6)
+    assert state["expected_pulses"] == 10
+    assert state["lost_fc"] == pytest.approx(0.76 / LOSS_MV_PER_FC, rel=0.01)
+    assert state["loss_ratio"] == pytest.approx(1 / 1.1)
 
 
 def test_prepare_keeps_the_aged_state_at_another_tunnelling_rate():
@@ -129,3 +145,24 @@ def test_figures_fail_on_nan():
 def test_figures_fail_when_one_is_printed_twice():
     with pytest.raises(SimulationError):
         recal.read_figures(figure_text() + "\npulses = 3\n")
+
+
+REVERSAL = "Error: time reversal (2.2603659e-05->2.260280888e-05) in Icarus Shim VPI!"
+
+
+def test_small_time_reversals_are_counted_not_fatal():
+    text = f"job_errors = 0\n{REVERSAL}\n{REVERSAL}\n"
+    recal.check_transient_log(text)
+    count, largest = recal.time_reversals(text)
+    assert count == 2
+    assert largest == pytest.approx(0.85012e-9, rel=1e-4)
+
+
+def test_a_large_time_reversal_fails():
+    with pytest.raises(SimulationError):
+        recal.check_transient_log("Error: time reversal (2.2610e-05->2.2600e-05) in Icarus Shim VPI!\n")
+
+
+def test_a_reversal_does_not_hide_another_error():
+    with pytest.raises(SimulationError):
+        recal.check_transient_log(f"{REVERSAL}\nError: no such vector offset_after\n")
