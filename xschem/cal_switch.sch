@@ -27,9 +27,9 @@ C {devices/lab_pin.sym} 20 -830 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 -800 0 0 {name=l2 lab=open}
 C {devices/lab_pin.sym} 20 -770 0 0 {name=l3 lab=stack_inm}
 C {devices/lab_pin.sym} 20 -800 0 0 {name=l4 lab=vdd}
-T {0.5u/8u pull-up sets the make delay
-with Mdelay_inm} 150 -870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 150 -730 0 0 {name=Mnor_inm_fb l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {0.5u/4u pull-up sets the make delay,
+gap 0.7 ns at fast, 1.2 ns at tt, 2.0 ns at slow} 150 -870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 150 -730 0 0 {name=Mnor_inm_fb l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 170 -760 0 0 {name=l5 lab=stack_inm}
 C {devices/lab_pin.sym} 130 -730 0 0 {name=l6 lab=en_inp}
 C {devices/lab_pin.sym} 170 -700 0 0 {name=l7 lab=nor_inm}
@@ -46,13 +46,6 @@ C {devices/lab_pin.sym} 170 -610 0 0 {name=l13 lab=nor_inm}
 C {devices/lab_pin.sym} 130 -580 0 0 {name=l14 lab=en_inp}
 C {devices/lab_pin.sym} 170 -550 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 170 -580 0 0 {name=l16 lab=vss}
-T {MOS capacitor, about 20 fF on nor_inm
-gap 3.4 ns at fast, 5.1 ns at tt, 8.5 ns at slow} 300 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 -580 0 0 {name=Mdelay_inm l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 320 -610 0 0 {name=l17 lab=vss}
-C {devices/lab_pin.sym} 280 -580 0 0 {name=l18 lab=nor_inm}
-C {devices/lab_pin.sym} 320 -550 0 0 {name=l19 lab=vss}
-C {devices/lab_pin.sym} 320 -580 0 0 {name=l20 lab=vss}
 T {en_inm_b drives the PMOS gate of the TG
 en_inm drives its NMOS gate and the other NOR,
 so the other side waits until this NMOS is off} 500 -920 0 0 0.2 0.2 {}
@@ -71,19 +64,18 @@ C {devices/lab_pin.sym} 670 -830 0 0 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 630 -800 0 0 {name=l30 lab=en_inm_b}
 C {devices/lab_pin.sym} 670 -770 0 0 {name=l31 lab=en_inm}
 C {devices/lab_pin.sym} 670 -800 0 0 {name=l32 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 650 -580 0 0 {name=Minv_inm_n l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 650 -580 0 0 {name=Minv_inm_n l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 670 -610 0 0 {name=l33 lab=en_inm}
 C {devices/lab_pin.sym} 630 -580 0 0 {name=l34 lab=en_inm_b}
 C {devices/lab_pin.sym} 670 -550 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 670 -580 0 0 {name=l36 lab=vss}
-T {inverters drive about 30 fF in 0.5 ns, but Minv_inm_n is 4u long
-so en_inm falls over about 2 ns and the NMOS channel charge leaves through inm,
-6 fC on gate in the gap at tt against 11 fC with a 0.45u pull-down} 500 -510 0 0 0.2 0.2 {}
+T {Minv_inm_n is 1u long, so en_inm falls over about 1 ns
+and most of the NMOS channel charge leaves through inm} 500 -510 0 0 0.2 0.2 {}
 T {TG inm to gate, NMOS 4u/0.45u and PMOS 4u/0.45u
 on-resistance at most 1.50 kOhm from 0.5 to 1.5 V, slow at 1.5 V
 pole with 0.15 pF at 556 MHz at slow, so about 0.8 deg at 8 MHz
 NMOS carries the low half, PMOS helps near 1.5 V
-the switch adds 18 to 46 fF on inm and gate} 900 -920 0 0 0.2 0.2 {}
+the switch and its dummies add 26 to 54 fF on inm and gate} 900 -920 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 -800 0 0 {name=Mtg_inm_n l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -830 0 0 {name=l37 lab=inm}
 C {devices/lab_pin.sym} 880 -800 0 0 {name=l38 lab=en_inm}
@@ -103,9 +95,9 @@ C {devices/lab_pin.sym} 20 -330 0 0 {name=l45 lab=vdd}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l46 lab=open_n}
 C {devices/lab_pin.sym} 20 -270 0 0 {name=l47 lab=stack_inp}
 C {devices/lab_pin.sym} 20 -300 0 0 {name=l48 lab=vdd}
-T {0.5u/8u pull-up sets the make delay
-with Mdelay_inp} 150 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 150 -230 0 0 {name=Mnor_inp_fb l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {0.5u/4u pull-up sets the make delay,
+gap 0.7 ns at fast, 1.2 ns at tt, 2.0 ns at slow} 150 -370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 150 -230 0 0 {name=Mnor_inp_fb l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 170 -260 0 0 {name=l49 lab=stack_inp}
 C {devices/lab_pin.sym} 130 -230 0 0 {name=l50 lab=en_inm}
 C {devices/lab_pin.sym} 170 -200 0 0 {name=l51 lab=nor_inp}
@@ -122,13 +114,6 @@ C {devices/lab_pin.sym} 170 -110 0 0 {name=l57 lab=nor_inp}
 C {devices/lab_pin.sym} 130 -80 0 0 {name=l58 lab=en_inm}
 C {devices/lab_pin.sym} 170 -50 0 0 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 170 -80 0 0 {name=l60 lab=vss}
-T {MOS capacitor, about 20 fF on nor_inp
-gap 3.4 ns at fast, 5.1 ns at tt, 8.5 ns at slow} 300 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 -80 0 0 {name=Mdelay_inp l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 320 -110 0 0 {name=l61 lab=vss}
-C {devices/lab_pin.sym} 280 -80 0 0 {name=l62 lab=nor_inp}
-C {devices/lab_pin.sym} 320 -50 0 0 {name=l63 lab=vss}
-C {devices/lab_pin.sym} 320 -80 0 0 {name=l64 lab=vss}
 T {en_inp_b drives the PMOS gate of the TG
 en_inp drives its NMOS gate and the other NOR,
 so the other side waits until this NMOS is off} 500 -420 0 0 0.2 0.2 {}
@@ -147,19 +132,18 @@ C {devices/lab_pin.sym} 670 -330 0 0 {name=l73 lab=vdd}
 C {devices/lab_pin.sym} 630 -300 0 0 {name=l74 lab=en_inp_b}
 C {devices/lab_pin.sym} 670 -270 0 0 {name=l75 lab=en_inp}
 C {devices/lab_pin.sym} 670 -300 0 0 {name=l76 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 650 -80 0 0 {name=Minv_inp_n l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 650 -80 0 0 {name=Minv_inp_n l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 670 -110 0 0 {name=l77 lab=en_inp}
 C {devices/lab_pin.sym} 630 -80 0 0 {name=l78 lab=en_inp_b}
 C {devices/lab_pin.sym} 670 -50 0 0 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 670 -80 0 0 {name=l80 lab=vss}
-T {inverters drive about 30 fF in 0.5 ns, but Minv_inp_n is 4u long
-so en_inp falls over about 2 ns and the NMOS channel charge leaves through inp,
-6 fC on gate in the gap at tt against 11 fC with a 0.45u pull-down} 500 -10 0 0 0.2 0.2 {}
+T {Minv_inp_n is 1u long, so en_inp falls over about 1 ns
+and most of the NMOS channel charge leaves through inp} 500 -10 0 0 0.2 0.2 {}
 T {TG inp to gate, NMOS 4u/0.45u and PMOS 4u/0.45u
 on-resistance at most 1.50 kOhm from 0.5 to 1.5 V, slow at 1.5 V
 pole with 0.15 pF at 556 MHz at slow, so about 0.8 deg at 8 MHz
 NMOS carries the low half, PMOS helps near 1.5 V
-the switch adds 18 to 46 fF on inm and gate} 900 -420 0 0 0.2 0.2 {}
+the switch and its dummies add 26 to 54 fF on inm and gate} 900 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 -300 0 0 {name=Mtg_inp_n l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -330 0 0 {name=l81 lab=inp}
 C {devices/lab_pin.sym} 880 -300 0 0 {name=l82 lab=en_inp}
@@ -171,7 +155,9 @@ C {devices/lab_pin.sym} 1030 -300 0 0 {name=l86 lab=en_inp_b}
 C {devices/lab_pin.sym} 1070 -270 0 0 {name=l87 lab=inp}
 C {devices/lab_pin.sym} 1070 -300 0 0 {name=l88 lab=vdd}
 T {A switch made with open_n rising before open falls, or the other way round,
-holds both NOR outputs low for the skew, so neither TG is on.} 0 120 0 0 0.2 0.2 {}
+holds both NOR outputs low for the skew, so neither TG is on.
+Each dip on gate is undone within 4 ns at tt and 6 ns at slow. Its integral stays
+within 25 mV ns, 4 uV of decision error, at every corner from 0.5 to 1.5 V.} 0 120 0 0 0.2 0.2 {}
 T {estimated wire loads} 0 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 260 0 0 {name=Cw1 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l89 lab=gate}
@@ -194,3 +180,49 @@ C {devices/lab_pin.sym} 500 290 0 0 {name=l100 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 600 260 0 0 {name=Cw7 model=cparasitic C=3f spiceprefix=X}
 C {devices/lab_pin.sym} 600 230 0 0 {name=l101 lab=en_inp_b}
 C {devices/lab_pin.sym} 600 290 0 0 {name=l102 lab=vss}
+T {dum_inm rises as en_inm falls, within 0.3 ns of the cut-off of Mtg_inm_n} 1200 -920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -800 0 0 {name=Mdum_inm_inv_p l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -830 0 0 {name=ld1 lab=vdd}
+C {devices/lab_pin.sym} 1180 -800 0 0 {name=ld2 lab=en_inm}
+C {devices/lab_pin.sym} 1220 -770 0 0 {name=ld3 lab=dum_inm}
+C {devices/lab_pin.sym} 1220 -800 0 0 {name=ld4 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -580 0 0 {name=Mdum_inm_inv_n l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -610 0 0 {name=ld5 lab=dum_inm}
+C {devices/lab_pin.sym} 1180 -580 0 0 {name=ld6 lab=en_inm}
+C {devices/lab_pin.sym} 1220 -550 0 0 {name=ld7 lab=vss}
+C {devices/lab_pin.sym} 1220 -580 0 0 {name=ld8 lab=vss}
+T {dummy 1.75u/0.45u, source and drain on gate
+draws back the charge that Mtg_inm_n leaves on gate
+2u overcorrects at 1.5 V at slow, 1.5u undercorrects at 0.5 V at fast
+about 3 fF on gate while on} 1400 -920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -800 0 0 {name=Mdum_inm l=0.45u w=1.75u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -830 0 0 {name=ld9 lab=gate}
+C {devices/lab_pin.sym} 1380 -800 0 0 {name=ld10 lab=dum_inm}
+C {devices/lab_pin.sym} 1420 -770 0 0 {name=ld11 lab=gate}
+C {devices/lab_pin.sym} 1420 -800 0 0 {name=ld12 lab=vss}
+T {dum_inp rises as en_inp falls, within 0.3 ns of the cut-off of Mtg_inp_n} 1200 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -300 0 0 {name=Mdum_inp_inv_p l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -330 0 0 {name=ld21 lab=vdd}
+C {devices/lab_pin.sym} 1180 -300 0 0 {name=ld22 lab=en_inp}
+C {devices/lab_pin.sym} 1220 -270 0 0 {name=ld23 lab=dum_inp}
+C {devices/lab_pin.sym} 1220 -300 0 0 {name=ld24 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -80 0 0 {name=Mdum_inp_inv_n l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -110 0 0 {name=ld25 lab=dum_inp}
+C {devices/lab_pin.sym} 1180 -80 0 0 {name=ld26 lab=en_inp}
+C {devices/lab_pin.sym} 1220 -50 0 0 {name=ld27 lab=vss}
+C {devices/lab_pin.sym} 1220 -80 0 0 {name=ld28 lab=vss}
+T {dummy 1.75u/0.45u, source and drain on gate
+draws back the charge that Mtg_inp_n leaves on gate
+2u overcorrects at 1.5 V at slow, 1.5u undercorrects at 0.5 V at fast
+about 3 fF on gate while on} 1400 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -300 0 0 {name=Mdum_inp l=0.45u w=1.75u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -330 0 0 {name=ld29 lab=gate}
+C {devices/lab_pin.sym} 1380 -300 0 0 {name=ld30 lab=dum_inp}
+C {devices/lab_pin.sym} 1420 -270 0 0 {name=ld31 lab=gate}
+C {devices/lab_pin.sym} 1420 -300 0 0 {name=ld32 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 700 260 0 0 {name=Cw8 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 700 230 0 0 {name=ld41 lab=dum_inm}
+C {devices/lab_pin.sym} 700 290 0 0 {name=ld42 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 800 260 0 0 {name=Cw9 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 800 230 0 0 {name=ld43 lab=dum_inp}
+C {devices/lab_pin.sym} 800 290 0 0 {name=ld44 lab=vss}
