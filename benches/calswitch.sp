@@ -1,4 +1,4 @@
-cal_switch on-resistance, break before make and charge step
+cal_switch on-resistance, break before make, charge step and dip integral
 .param vsig=0.9
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -45,7 +45,7 @@ xshift_hi vddd vdd 0 a_hi open_hi open_n_hi level_up
 
 * Hold inp and inm at one level each, so any step on gate is injected charge
 vlevel_lo level_lo 0 0.5
-vlevel_mid level_mid 0 0.9
+vlevel_mid level_mid 0 1.0
 vlevel_hi level_hi 0 1.5
 rinp_lo level_lo inp_lo 1k
 rinm_lo level_lo inm_lo 1k
@@ -59,6 +59,11 @@ xsw_hi vdd 0 open_hi open_n_hi inp_hi inm_hi gate_hi cal_switch
 xload_lo gate_lo 0 cparasitic C=150f
 xload_mid gate_mid 0 cparasitic C=150f
 xload_hi gate_hi 0 cparasitic C=150f
+
+* Load each inp as the non-inverting gate of the pair does
+xload_inp_lo inp_lo 0 cparasitic C=150f
+xload_inp_mid inp_mid 0 cparasitic C=150f
+xload_inp_hi inp_hi 0 cparasitic C=150f
 
 .control
 set num_threads=1
@@ -102,7 +107,7 @@ print pole_mhz c_switch_ff
 
 * Switch open up at 20 ns and down at 220 ns
 echo "calswitch: break before make, open through level_up"
-save a_lo a_mid a_hi gate_lo gate_mid gate_hi vdd
+save a_lo a_mid a_hi gate_lo gate_mid gate_hi inp_lo inp_mid inp_hi vdd vddd
 save xsw_lo.en_inm xsw_lo.en_inm_b xsw_lo.en_inp xsw_lo.en_inp_b
 save xsw_mid.en_inm xsw_mid.en_inm_b xsw_mid.en_inp xsw_mid.en_inp_b
 save xsw_hi.en_inm xsw_hi.en_inm_b xsw_hi.en_inp xsw_hi.en_inp_b
@@ -123,9 +128,12 @@ let en_inp_hi = v(xsw_hi.en_inp)
 let en_inp_b_hi = v(xsw_hi.en_inp_b)
 let thr_low = 0.1 * v(vdd)
 let thr_high = 0.9 * v(vdd)
+let thr_logic = 0.5 * v(vddd)
 let gap_ns = 1e3
 let step_fc = 0
 let glitch_mv = 0
+let dip_integral_mv_ns = 0
+let dip_settle_ns = 0
 foreach k lo mid hi
   * Time the last turn-off and the first turn-on on each edge
   meas tran inm_off_n_$k when en_inm_$k=thr_low fall=1
@@ -168,8 +176,23 @@ foreach k lo mid hi
   meas tran settled_open_$k find v(gate_$k) at=180n
   meas tran settled_close_$k find v(gate_$k) at=400n
   let settle_uv_$k = 1e6 * max(abs(settled_open_$k - before_open_$k), abs(settled_close_$k - before_close_$k))
-  print gap_open_ns_$k gap_close_ns_$k step_open_fc_$k step_close_fc_$k glitch_open_mv_$k glitch_close_mv_$k settle_uv_$k
+  * Integrate inp less gate from the edge of open until gate is back within 1 mV
+  let dip_$k = v(inp_$k) - v(gate_$k)
+  let dip_abs_$k = abs(dip_$k)
+  meas tran edge_$k when v(a_$k)=thr_logic rise=1
+  meas tran back_$k when dip_abs_$k=1m cross=last from=15n to=180n
+  let dip_from = edge_$k
+  let dip_to = back_$k
+  meas tran area_$k integ dip_$k from=$&dip_from to=$&dip_to
+  let dip_mv_ns_$k = 1e12 * area_$k
+  let dip_ns_$k = 1e9 * (back_$k - edge_$k)
+  let dip_integral_mv_ns = max(dip_integral_mv_ns, abs(dip_mv_ns_$k))
+  let dip_settle_ns = max(dip_settle_ns, dip_ns_$k)
+  print gap_open_ns_$k gap_close_ns_$k step_open_fc_$k step_close_fc_$k glitch_open_mv_$k glitch_close_mv_$k settle_uv_$k dip_mv_ns_$k dip_ns_$k
 end
-print gap_ns step_fc glitch_mv
+
+* Turn the worst integral into the offset of a decision after 6.4 us open
+let dip_offset_uv = dip_integral_mv_ns / 6.4
+print gap_ns step_fc glitch_mv dip_integral_mv_ns dip_settle_ns dip_offset_uv
 .endc
 .end
