@@ -137,11 +137,14 @@ let overlap = tunnelling * (v(xmacro.open_hv) gt half_hv)
 meas tran overlap_time integ overlap from=0 to=$&stop_at
 let job_errors = job_errors + (overlap_time gt 0)
 
-* Check that no pulse is high at a sample, the edge that ends each open phase
-* Take the settled offset at the end of each closed phase too, for the decisions' record.
+* Check each decision
+* No pulse may be high at a sample, the edge that ends each open phase. The settled offset before
+* each opening must show the start sign up to the last decision and the other sign there, so a
+* pass that ends a pulse early or late counts. An offset within 25 uV of zero may read either
+* way, which is the comparator's worst trip error of 6.6 mV over the open phase's gain of at
+* least 230.
 let offset = v(out) - v(inp)
-* A decision before the last must see the start sign and the last one the other sign, so a pass
-* that ends a pulse early or late counts.
+let band_uv = 25
 let sample = 1
 let late_pulses = 0
 let wrong_decisions = 0
@@ -164,9 +167,9 @@ while sample le pulses + 1
     let start_uv = settled_uv
   end
   if sample le pulses
-    let wrong_decisions = wrong_decisions + ((settled_uv * start_uv) le 0)
+    let wrong_decisions = wrong_decisions + (((settled_uv * start_uv) le 0) and (abs(settled_uv) gt band_uv))
   else
-    let wrong_decisions = wrong_decisions + ((settled_uv * start_uv) ge 0)
+    let wrong_decisions = wrong_decisions + (((settled_uv * start_uv) ge 0) and (abs(settled_uv) gt band_uv))
   end
   let sample = sample + 1
 end

@@ -297,11 +297,11 @@ The first recal transient, with the tester clock through a transistor-level logi
 
 Recalibration: the switch's dead time biased every decision
 -----------------------------------------------------------
-The first recal run at tt ended at -150 uV, more than its 112 uV pulse step, because the decision at -38 uV still read positive (decision record of the recal bench). At each open transition cal_switch's INM gate turns off first and leaves the inverting gate floating for the dead time, during which its channel charge holds the gate 34 to 60 mV low. The open-loop amplifier integrates that dip, which moves the decision's zero by the integral of the dip over the 6.4 us open phase, about 40 uV.
+The first recal run at tt ended at -150 uV, more than its 112 uV pulse step, because the decision at -38 uV still read positive (decision record of the recal bench). At each open transition cal_switch's INM gate turns off first and leaves the inverting gate floating for the dead time, during which its channel charge holds the gate 34 to 60 mV low. The open-loop amplifier integrates that dip, which moves the decision's zero by the integral of the dip over the 6.4 us open phase. With OUT - INP at the sample fitted against the settled offset of the last decisions, the zero lay 81 uV off at tt and 122 uV off at slow. cal_switch now cancels the charge with a dummy NMOS on the gate and has a dead time of 0.7 to 2.0 ns, which brings the integral to at most 24 mV ns at every corner (calswitch bench). The same fit then puts the zero 7 uV off at tt, and the pass ends at -38 uV at tt and -46 uV at slow (recal bench, nominal charge per pulse).
 
 cal_switch: dead time of 1.5 ns at fast
 ---------------------------------------
-In the first cal_switch the long pull-up of each NOR gate alone could not hold the other side off, because it conducts as soon as the other drive falls below VDD - |Vt|. A 2u/2u MOS capacitor on each NOR output gives 3.4 ns at fast and 8.5 ns at slow (calswitch bench).
+In the first cal_switch the long pull-up of each NOR gate alone could not hold the other side off, because it conducts as soon as the other drive falls below VDD - |Vt|. A 2u/2u MOS capacitor on each NOR output gave 3.4 ns at fast and 8.5 ns at slow in the first cut (calswitch bench). That long dead time turned out to bias the recalibration decisions, so the capacitors went again with the charge-cancelled switch below.
 
 cal_switch: 10.8 fC left on the gate
 ------------------------------------
@@ -310,3 +310,11 @@ With a 0.45 um pull-down, the NMOS of the closing transmission gate turned off l
 fg_store: loss taken at the bench's temperature
 -----------------------------------------------
 The signed-off fg_store subtracted the leakage of its age at the temperature of the simulation, so an aged cell held a different charge at each point of a temperature sweep. The loss is history, not a function of the present temperature. fg_store now takes the years spent at a storage temperature (age_temp, 125 C by default) with the t^0.55 law, and the charge it holds is the same at every temperature of a sweep.
+
+cal_switch: dead time lost with a short make delay
+--------------------------------------------------
+A 0.45 um feedback pull-up in the NOR latch without its MOS capacitor cut the dip's integral to about 50 mV ns, but the dead time fell to 0.1 ns at tt, because the NOR releases as soon as the falling drive crosses its NMOS threshold, above the 10 % line. A 4 um pull-up with a faster falling drive (1 um pull-down) gives 0.74 ns at fast, and adding the dummy's inverter, whose load had made the dead time negative, needed the same pair.
+
+cal_switch: a half-size dummy overcorrects
+------------------------------------------
+A dummy of exactly half the switch's width left -42 mV ns at 1.5 V at slow, because its overlap capacitance swings the whole VDD while the switch's swings only from the signal plus a threshold after cut-off. A 1.5 um dummy undercorrected at 0.5 V at fast (+37 mV ns), and 1.75 um splits the error (calswitch bench, all four corners).

@@ -203,3 +203,48 @@ The retention basis of fg_store was checked against the AFG dissertation (sectio
      - The recalibration comparator's gate on OUT, about 0.37 pF while it is off, costs about 3 deg of phase margin at fast, and the loop decks left it out.
      - The loop decks load OUT with the recalibration comparator and put cal_switch in the loop, and the comparator's input pair is narrowed for this instance.
      - loop bench (phase_margin at fast)
+
+Review of the recalibration as built
+------------------------------------
+
+Building the pass changed the plan in six places: each pulse occupies closed cycles 1 to 4 instead of 0 to 3, CMP_CAL is high while OUT is below INP (a start sign of 1 sends the pulses to TUN_A), the recalibration comparator's pair units are 2.5u wide, cal_switch's transmission gates break before make through a NOR latch, fg_store's age is spent at a storage temperature, and the recal bench stands for the pair's mismatch by a current into the first stage's output and runs from a Python command bench. The changed plan was read by one more reviewer, who had no part in it and saw only the specification, the plan and the six changes, and worked the cases by hand. The fixes were built after the review. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 16
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - high
+     - The dead time of cal_switch leaves the inverting gate floating with its dip at every open transition, and the open-loop amplifier integrates it. At slow, 34 mV for 8.5 ns over a 6.2 us open phase is 47 uV, which with a 1.5x pulse step and the comparator's trip error puts the end of a pass over 0.2 mV. The recal bench then measured the decisions' zero 40 to 135 uV off at tt and slow (a decision at -135 uV still read positive at slow).
+     - cal_switch cancels the charge of each turning-off gate with a 1.75u/0.45u dummy NMOS driven by the complementary edge, and its dead time is 0.7 to 2.0 ns. The integral of INP less the gate over the open transition is at most 24 mV ns (3.8 uV) at every corner. The reviewer's other proposal, make before break on the opening edge, was not needed.
+     - calswitch bench (dip_integral_mv_ns at every corner), recal bench decision record (wrong_decisions in recal_function)
+   * - D2
+     - medium
+     - The offset row can't see a pass that ends one or two pulses early or late, because the bench ages the cells to about 9.5 steps and any end from 7 to 12 pulses stays within 0.2 mV.
+     - The recal bench records the settled offset before every decision and counts a job error when a decision before the last does not see the start sign or the last one does not see the other sign.
+     - recal bench (recal_function at every corner)
+   * - D3
+     - medium
+     - Nothing checked the pulse length, so a 3- or 5-cycle pulse would pass.
+     - The recal bench counts the pulses by their edges and checks that the time TUN_A or TUN_B spends above 1.5 V is 400 ns a pulse within 5 %. The simulator runs at reltol 1e-4, and the decision record's steps agree to about 1 uV from pulse to pulse.
+     - recal bench (recal_function), logic bench (pulse length)
+   * - D4
+     - medium
+     - Every run pulsed the same cell, so a broken path to the other cell would pass at every corner.
+     - The recal bench also runs from a -15 mV mismatch, with cell b losing 10 % more, which pulses cell a.
+     - recal bench at tt and slow (recal_offset_negative, recal_function_negative)
+   * - D5
+     - medium
+     - At 1.5 times the charge per pulse, monthly passes at 27 C, where the loss is only about 0.6 fC in 10 years, add a pulse each and could walk a cell out of its trim window within the 10 years.
+     - Not built yet: the lifetime record on the model at 0.5 and 1.5 times the charge per pulse checks each cell against its window, and the datasheet will give the schedule.
+     - lifetime record (pending lifetime_record)
+   * - D6
+     - low
+     - A dead comparator reads CMP_CAL low and gives 255 TUN_B pulses, 0.35 to 0.53 V on one cell, beyond its window.
+     - None in the logic. 255 pulses stays the limit, because the first pass after long storage needs up to 85 pulses (aged bench, 10 years at 125 C, slow), and a pass that ends with CAL_FAIL tells the host to stop and read both cells on RB_OUT before it tries again.
+     - logic bench (the 255-pulse cases); datasheet (host action on CAL_FAIL, pending lifetime_record)

@@ -2,20 +2,24 @@
 
 A 3.3 V precision buffer amplifier for IHP SG13G2, built from sg13_hv devices, whose input offset is trimmed by charge stored on two analog floating gates (FG). A constant-gm reference biases a two-stage Miller amplifier with a PMOS input pair. Each FG cell shunts current from one drain of the input pair, and a replica of the shunted current is mirrored back into the tail, so the tail current holds as the trim moves. The trim is differential: one cell is raised and the other lowered about a common baseline V0. In test mode the tester reads each FG voltage on a test pin through a readback buffer, and a window comparator lets a small sequencer check both cells and flag pass or fail.
 
+The cells lose charge over the years, so the sequencer can also recalibrate the buffer in the field. On a CAL_REQ edge cal_switch opens the follower by moving the inverting gate to INP, a third comparator compares OUT with INP, and TUN_A or TUN_B pulses a tunnelling driver outside the macro until the comparator changes state. Each decision first closes the follower for 32 cycles and then opens it for 64, so the amplifier's gain over the open phase turns the present offset into a swing that the comparator resolves.
+
 ```
-            VDD 3.0-3.6 V                                      VDDD 1.08-1.32 V
-  +----------+    vbp       +------------------------------+      +---------------+
-  | bias_gen |------------->| trim_core       amp_output   |      | fg_check_seq  |
-  | beta mult|              | P pair, N load  N CS stage   |      | (RTL)         |
-  | +startup |              | FG shunt a/b    Miller Cc,Rz |-OUT  |               |
-  +----------+              | replica -> tail              |      +---------------+
-        |                   +-----fg_a----fg_b-------------+        ^   |  ^
-        |                          |       |  fg_store a/b          |   |  | cmp_hi/lo
-        |                   +------v-------v------+  RB_OUT   +-----+---v--+--+
-        +------------------>| readback_buf        |---------->| window_cmp x2 |<- VTH_HI, VTH_LO
-                            | FG-gated inputs,    |  test pin | level_up x3   |
-                            | TG mux in drains    |           +---------------+
-                            +---------------------+
+            VDD 3.0-3.6 V                                       VDDD 1.08-1.32 V
+  +----------+   vbp        +-------------------------------+      +---------------+
+  | bias_gen |------------->| trim_core        amp_output   |      | fg_check_seq  |
+  | beta mult|              | P pair, N load   N CS stage   |      | (RTL)         |
+  | +startup |  INM ->cal_switch-> inm gate   Miller Cc,Rz  |-+-OUT| test pass,    |
+  +----------+  INP ---'    | FG shunt a/b, replica -> tail | |    | recal pass    |
+        |                   +-----fg_a----fg_b--------------+ |    +---------------+
+        |                          |       |  fg_store a/b    |      ^  |   |   ^
+        |                          |       |  (TUN_A, TUN_B)  |      |  |   |   |
+        |                   +------v-------v------+  RB_OUT   |  +---+--v---v---+--+
+        +------------------>| readback_buf        |-----------|->| window_cmp x3    |<- VTH_HI, VTH_LO
+                            | FG-gated inputs,    |  test pin +->| (hi, lo; cal:    |
+                            | TG mux in drains    |              |  INP against OUT)|
+                            +---------------------+              | level_up x7      |
+                                                                 +------------------+
 ```
 
 ## Drawn core
@@ -61,10 +65,10 @@ The retention and injected-offset records, too long for CI, run on the model wit
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells, schematics and symbols |
-| spice/ | hand-written parents: trimbuf_amp (amplifier with both FG cells), trimbuf (analog macro) |
+| spice/ | hand-written parents: trimbuf_amp (amplifier with cal_switch and both FG cells), trimbuf (analog macro) |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | model/ | the Verilog-A model of the trimmed amplifier, compiled by OpenVAF |
-| benches/ | ngspice testbenches, the residual trim search, the model's fit bench and records, and the sequencer's Icarus bench |
+| benches/ | ngspice testbenches, the residual trim search, the aged and recalibration benches, the model's fit bench and records, and the sequencer's Icarus bench |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | layout/ | the Magic script that draws trim_core, and its plot |
 | flow/ | the sequencer's OpenROAD flow script, constraints and report parser |
