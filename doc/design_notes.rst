@@ -173,6 +173,8 @@ Crossings
 
 Every block works at the three crossings. The trim sensitivity misses its 60 mV/V target with fast devices and slow passives. The input pair runs in weak inversion, so gm1 follows the bias current, and the beta multiplier's current falls as its rppd resistor rises, while the shunt's gm depends on its overdrive alone. The same mechanism lowers the sensitivity to 38 mV/V with slow devices and fast passives, where the nominal reach of 19.2 mV leaves little room for a 3-sigma offset of 5 mV. This case stays on the pending list.
 
+cal_switch came later and was run at the same three crossings with its own bench (``signoff sim crossings/crossings.toml calswitch``, charge-cancelled switch). Its worst on-resistance from 0.5 to 1.5 V was 1.08, 1.50 and 0.38 kOhm, its dead time 1.51, 1.95 and 0.77 ns, and the integral of INP less the gate over the open transition 23.7, 21.8 and 24.1 mV ns (3.7, 3.4 and 3.8 uV of decision error), so it works at every crossing. The loop bench, with cal_switch in the loop, the recalibration comparator on OUT and the aged state among its trim states, then gave 90.2, 91.0 and 93.6 dB, 7.98, 7.82 and 5.73 MHz, and 68.2, 68.5 and 70.2 deg at the three crossings. The other benches were not rerun at the crossings.
+
 Drawn core
 ----------
 trim_core is drawn by ``layout/trim_core.tcl`` (``make layout``) with the kit's PCells, and its estimated wire loads are gone from the schematic. Each side of the input pair is two 20u/1u units in a 2 x 2 common-centroid array (A B over B A), each unit two 10 um fingers, with a dummy unit at both ends of each row. The mirror load is four 3u/3u units interdigitated d o o d between two dummies. The two trim cells are mirrored about the pair's axis, and their 30 x 30 um plates sit side by side below the shunt row, with each floating gate running from the plate's Metal6 through one TopVia1 and via4 to the gate line of its shunt and replica. signoff/trim_core.toml passes DRC and LVS, and the extracted core adds 142 fF of wiring capacitance.
