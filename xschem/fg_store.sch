@@ -10,12 +10,13 @@ through 1 GOhm. A bench that ramps its supplies can hold on through 1 MOhm until
 time = release (1.4 us against the FG capacitance). Then the gate floats and keeps its charge.
 q in fC, age in years spent at age_temp (C), release in seconds, tun_rate in fC/us.} -200 -360 0 0 0.25 0.25 {}
 T {Charge lost: q_lost = 180 fC x loss_ratio x (age x AF / 10)^0.55, AF = exp(-12765 K x (1/T - 1/398.15 K)).
-The law is fitted to the AFG dissertation's storage sizes (section 3.1, Charge loss), 11,934 um2
+The law is fitted to the AFG dissertation's storage sizes (section 3.1, AFG correction and charge loss), 11,934 um2
 for 10 mV in 10 years and 864 um2 for 10 mV in one month, which give about 13 fC in the first
 month and 180 fC in 10 years at 125 C, whatever the plate area. loss_ratio sets the difference
-between cells (section 3.2). AF is an assumed 1.1 eV activation, not a measured figure.} -200 -240 0 0 0.2 0.2 {}
+between cells (section 3.2, AFG charge loss compensation). AF is an assumed 1.1 eV activation, not a measured figure.} -200 -240 0 0 0.2 0.2 {}
 T {Tunnelling junction and its high-voltage driver: neither is in the kit, so this source stands
-for both (the AFG dissertation, section 3.5, Tunnelling). While tun is above 1.5 V it adds
+for both. In silicon a pulse of about 9.5 V for some milliseconds tunnels the charge (the AFG
+dissertation, section 3.5, autocorrect OTA silicon results). While tun is above 1.5 V it adds
 positive charge at tun_rate, 5 fC/us by default, 2 fC for a 400 ns pulse.} -200 -130 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -200 -40 0 0 {name=p1 lab=fg}
 C {devices/iopin.sym} -200 0 0 0 {name=p2 lab=cg}
