@@ -320,3 +320,7 @@ A 0.45 um feedback pull-up in the NOR latch without its MOS capacitor cut the di
 cal_switch: a half-size dummy overcorrects
 ------------------------------------------
 A dummy of exactly half the switch's width left -42 mV ns at 1.5 V at slow, because its overlap capacitance swings the whole VDD while the switch's swings only from the signal plus a threshold after cut-off. A 1.5 um dummy undercorrected at 0.5 V at fast (+37 mV ns), and 1.75 um splits the error (calswitch bench, all four corners).
+
+Logic bench: two recalibration cases that could not fail
+--------------------------------------------------------
+Two of the first recalibration cases passed on sequencers that were wrong on purpose (scratch copies, logic bench). The case with CAL_REQ raised in test mode read CAL_DONE and CAL_FAIL only after they had already moved, so it missed a sequencer that accepts CAL_REQ in test mode. It now watches both flags from the moment CAL_REQ rises. A sequencer that does not block START during a pass went unnoticed because that matters only in the cycle where TEST_EN aborts a pass, so one abort now raises START with TEST_EN and checks that no test pass starts.
