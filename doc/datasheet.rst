@@ -137,7 +137,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures come from ``signoff run signoff/trimbuf.toml``. trim_core is simulated from its extracted layout (Magic, wiring capacitance) and the other blocks from their schematics. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 125 C, wcs passives), fast (ff, 3.6 V, -40 C, bcs passives) and cold (ss, 3.0 V, -40 C, wcs passives). Rows with samples draw mismatch with fixed seeds, and the worst sample is given.
+The figures come from the ``signoff run signoff/trimbuf.toml`` of one ``.ci/run`` on a clean clone. trim_core is simulated from its extracted layout (Magic, wiring capacitance) and the other blocks from their schematics. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 125 C, wcs passives), fast (ff, 3.6 V, -40 C, bcs passives) and cold (ss, 3.0 V, -40 C, wcs passives). Rows with samples draw mismatch with fixed seeds, and the worst sample is given.
 
 .. list-table::
    :header-rows: 1
@@ -162,20 +162,20 @@ The figures come from ``signoff run signoff/trimbuf.toml``. trim_core is simulat
      - residual
    * - Offset sigma before trim, 50 samples
      - 5 max
-     - 1.54
+     - 1.77
      -
      - mV
      - offset
    * - Trim reach up, 20 samples a corner
      - 15 min
-     - 22.6
-     - 19.4 (cold)
+     - 23.3
+     - 20.1 (cold)
      - mV
      - trim
    * - Trim reach down, 20 samples a corner
      - 15 min
-     - 22.0
-     - 18.8 (cold)
+     - 22.5
+     - 19.4 (cold)
      - mV
      - trim
    * - DC gain into 2 pF, worst trim state
@@ -186,14 +186,14 @@ The figures come from ``signoff run signoff/trimbuf.toml``. trim_core is simulat
      - loop
    * - Unity-gain bandwidth into 2 pF
      - 5 min at slow
-     - 6.68
-     - 5.41 (slow)
+     - 6.59
+     - 5.33 (slow)
      - MHz
      - loop
    * - Phase margin as a follower, worst trim state
      - 60 min
-     - 71.1
-     - 65.7 (fast)
+     - 70.5
+     - 65.1 (fast)
      - deg
      - loop
    * - Readback buffer phase margin into the test pin
@@ -239,7 +239,59 @@ The figures come from ``signoff run signoff/trimbuf.toml``. trim_core is simulat
      -
      - top
 
-The Verilog-A model (model/trimbuf.va) is fitted at each corner to block runs of the transistors, then trimmed and swept like them. Its residual offset from -40 to 125 C lies within 0.20 mV of the transistors' at tt, 0.25 mV at slow and 0.24 mV at fast, over both signs of a differential trim and a one-sided trim (model bench, against the 0.5 mV limit).
+The Verilog-A model (model/trimbuf.va) is fitted at each corner to block runs of the transistors, then trimmed and swept like them. Its residual offset from -40 to 125 C lies within 0.20 mV of the transistors' at tt, 0.35 mV at slow and 0.24 mV at fast, over both signs of a differential trim and a one-sided trim (model bench, against the 0.5 mV limit).
+
+The loop rows take the worst of four trim states: both cells at V0, each cell at the top of its window, and a -15 mV trim aged by 10 years at 125 C and raised by 170 fC, the largest charge that a recalibration added in the aged bench. In every loop run cal_switch is in the follower's loop and the recalibration comparator, switched off, hangs on OUT.
+
+Charge loss and its recalibration are judged by the project's own rows in the same run (transistors, trim_core extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - Typical (tt)
+     - Worst (corner)
+     - Unit
+     - Bench
+   * - Residual offset from -40 to 125 C after 10 years at 125 C and a recalibration at 27 C, ±15 mV, loss 10 % apart either way
+     - 4 max
+     - 1.10
+     - 1.56 (slow)
+     - mV
+     - aged
+   * - Offset at 27 C after 10 years at 125 C without recalibration (no row)
+     -
+     - 6.57
+     - 7.18 (slow)
+     - mV
+     - aged
+   * - Follower offset after a recalibration pass
+     - 0.2 max
+     - 0.038
+     - 0.046 (slow)
+     - mV
+     - recal
+   * - Same, with 0.5 and 1.5 times the charge per pulse
+     - 0.2 max
+     - 0.038, 0.094
+     -
+     - mV
+     - recal
+   * - Same, from a -15 mV mismatch
+     - 0.2 max
+     - 0.038
+     - 0.045 (slow)
+     - mV
+     - recal
+   * - Failed checks of the pass, either sign
+     - 0
+     - 0
+     - 0 (every corner)
+     -
+     - recal
+
+A pass took 9 to 11 pulses at the four corners, 20 at half and 7 at one and a half times the charge per pulse, and 0.08 to 0.2 ms at 10 MHz. The pins, timing and schedule of the pass for the chip team follow in a section of their own once the model carries the loss law.
 
 The offset sigma and the supply current are specified at tt alone, and the unity-gain bandwidth at slow alone. The comparator trip error and the window decisions are the project's own rows, which carry the review's 10 mV trip budget.
 
@@ -293,7 +345,7 @@ Readback error at 0.3, 0.9 and 1.5 V for both cells over 20 mismatch samples at 
 Charge retention
 ----------------
 
-Each cell loses about 10 mV in 10 years at 125 C by its Arrhenius leakage. The loss is common to both cells, but it lowers the shunt currents and so moves the offset: after 10 years the worst residual from -40 to 125 C rises from 0.43 to 0.86 mV at tt (model, ``make record-retention``, doc/records). For injected offsets from -20 to +20 mV the worst residual stays within 0.56 mV at tt (model, ``make record-injection``).
+A cell loses about 180 fC (125 mV) in 10 years at 125 C after the AFG dissertation (section 3.1, AFG correction and charge loss), which the transistor benches model in fg_store and the recalibration pass corrects (see the rows above). The records below still run on the Verilog-A model with the earlier law, in which each cell loses about 10 mV in 10 years at 125 C by its Arrhenius leakage. That loss is common to both cells, but it lowers the shunt currents and so moves the offset: after 10 years the worst residual from -40 to 125 C rises from 0.43 to 0.86 mV at tt (model, ``make record-retention``, doc/records). For injected offsets from -20 to +20 mV the worst residual stays within 0.56 mV at tt (model, ``make record-injection``).
 
 Test mode
 ---------
@@ -353,4 +405,4 @@ The PCells' terminals are on Metal2. Each terminal drops a Metal4 stub to a Meta
 Not covered
 -----------
 
-The other blocks (bias_gen, amp_output, readback_buf, window_cmp, level_up) are not drawn, so their figures come from schematics with estimated wire loads. The trim sensitivity reaches 67 mV/V with fast devices and slow passives at -40 C, above the 60 mV/V design target, and stays on the project's pending list.
+The other blocks (bias_gen, amp_output, readback_buf, window_cmp, level_up, cal_switch) are not drawn, so their figures come from schematics with estimated wire loads. The trim sensitivity reaches 67 mV/V with fast devices and slow passives at -40 C, above the 60 mV/V design target, and stays on the project's pending list. The Verilog-A model and its records still drain the cells by the signed-off leakage of 10 mV in 10 years, not by fg_store's t^0.55 law, so the charge-retention figures above come from that older law.

@@ -324,3 +324,11 @@ A dummy of exactly half the switch's width left -42 mV ns at 1.5 V at slow, beca
 Logic bench: two recalibration cases that could not fail
 --------------------------------------------------------
 Two of the first recalibration cases passed on sequencers that were wrong on purpose (scratch copies, logic bench). The case with CAL_REQ raised in test mode read CAL_DONE and CAL_FAIL only after they had already moved, so it missed a sequencer that accepts CAL_REQ in test mode. It now watches both flags from the moment CAL_REQ rises. A sequencer that does not block START during a pass went unnoticed because that matters only in the cycle where TEST_EN aborts a pass, so one abort now raises START with TEST_EN and checks that no test pass starts.
+
+Mismatch samples moved with the new cells
+-----------------------------------------
+With cal_switch in trimbuf_amp and the recalibration comparator in the netlists, the fixed-seed mismatch draws fall on other devices, so the samples of the offset and trim benches are new ones. In the CI run after the recalibration landed the offset sigma over 50 samples was 1.77 mV (1.54 before), and the worst trim reach over 20 samples 20.1 mV up and 19.4 mV down at cold (19.4 and 18.8 before). The circuits of the pair and the load did not change.
+
+Operating point off at one temperature of a sweep
+-------------------------------------------------
+With INP fed through 1 kOhm, the model bench's agreement at slow rose from 0.25 to 0.35 mV. Its transistor sweep of the -15 mV trim reads -0.119 mV at 65 C between +0.087 mV at 50 C and +0.109 mV at 80 C. At that point ngspice's gmin stepping fails and source stepping finds the operating point, with both floating gates 3 to 4 mV low (fg_a 1.0347 V against 1.0388 V at the neighbours), which fg_store's 1 GOhm hold can't resist against a few pA. With a tighter reltol of 1e-6 the point stays the same, so it is not a tolerance. The residual figures are worst at -40 C and do not move. Not fixed yet and listed as pending: a stiffer hold during the operating point, or a failure on source stepping in the trim search, changes fg_store or the benches' pass rate and needs its own run at every corner.

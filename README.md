@@ -30,18 +30,18 @@ trim_core (input pair, mirror load, tail and both trim cells) is drawn by `layou
 
 ## Results
 
-The datasheet, doc/datasheet.rst, gives every row with its typical and worst figures and the main curves. The figures below come from one `signoff run signoff/trimbuf.toml`, with trim_core simulated from its extracted layout and the other blocks from their schematics. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 125 C), fast (ff, 3.6 V, -40 C) and cold (ss, 3.0 V, -40 C).
+The datasheet, doc/datasheet.rst, gives every row with its typical and worst figures and the main curves. The figures below come from the `signoff run signoff/trimbuf.toml` of one `.ci/run` on a clean clone, with trim_core simulated from its extracted layout and the other blocks from their schematics. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 125 C), fast (ff, 3.6 V, -40 C) and cold (ss, 3.0 V, -40 C).
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
 | residual offset after trim, -40 to 125 C, both signs | 4 mV max | 0.63 (tt), 0.78 (slow), 1.16 (fast) | residual |
 | residual offset, stretch | 2 mV max | 1.16 worst (fast) | residual |
-| offset sigma before trim, 50 samples | 5 mV max | 1.54 | offset |
-| trim reach up, 20 samples, every corner | 15 mV min | 19.4 worst (cold), 22.6 (tt) | trim |
-| trim reach down, 20 samples, every corner | 15 mV min | 18.8 worst (cold), 22.0 (tt) | trim |
-| DC gain into 2 pF, worst trim state | 70 dB min | 91.6 worst (slow), 93.0 (tt) | loop |
-| unity-gain bandwidth into 2 pF, slow | 5 MHz min | 5.41 | loop |
-| phase margin, worst trim state | 60 deg min | 65.7 worst (fast), 71.1 (tt) | loop |
+| offset sigma before trim, 50 samples | 5 mV max | 1.77 | offset |
+| trim reach up, 20 samples, every corner | 15 mV min | 20.1 worst (cold), 23.3 (tt) | trim |
+| trim reach down, 20 samples, every corner | 15 mV min | 19.4 worst (cold), 22.5 (tt) | trim |
+| DC gain into 2 pF, worst trim state, aged state included | 70 dB min | 91.6 worst (slow), 93.0 (tt) | loop |
+| unity-gain bandwidth into 2 pF, slow | 5 MHz min | 5.33 (aged state) | loop |
+| phase margin, worst trim state | 60 deg min | 65.1 worst (fast), 70.5 (tt) | loop |
 | readback phase margin into 10 pF and 10 MOhm | 60 deg min | 69.2 worst (fast), 72.1 (tt) | rbloop |
 | readback error, 0.3 to 1.5 V, 20 samples, every corner | 15 mV max | 8.4 worst (fast), 8.0 (tt) | readback |
 | comparator trip error, 20 samples, every corner (project row) | 10 mV max | 3.7 worst (slow) | cmptrip |
@@ -50,13 +50,18 @@ The datasheet, doc/datasheet.rst, gives every row with its typical and worst fig
 | start-up, 2 us and 200 us ramps | 50 us max | 1.74 worst (cold) | startup |
 | whole-macro transient at typical | 0 failed checks | 0 | top |
 | whole-macro transient at every corner | 0 failed checks | 0 at tt, slow, fast and cold | top |
-| model less transistors on residual offset, both signs | 0.5 mV max | 0.20 (tt), 0.25 (slow), 0.24 (fast) | model |
+| model less transistors on residual offset, both signs | 0.5 mV max | 0.20 (tt), 0.35 (slow), 0.24 (fast) | model |
 | sequencer bench, RTL | 0 failures | 0 | logic |
 | unknown outputs after reset, RTL | 0 | 0 | logic |
 | slack at slow and fast, 5% derate | 0 ns min | 0.26 (slow), 0.11 (fast) | flow |
 | violations after detailed routing | 0 | 0 | flow |
+| residual after 10 years at 125 C and a recalibration at 27 C, both signs, loss 10 % apart (project row) | 4 mV max | 1.10 (tt), 1.56 (slow), 0.58 (fast) | aged |
+| follower offset after a recalibration pass, every corner (project row) | 0.2 mV max | 0.038 (tt), 0.046 (slow), 0.008 (fast), 0.039 (cold) | recal |
+| failed checks of the recalibration pass, every corner (project row) | 0 | 0 | recal |
+| offset after a pass at 0.5 and 1.5 times the charge per pulse, tt (project row) | 0.2 mV max | 0.038, 0.094 | recal |
+| offset and failed checks after a pass from a -15 mV mismatch, tt and slow (project rows) | 0.2 mV max, 0 | 0.038 and 0.045, 0 | recal |
 
-Both configurations end in SIGNOFF PASS. signoff/trim_core.toml signs off the drawn core alone: DRC, LVS and the unity-gain bandwidth at slow on its extraction (5.41 MHz). The project's own items that are not met yet stand in `signoff/pending`, which CI prints: the trim sensitivity reaches 67 mV/V at the crossing of fast devices with slow passives, above the project's 60 mV/V target.
+Both configurations end in SIGNOFF PASS. signoff/trim_core.toml signs off the drawn core alone: DRC, LVS and the unity-gain bandwidth at slow on its extraction. The recalibration pass takes 9 to 11 pulses at the four corners (20 at half and 7 at one and a half times the charge per pulse), about 0.1 ms at 10 MHz. Without it, 10 years at 125 C leave 6.0 to 7.2 mV of offset at 27 C (aged bench). The project's own items that are not met or not built yet stand in `signoff/pending`, which CI prints: the trim sensitivity at the crossing of fast devices with slow passives, the model's loss law with its lifetime record, and the blocks that are not drawn.
 
 The retention and injected-offset records, too long for CI, run on the model with `make record-retention` and `make record-injection` and write doc/records.
 
