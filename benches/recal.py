@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import residual  # noqa: E402
-from aged import RAISED_CELL  # noqa: E402
+from aged import RAISED_CELL, STEP_FC, TUN_RATE_FC_PER_US  # noqa: E402
 from trimsearch import Ngspice, SimulationError, secant_search  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,9 +16,7 @@ SEQUENCER = ROOT / "build/rtl/fg_check_seq_cosim"
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 LOSS_RATIO = 1.1
-NOMINAL_TUN_RATE = 5.0
 PROBE_RAISE_FC = 20.0
-PULSE_FC = 2.0
 TARGET_PULSES = 9.5
 LEAST_PULSES_MORE = 4
 LOSS_10_YEARS_FC = 180.0
@@ -50,7 +48,7 @@ def settings():
     return {
         **residual.settings(),
         "temperature": float(os.environ["SIGNOFF_TEMP"]),
-        "tun_rate": float(os.environ.get("SIGNOFF_TUN_RATE", str(NOMINAL_TUN_RATE))),
+        "tun_rate": float(os.environ.get("SIGNOFF_TUN_RATE", str(TUN_RATE_FC_PER_US))),
     }
 
 
@@ -161,8 +159,8 @@ def prepare(follower, conditions):
     unaged = follower.offset_mv(temperature, **state)
     raise_name = f"raise_{RAISED_CELL[sign]}"
     raised = follower.offset_mv(temperature, **{raise_name: PROBE_RAISE_FC}, **state)
-    nominal_step = abs(raised - unaged) * PULSE_FC / PROBE_RAISE_FC
-    step = nominal_step * conditions["tun_rate"] / NOMINAL_TUN_RATE
+    nominal_step = abs(raised - unaged) * STEP_FC / PROBE_RAISE_FC
+    step = nominal_step * conditions["tun_rate"] / TUN_RATE_FC_PER_US
     target = sign * max(TARGET_PULSES * nominal_step, sign * unaged + LEAST_PULSES_MORE * nominal_step)
     print(f"at {temperature:.0f} C: unaged offset {unaged:+.4f} mV, {step * 1e3:.1f} uV a pulse on cell "
           f"{RAISED_CELL[sign]}, aged to {target:+.4f} mV", flush=True)
