@@ -41,12 +41,18 @@ def circuit(conditions, follower=FOLLOWER):
     return params + follower
 
 
-def operating_points(temperatures):
-    """Control lines that echo the offset at each temperature by a fresh operating point."""
+def operating_points(temperatures, cells=False):
+    """Control lines that echo the offset at each temperature by a fresh operating point.
+
+    With cells, each point also echoes both floating-gate voltages.
+    """
     lines = []
     for temperature in temperatures:
         lines += [f"option temp = {temperature}", "op", "let offset = v(out) - v(in)",
                   f"echo offset {temperature} $&offset"]
+        if cells:
+            lines += ["let fg_a_v = v(fg_a)", "let fg_b_v = v(fg_b)",
+                      f"echo cell_a {temperature} $&fg_a_v", f"echo cell_b {temperature} $&fg_b_v"]
     return "\n".join(lines)
 
 
@@ -63,6 +69,13 @@ def offset_at(spice, body, dq, inject, name, temperature=TRIM_TEMP, **state):
     """
     control = alterations(dq=dq, inject=inject, **state) + operating_points([temperature])
     return read_points(spice.run(name, body, control), "offset")[0][1]
+
+
+def state_at(spice, body, dq, inject, name, temperature=TRIM_TEMP, **state):
+    """Follower offset and both floating-gate voltages (V) for one trim charge and state."""
+    control = alterations(dq=dq, inject=inject, **state) + operating_points([temperature], cells=True)
+    text = spice.run(name, body, control)
+    return tuple(read_points(text, tag)[0][1] for tag in ("offset", "cell_a", "cell_b"))
 
 
 def sweep(spice, body, dq, inject, name, **state):
