@@ -106,7 +106,7 @@ def measure(spice, conditions, corner_temp):
     print(f"probe: {len(probe)} temperatures, open-loop gain {loop[0][0]:.1f} dB, "
           f"unity gain {loop[0][1] / 1e6:.2f} MHz", flush=True)
 
-    text = spice.run("shunt", SHUNT, shunt_control(probe[:, 2]))
+    text = spice.run("shunt", SHUNT, shunt_control(probe[:, 2]), floating_gates=())
     shunt = modelfit.read_table(text, "shunt", 3)
     if len(shunt) != len(PROBE_TEMPERATURES) * len(GATE_VOLTAGES):
         raise SimulationError("shunt: rows missing from the simulator output")
@@ -205,7 +205,8 @@ class FittedModel:
         return spice
 
     def model(self, tag):
-        spice = Ngspice(self.folder / tag / "model", self.card, self.wrapper)
+        # The model's floating gates are voltage branches, so no homotopy can move them
+        spice = Ngspice(self.folder / tag / "model", self.card, self.wrapper, floating_gates=())
         with open(spice.folder / ".spiceinit", "a") as init:
             init.write(f"osdi {OSDI}\n")
         self.simulators.append(spice)
@@ -221,6 +222,10 @@ class FittedModel:
     @property
     def count(self):
         return sum(spice.count for spice in self.simulators)
+
+    @property
+    def charge_error(self):
+        return max(spice.charge_error for spice in self.simulators)
 
 
 def main():
@@ -242,6 +247,7 @@ def main():
         value = worst_abs(worst[f"differential_{sign}"][label] for sign in ("plus", "minus"))
         print(f"residual_{label}_mv = {abs(value) * 1e3:.4f}")
     print(f"error_mv = {abs(worst_abs(errors.values())) * 1e3:.4f}")
+    print(f"charge_error_uv = {fitted.charge_error * 1e6:.3f}")
     print(f"simulations = {fitted.count}")
 
 

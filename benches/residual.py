@@ -134,6 +134,7 @@ def main():
     print(f"residual_plus_mv = {worst[+1] * 1e3:.4f}")
     print(f"residual_minus_mv = {worst[-1] * 1e3:.4f}")
     print(f"residual_mv = {abs(worst_abs(worst.values())) * 1e3:.4f}")
+    print(f"charge_error_uv = {spice.charge_error * 1e6:.3f}")
     print(f"simulations = {spice.count}")
 
 

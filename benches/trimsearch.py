@@ -6,6 +6,10 @@ from pathlib import Path
 
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
+# Floating gates of the follower decks, each with the fg_store node that carries its stored voltage
+FLOATING_GATES = (("fg_a", "xamp.xstore_a.stored"), ("fg_b", "xamp.xstore_b.stored"))
+CHARGE_TOLERANCE_V = 10e-6
+
 
 class SimulationError(RuntimeError):
     pass
@@ -42,6 +46,45 @@ def check_log(text):
         raise SimulationError("operating point found only by the transient fallback")
 
 
+def charge_checks(control, gates):
+    """Control lines that echo each floating gate's distance from its stored voltage after every op."""
+    lines = []
+    for line in control.splitlines():
+        lines.append(line)
+        if line.strip() == "op":
+            for gate, stored in gates:
+                lines += [f"let charge_error = v({gate}) - v({stored})", f"echo charge {gate} $&charge_error"]
+    return "\n".join(lines)
+
+
+def check_charge(text, points, gates, tolerance=CHARGE_TOLERANCE_V):
+    """Largest distance of a floating gate from its stored voltage over the operating points.
+
+    fg_store holds a gate through 1 GOhm, so a homotopy that leaves picoamperes on it moves
+    the gate by millivolts without any error from ngspice. Every point must report every gate.
+    """
+    names = {gate for gate, _ in gates}
+    errors = []
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "charge":
+            continue
+        if len(fields) != 3 or fields[1] not in names:
+            raise SimulationError(f"garbled line {line!r}")
+        try:
+            errors.append((fields[1], float(fields[2])))
+        except ValueError:
+            raise SimulationError(f"not a number in {line!r}") from None
+    if len(errors) != points * len(gates):
+        raise SimulationError(f"{len(errors)} floating-gate checks for {points} operating points")
+    if not errors:
+        return 0.0
+    gate, worst = max(errors, key=lambda error: abs(error[1]))
+    if not abs(worst) <= tolerance:
+        raise SimulationError(f"{gate} lies {worst * 1e6:+.1f} uV from its stored voltage")
+    return worst
+
+
 def worst_abs(values):
     """Largest magnitude, keeping its sign."""
     values = list(values)
@@ -71,10 +114,15 @@ def secant_search(function, first, second, tolerance, limit=20, first_value=None
 
 
 class Ngspice:
-    """Runs batch decks in one folder with the kit's OSDI models loaded."""
+    """Runs batch decks in one folder with the kit's OSDI models loaded.
 
-    def __init__(self, folder, header, netlist, includes=()):
+    After every op of a run the floating gates are checked against their stored voltages.
+    """
+
+    def __init__(self, folder, header, netlist, includes=(), floating_gates=FLOATING_GATES):
         self.folder = Path(folder)
+        self.floating_gates = tuple(floating_gates)
+        self.charge_error = 0.0
         self.folder.mkdir(parents=True, exist_ok=True)
         self.header = header
         self.netlist = netlist
@@ -85,8 +133,11 @@ class Ngspice:
         lines += [f"osdi {osdi / name}" for name in OSDI_MODELS]
         (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
-    def run(self, name, body, control, check=check_log):
+    def run(self, name, body, control, check=check_log, floating_gates=None):
         self.count += 1
+        gates = self.floating_gates if floating_gates is None else tuple(floating_gates)
+        points = sum(line.strip() == "op" for line in control.splitlines())
+        control = charge_checks(control, gates)
         deck = self.folder / f"{name}.sp"
         includes = [self.header, self.netlist, *self.includes]
         text = [f"* {name}"]
@@ -101,6 +152,8 @@ class Ngspice:
             raise SimulationError(f"ngspice exited with {result.returncode} on {deck}, see {name}.log")
         try:
             check(log)
+            error = check_charge(result.stdout, points, gates)
         except SimulationError as error:
             raise SimulationError(f"{error} on {deck}, see {name}.log") from None
+        self.charge_error = max(self.charge_error, abs(error))
         return result.stdout

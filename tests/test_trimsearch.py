@@ -8,7 +8,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import residual  # noqa: E402
-from trimsearch import SimulationError, check_log, read_points, secant_search, worst_abs  # noqa: E402
+from trimsearch import (SimulationError, charge_checks, check_charge, check_log, read_points,  # noqa: E402
+                        secant_search, worst_abs)
 
 
 class LinearFollower:
@@ -116,3 +117,49 @@ def test_check_log_fails_on_error_or_transient_fallback():
         check_log("Error: unknown subckt: xamp.xcore\n")
     with pytest.raises(SimulationError):
         check_log("Warning: source stepping failed\nNote: Transient op started\n")
+
+
+# Floating-gate checks after each operating point
+
+GATES = (("fg_a", "xamp.xstore_a.stored"), ("fg_b", "xamp.xstore_b.stored"))
+
+
+def test_charge_checks_follow_every_op():
+    lines = charge_checks("option temp = 27\nop\necho offset\noption temp = 125\nop", GATES).splitlines()
+    assert lines.count("let charge_error = v(fg_a) - v(xamp.xstore_a.stored)") == 2
+    assert lines.count("echo charge fg_b $&charge_error") == 2
+    assert lines.index("echo charge fg_a $&charge_error") == 3
+
+
+def test_charge_error_is_the_largest_of_both_signs():
+    text = "charge fg_a 1.5e-06\ncharge fg_b -4.0e-06\noffset 27 1e-3\ncharge fg_a 2.0e-06\ncharge fg_b 3.0e-06"
+    assert check_charge(text, 2, GATES) == pytest.approx(-4.0e-6)
+    swapped = "charge fg_a -1.5e-06\ncharge fg_b 4.0e-06\ncharge fg_a 2.0e-06\ncharge fg_b 3.0e-06"
+    assert check_charge(swapped, 2, GATES) == pytest.approx(4.0e-6)
+
+
+@pytest.mark.parametrize("value", ["1.2e-05", "-1.2e-05", "3.5e-03"])
+def test_a_gate_off_its_charge_fails(value):
+    with pytest.raises(SimulationError, match="from its stored voltage"):
+        check_charge(f"charge fg_a {value}\ncharge fg_b 0", 1, GATES)
+
+
+@pytest.mark.parametrize("text", ["charge fg_a 0", "", "charge fg_a 0\ncharge fg_b 0\ncharge fg_a 0"])
+def test_missing_or_extra_charge_lines_fail(text):
+    with pytest.raises(SimulationError, match="floating-gate checks"):
+        check_charge(text, 1, GATES)
+
+
+@pytest.mark.parametrize("line", ["charge fg_a", "charge fg_c 0", "charge fg_a nan-ish", "charge fg_a 1 2"])
+def test_garbled_charge_lines_fail(line):
+    with pytest.raises(SimulationError):
+        check_charge(f"{line}\ncharge fg_b 0", 1, GATES)
+
+
+def test_not_a_number_fails_the_charge_check():
+    with pytest.raises(SimulationError):
+        check_charge("charge fg_a nan\ncharge fg_b 0", 1, GATES)
+
+
+def test_decks_without_gates_pass_with_no_lines():
+    assert check_charge("offset 27 0.001", 3, ()) == 0.0

@@ -8,6 +8,7 @@ T {Stored charge of one floating gate, and its tunnelling junction (bench model)
 The hold acts in the operating point only, where it sets V(fg) = V(cg) + (q - q_lost) / cfg
 through 1 GOhm. A bench that ramps its supplies can hold on through 1 MOhm until
 time = release (1.4 us against the FG capacitance). Then the gate floats and keeps its charge.
+stored carries V(cg) + (q - q_lost) / cfg, which a bench compares with V(fg) after an operating point.
 q in fC, age in years spent at age_temp (C), release in seconds, tun_rate in fC/us.} -200 -360 0 0 0.25 0.25 {}
 T {Charge lost: q_lost = 180 fC x loss_ratio x (age x AF / 10)^0.55, AF = exp(-12765 K x (1/T - 1/398.15 K)).
 The law is fitted to the AFG dissertation's storage sizes (section 3.1, AFG correction and charge loss), 11,934 um2
@@ -23,10 +24,28 @@ C {devices/iopin.sym} -200 0 0 0 {name=p2 lab=cg}
 C {devices/iopin.sym} -200 40 0 0 {name=p3 lab=vss}
 C {devices/ipin.sym} -200 80 0 0 {name=p4 lab=tun}
 C {devices/bsource.sym} 0 40 0 0 {name=Bhold VAR=I
-FUNC="'(1e-9 + 1e-6 * (time > 0)) * (V(fg) - V(cg) - (q - 180 * loss_ratio * pwr(age * exp(-12765 * (1 / (age_temp + 273.15) - 1 / 398.15)) / 10, 0.55)) * 1e-15 / cfg) * (time <= release)'"}
+FUNC="'(1e-9 + 1e-6 * (time > 0)) * (V(fg) - V(stored) - V(servo, vss)) * (time <= release)'"}
 C {devices/lab_pin.sym} 0 10 0 0 {name=l1 lab=fg}
 C {devices/lab_pin.sym} 0 70 0 0 {name=l2 lab=vss}
 C {devices/bsource.sym} 160 40 0 0 {name=Btun VAR=I
 FUNC="'-tun_rate * 1e-9 * 0.5 * (1 + tanh((V(tun, vss) - 1.5) / 0.02)) * (time > 0)'"}
 C {devices/lab_pin.sym} 160 10 0 0 {name=l3 lab=fg}
 C {devices/lab_pin.sym} 160 70 0 0 {name=l4 lab=vss}
+C {devices/bsource.sym} 320 40 0 0 {name=Bstored VAR=V
+FUNC="'V(cg, vss) + (q - lost) * 1e-15 / cfg'"}
+C {devices/lab_pin.sym} 320 10 0 0 {name=l5 lab=stored}
+C {devices/lab_pin.sym} 320 70 0 0 {name=l6 lab=vss}
+C {devices/bsource.sym} 320 200 0 0 {name=Bservo VAR=I
+FUNC="'1e-3 * (V(fg) - V(stored)) * (time <= 0)'"}
+C {devices/lab_pin.sym} 320 170 0 0 {name=l7 lab=servo}
+C {devices/lab_pin.sym} 320 230 0 0 {name=l8 lab=vss}
+C {devices/capa.sym} 460 200 0 0 {name=Cservo value=1 m=1}
+C {devices/lab_pin.sym} 460 170 0 0 {name=l9 lab=servo}
+C {devices/lab_pin.sym} 460 230 0 0 {name=l10 lab=vss}
+T {Integrate the gate's error into the hold, so that in DC the gate sits exactly on its stored voltage
+whatever conductance a homotopy leaves on it. The term crosses unity near 0.2 mHz, so from there up the
+hold is the plain 1 GOhm, and it is frozen for time > 0.} 320 250 0 0 0.2 0.2 {}
+C {devices/code_shown.sym} 460 -40 0 0 {name=s1 only_toplevel=false value="
+.param lost=\{180 * loss_ratio * pwr(age * exp(-12765 * (1 / (age_temp + 273.15) - 1 / 398.15)) / 10, 0.55)\}
+.nodeset v(fg)=\{(q - lost) * 1e-15 / cfg\}"}
+T {Start each operating point from the stored voltage, taking cg at vss.} 460 -110 0 0 0.2 0.2 {}
