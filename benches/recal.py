@@ -30,8 +30,9 @@ SPARE_DECISIONS = 3
 SETTLE_S = 12e-6
 STEP_S = 6e-6
 
-FIGURES = ("pulses", "offset_mv", "offset_signed_uv", "job_errors", "pass_us", "pulse_ns", "settle_error_mv",
-           "gate_error_mv", "step_error_mv", "overlap_time", "late_pulses", "wrong_decisions")
+FIGURES = ("pulses", "decisions", "other_pulses", "charge_a_uv", "charge_b_uv", "offset_mv", "offset_signed_uv",
+           "job_errors", "pass_us", "pulse_ns", "settle_error_mv", "gate_error_mv", "step_error_mv", "overlap_time",
+           "late_pulses", "wrong_decisions")
 
 # Follower of the searches, with the pair's mismatch as a current into the first stage's output
 FOLLOWER = residual.FOLLOWER + """.param offset_current=0
@@ -57,6 +58,13 @@ def age_for_loss(lost_fc):
     if lost_fc < 0:
         raise SimulationError(f"a charge gain of {-lost_fc:.1f} fC, not a loss, would be needed")
     return 10.0 * (lost_fc / LOSS_10_YEARS_FC) ** (1.0 / LOSS_EXPONENT)
+
+
+def named_cell(dq):
+    """The cell that the production trim raised, which is the only one a pass may raise."""
+    if dq == 0:
+        raise SimulationError("no trim, so no cell to name")
+    return "a" if dq > 0 else "b"
 
 
 def clock_plan(expected_pulses):
@@ -150,7 +158,13 @@ def prepare(follower, conditions):
     # Trim the differential charge at 27 C
     dq, left = secant_search(lambda x: follower.offset_mv(dq=x, offset_current=current) * 1e-3,
                              0.0, -200.0 * sign, residual.TOLERANCE_V)
-    print(f"trim dq = {dq:.1f} fC, offset at 27 C {left * 1e6:.2f} uV", flush=True)
+    named = named_cell(dq)
+    print(f"trim dq = {dq:.1f} fC, offset at 27 C {left * 1e6:.2f} uV, cell {named} named", flush=True)
+
+    # Check that the loss moves the offset the way that the named cell corrects
+    if RAISED_CELL[sign] != named:
+        raise SimulationError(f"a {inject:+.1f} mV mismatch needs cell {RAISED_CELL[sign]} raised after a loss, "
+                              f"but the trim raised cell {named}")
 
     # Take the offset and the step of one pulse at the corner's temperature
     temperature = conditions["temperature"]
@@ -175,7 +189,7 @@ def prepare(follower, conditions):
     expected = math.ceil(abs(target) / step)
     print(f"aged {age:.4f} years at 125 C, {lost:.2f} fC lost, {(left * 1e3 + target):+.4f} mV before "
           f"the pass, about {expected} pulses", flush=True)
-    return {"dq": dq, "offset_current": current, "age": age, "loss_ratio": loss_ratio,
+    return {"dq": dq, "named": named, "offset_current": current, "age": age, "loss_ratio": loss_ratio,
             "expected_pulses": expected, "lost_fc": lost, "unaged_mv": unaged, "step_uv": step * 1e3}
 
 
@@ -185,7 +199,7 @@ def transient_body(conditions, state):
     return "\n".join([
         f".param vdd={conditions['vdd']} q0={conditions['q0']} dq={state['dq']}",
         f".param age={state['age']} loss_ratio={state['loss_ratio']} tun_rate={conditions['tun_rate']}",
-        f".param offset_current={state['offset_current']}",
+        f".param offset_current={state['offset_current']} named_b={int(state['named'] == 'b')}",
         f".param clock_cycles={cycles} step_time={step_time} stop_time={stop_time}",
         f".include {ROOT / 'spice/trimbuf.spice'}",
         f".include {stdcells}",

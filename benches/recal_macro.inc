@@ -4,6 +4,7 @@
 * Bench settings, read back in the control section as resistances
 rsetting_stop setting_stop 0 {stop_time}
 rsetting_step setting_step 0 {step_time}
+rsetting_named setting_named 0 {1 + named_b}
 
 * Supplies
 vsupply vdd 0 {vdd}
@@ -27,7 +28,9 @@ vrst rst_src 0 pwl(0 0 1u 0 1.005u {vddd})
 vcal_req cal_req_src 0 pwl(0 0 3u 0 3.005u {vddd})
 vtest test_src 0 0
 vstart start_src 0 0
-vreq1 req1_src 0 0
+* SEL_REQ names the cell that the pass may raise, 10 for cell b, and it moves after time zero
+* because d_cosim hands the logic an input only when it changes.
+vreq1 req1_src 0 pwl(0 0 1.5u 0 1.505u {named_b*vddd})
 vreq0 req0_src 0 0
 rclk clk_src clk 1k
 rrst rst_src rst_n 1k
@@ -101,11 +104,18 @@ set num_threads=1
 * Run the pass
 let stop_at = @rsetting_stop[resistance]
 let step_at = @rsetting_step[resistance]
+let named_b = @rsetting_named[resistance] - 1
 save vdd vddd in_src inp out cal open pulse_a pulse_b cal_done cal_fail tun_a tun_b xmacro.open_hv xmacro.xamp.gate
++ xmacro.fg_a xmacro.fg_b xmacro.xamp.xstore_a.stored xmacro.xamp.xstore_b.stored
 tran 10n $&stop_at
 let half = 0.5 * v(vddd)[0]
 let half_hv = 0.5 * v(vdd)[0]
 let job_errors = 0
+
+* Check that the operating point left both gates on their stored voltages
+let charge_a_uv = 1e6 * (v(xmacro.fg_a)[0] - v(xmacro.xamp.xstore_a.stored)[0])
+let charge_b_uv = 1e6 * (v(xmacro.fg_b)[0] - v(xmacro.xamp.xstore_b.stored)[0])
+let job_errors = job_errors + (abs(charge_a_uv) gt 10) + (abs(charge_b_uv) gt 10)
 
 * Check that the pass ends with CAL_DONE and without CAL_FAIL
 meas tran cal_rise when v(cal)=half rise=1
@@ -120,10 +130,17 @@ let high_b = v(pulse_b) gt half
 let points = length(high_a)
 let rising_a = (high_a[1,points-1] - high_a[0,points-2]) gt 0.5
 let rising_b = (high_b[1,points-1] - high_b[0,points-2]) gt 0.5
-let pulses_a = mean(rising_a) * length(rising_a)
-let pulses_b = mean(rising_b) * length(rising_b)
+let pulses_a = floor(mean(rising_a) * length(rising_a) + 0.5)
+let pulses_b = floor(mean(rising_b) * length(rising_b) + 0.5)
 let pulses = pulses_a + pulses_b
-let job_errors = job_errors + ((pulses_a gt 0) and (pulses_b gt 0)) + (pulses lt 1)
+let other_pulses = named_b * pulses_a + (1 - named_b) * pulses_b
+let job_errors = job_errors + (other_pulses gt 0) + (pulses lt 1)
+
+* Count the decisions by the edges that end the open phases, one more than the pulses
+let high_open = v(open) gt half
+let ending = (high_open[0,points-2] - high_open[1,points-1]) gt 0.5
+let decisions = floor(mean(ending) * length(ending) + 0.5)
+let job_errors = job_errors + (decisions ne pulses + 1)
 
 * Check the pulse length where the junction sees it, above 1.5 V at TUN_A or TUN_B
 let tunnelling_1v5 = (v(tun_a) gt 1.5) + (v(tun_b) gt 1.5)
@@ -196,6 +213,6 @@ let step_error_mv = 1000 * abs(step_error - offset_after)
 let job_errors = job_errors + (gate_error_mv gt 1) + (step_error_mv gt 1)
 
 let pass_us = (cal_fall - cal_rise) * 1e6
-print pass_us pulse_ns settle_error_mv gate_error_mv step_error_mv overlap_time late_pulses wrong_decisions
-print pulses offset_signed_uv offset_mv job_errors
+print charge_a_uv charge_b_uv pass_us pulse_ns settle_error_mv gate_error_mv step_error_mv overlap_time late_pulses wrong_decisions
+print pulses decisions other_pulses offset_signed_uv offset_mv job_errors
 .endc

@@ -166,3 +166,10 @@ def test_a_large_time_reversal_fails():
 def test_a_reversal_does_not_hide_another_error():
     with pytest.raises(SimulationError):
         recal.check_transient_log(f"{REVERSAL}\nError: no such vector offset_after\n")
+
+
+def test_the_named_cell_is_the_one_that_the_trim_raised():
+    assert recal.named_cell(461.1) == "a"
+    assert recal.named_cell(-0.5) == "b"
+    with pytest.raises(SimulationError):
+        recal.named_cell(0.0)
