@@ -21,16 +21,19 @@ class AgedFollower:
     """Stands in for ngspice with a linear follower whose trim fades with the charge lost.
 
     offset = inject + gain x fade factor x (charge of a - charge of b) + drift x (T - 27),
-    each cell losing 180 fC x (age / 10)^0.55, cell a loss_ratio times as much.
+    each cell losing 180 fC x (age / 10)^0.55, cell a loss_ratio times as much. Each cell
+    reads (1276 fC + its share of dq + its raise - its loss) / 1.45 pF.
     """
 
     def __init__(self, raise_sign=1, output=None):
         self.raise_sign = raise_sign
         self.output = output
         self.count = 0
+        self.controls = {}
 
     def run(self, name, body, control):
         self.count += 1
+        self.controls[name] = control
         if self.output is not None:
             return self.output(name)
         values = {"age": 0.0, "loss_ratio": 1.0, "raise_a": 0.0, "raise_b": 0.0}
@@ -40,20 +43,24 @@ class AgedFollower:
         factor = 1 - FADE * (lost_a + lost_b) / 2
         raised = self.raise_sign * (values["raise_a"] - values["raise_b"])
         difference = values["dq"] - lost_a + lost_b + raised
+        cell_a = (1276 + values["dq"] / 2 + values["raise_a"] - lost_a) / 1450
+        cell_b = (1276 - values["dq"] / 2 + values["raise_b"] - lost_b) / 1450
         lines = []
         for temperature in re.findall(r"option temp = (\S+)", control):
             value = values["inject"] + GAIN * factor * difference + DRIFT * (float(temperature) - 27)
             lines.append(f"offset {temperature} {value:.9e}")
+            if "cell_a" in control:
+                lines += [f"cell_a {temperature} {cell_a:.9e}", f"cell_b {temperature} {cell_b:.9e}"]
         return "\n".join(lines)
 
 
-def expected(inject, ratio, pulses):
-    """Offset at 27 C of the stand-in after the trim, 10 years and a raise of pulses steps."""
+def expected(inject, ratio, pulses, temperature=27):
+    """Offset of the stand-in after the trim, 10 years and a raise of the named cell by pulses steps."""
     factor = 1 - FADE * 180 * (1 + ratio) / 2
     difference = -inject / GAIN - 180 * (ratio - 1)
-    uncompensated = inject + GAIN * factor * difference
-    sign = 1 if uncompensated < 0 else -1
-    return inject + GAIN * factor * (difference + sign * pulses * aged.STEP_FC)
+    sign = 1 if inject < 0 else -1
+    drift = DRIFT * (temperature - 27)
+    return inject + GAIN * factor * (difference + sign * pulses * aged.STEP_FC) + drift
 
 
 def by_tag(cases):
@@ -74,6 +81,107 @@ def test_pulse_counts_and_cells_on_a_linear_follower():
 
     assert cases["plus_ratio110"].uncompensated == pytest.approx(4.2318e-3, rel=1e-4)
     assert cases["minus_ratio110"].uncompensated == pytest.approx(-5.2182e-3, rel=1e-4)
+
+
+def test_pass_at_another_temperature():
+    # Crossings at 172.3, 184.6, 172.6 and 114.3 fC at 125 C, and 142.2, 155.8, 202.7 and 143.2 at -40 C
+    answers = {125.0: {"plus_ratio110": 87, "plus_ratio90": 93, "minus_ratio110": 87, "minus_ratio90": 58},
+               -40.0: {"plus_ratio110": 72, "plus_ratio90": 78, "minus_ratio110": 102, "minus_ratio90": 72}}
+    for temperature, pulses in answers.items():
+        print(f"pass at {temperature:g} C")
+        follower = AgedFollower()
+        cases = by_tag(aged.run(follower, "", 15.0, temperature))
+        assert {tag: case.pulses for tag, case in cases.items()} == pulses
+        assert cases["plus_ratio110"].uncompensated == pytest.approx(4.2318e-3 + DRIFT * (temperature - 27),
+                                                                     rel=1e-4)
+        passes = [control for name, control in follower.controls.items() if name.startswith("pass_")]
+        assert passes and all(f"option temp = {temperature}" in control for control in passes)
+
+
+def test_pass_raises_the_named_cell_only():
+    follower = AgedFollower()
+    cases = by_tag(aged.run(follower, "", 15.0))
+    assert cases["plus_ratio90"].cell == "b" and cases["minus_ratio90"].cell == "a"
+    for name, control in follower.controls.items():
+        if name.startswith(("pass_plus", "repeat_plus", "sweep_plus")):
+            assert "alterparam raise_a=0.0" in control, name
+        if name.startswith(("pass_minus", "repeat_minus", "sweep_minus")):
+            assert "alterparam raise_b=0.0" in control, name
+    assert "alterparam raise_b=168.0" in follower.controls["sweep_plus_ratio90"]
+
+
+def test_second_pass_sees_the_overshoot_and_gives_no_pulse():
+    follower = AgedFollower()
+    cases = aged.run(follower, "", 15.0)
+    assert [case.repeat_pulses for case in cases] == [0, 0, 0, 0]
+    repeats = [name for name in follower.controls if name.startswith("repeat_")]
+    assert sorted(repeats) == ["repeat_minus_ratio110_0", "repeat_minus_ratio90_0",
+                               "repeat_plus_ratio110_0", "repeat_plus_ratio90_0"]
+    assert aged.figures(cases)["repeat_pulses"] == 0
+
+
+def test_small_trim_where_the_loss_mismatch_turns_the_sign():
+    # With 1 mV trimmed, the 18 fC of mismatch at ratio 1.1 outweighs the faded trim: -0.178 mV at 27 C
+    cases = by_tag(aged.run(AgedFollower(), "", 1.0))
+    case = cases["plus_ratio110"]
+    assert (case.cell, case.pulses, case.repeat_pulses) == ("b", 0, 0)
+    assert case.uncompensated == pytest.approx(-0.1782e-3, rel=1e-3)
+    assert case.residual == pytest.approx(-0.5132e-3, rel=1e-3)
+    assert cases["plus_ratio90"].pulses > 0
+
+
+def test_named_cell_follows_the_sign_of_the_trim():
+    assert aged.named_cell(-461.0) == "b"
+    assert aged.named_cell(417.3) == "a"
+    with pytest.raises(SimulationError):
+        aged.named_cell(0.0)
+
+
+def linear_offset(start, slope_a, slope_b, calls):
+    def offset(raise_a, raise_b):
+        calls.append((raise_a, raise_b))
+        return start + slope_a * raise_a + slope_b * raise_b
+    return offset
+
+
+def test_pass_ends_with_no_pulse_when_the_named_cell_cannot_correct():
+    for cell, start in (("a", 0.5e-3), ("b", -0.5e-3)):
+        calls = []
+        result = aged.recalibration_pass(linear_offset(start, 40e-6, -40e-6, calls), cell)
+        assert (result.cell, result.pulses, result.start) == (cell, 0, start)
+        assert calls == [(0.0, 0.0)]
+
+
+def test_pass_counts_the_pulses_of_the_named_cell():
+    # 0.5 mV at 40 uV/fC crosses at 12.5 fC, so the 7th pulse changes the sign
+    for cell, start in (("b", 0.5e-3), ("a", -0.5e-3)):
+        calls = []
+        result = aged.recalibration_pass(linear_offset(start, 40e-6, -40e-6, calls), cell)
+        assert (result.cell, result.pulses) == (cell, 7)
+        assert result.raise_fc == pytest.approx(14.0)
+        other = 0 if cell == "b" else 1
+        assert all(call[other] == 0.0 for call in calls)
+
+
+def test_pass_on_either_cell_follows_the_start_sign():
+    assert aged.recalibration_pass(linear_offset(0.5e-3, 40e-6, -40e-6, []), None).cell == "b"
+    assert aged.recalibration_pass(linear_offset(-0.5e-3, 40e-6, -40e-6, []), None).cell == "a"
+
+
+def test_pass_fails_on_an_exactly_zero_decision():
+    with pytest.raises(SimulationError):
+        aged.recalibration_pass(linear_offset(0.0, 40e-6, -40e-6, []), "a")
+
+
+def test_pass_temperature_from_the_settings(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    monkeypatch.delenv("SIGNOFF_PASS_TEMP", raising=False)
+    assert aged.settings()["pass_temp"] == 27.0
+    monkeypatch.setenv("SIGNOFF_PASS_TEMP", "-40")
+    assert aged.settings()["pass_temp"] == -40.0
+    monkeypatch.setenv("SIGNOFF_PASS_TEMP", "cold")
+    with pytest.raises(ValueError):
+        aged.settings()
 
 
 def test_stops_at_the_first_step_that_changed_sign():
@@ -124,19 +232,22 @@ def test_too_many_pulses_fail():
         aged.run(follower, "", 60.0)
 
 
-def case(tag, uncompensated, pulses, residual):
-    return aged.Recalibration(tag, "a", uncompensated, pulses, [(-40.0, residual), (125.0, 0.1e-3)])
+def case(tag, uncompensated, pulses, residual, repeat_pulses=0):
+    return aged.Recalibration(tag, "a", uncompensated, pulses, repeat_pulses,
+                              [(-40.0, residual), (125.0, 0.1e-3)])
 
 
 def test_figures_pick_the_worst_in_both_orders():
-    cases = [case("one", 4e-3, 60, 0.5e-3), case("two", -6e-3, 70, 0.9e-3),
-             case("three", 5e-3, 80, -1.2e-3)]
+    cases = [case("one", 4e-3, 60, 0.5e-3), case("two", -6e-3, 70, 0.9e-3, 2),
+             case("three", 5e-3, 80, -1.2e-3, 1)]
     for order in (cases, cases[::-1]):
         result = aged.figures(order)
         assert result["uncompensated_mv"] == pytest.approx(6.0)
         assert result["residual_mv"] == pytest.approx(1.2)
         assert result["raise_max_fc"] == pytest.approx(160.0)
+        assert result["repeat_pulses"] == 2
         assert result["pulses_two"] == 70
+        assert result["repeat_pulses_three"] == 1
         assert result["uncompensated_two_mv"] == pytest.approx(-6.0)
 
 
