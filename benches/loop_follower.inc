@@ -30,11 +30,12 @@ while index < 4
   alterparam dq = $&dqv
 
   * Age the -15 mV trim by 10 years at 125 C and raise cell a as recalibration did
-  * The charge is the largest that the aged bench added at tt, slow and fast (170 fC, slow).
+  * The charge is the largest that the aged bench added at tt, slow and fast with the pass at
+  * -40, 27 and 125 C (200 fC, slow, pass at -40 C).
   if index eq 3
     alterparam age = 10
     alterparam loss_ratio = 1.1
-    alterparam raise_a = 170
+    alterparam raise_a = 200
   end
   reset
   ac dec 40 1 1e9
