@@ -336,3 +336,15 @@ With INP fed through 1 kOhm, the model bench's agreement at slow rose from 0.25 
 Both gates came out low by the same 0.398 % of their voltage (4.1 mV of 1.0388 V and 2.87 mV of 0.7212 V), which is what a conductance of about 4 pS to ground does against the 1 nS hold. Such a conductance is not in the circuit. It is left by the homotopy, since the same point found by gmin stepping holds both gates within 1.3 uV. A .nodeset on each gate from its charge lets that point converge by gmin stepping (65 C, 0.1087 mV, in line with its neighbours), but another point of the model's probe, at 65 C with the test current, still went through source stepping and put fg_a 3.50 mV low. A stiffer hold would pin the gate in AC.
 
 fg_store now integrates the gate's distance from its stored voltage into its hold (1 mA/V into 1 F, frozen for time > 0). In DC the integrator allows no error at all, whatever conductance a homotopy leaves, and it crosses unity near 0.2 mHz, so the hold is the plain 1 GOhm in every AC, noise and loop bench. The stored voltage is a node of fg_store, and the .nodeset stays so that each operating point starts from it. After every op the residual, aged, model and recal benches compare each gate with that node and fail beyond 10 uV. In ``signoff sim`` runs the largest distance was 0 at tt, slow and fast in the residual and model benches. model.error_mv reads 0.2437 mV at slow with the nodeset alone and 0.245 mV with the integrator (0.1997 tt, 0.2368 fast), the residual 0.6284, 0.7848 and 1.1551 mV at tt, slow and fast, and the loop bench 70.5 deg and 93.0 dB at tt and 65.1 deg at fast, as before.
+
+Recalibration: passes alternating between hot and cold pumped both cells up
+---------------------------------------------------------------------------
+Each pass nulls the offset at the temperature it runs at, and the first pass raised whichever cell its first decision pointed to. Passes alternating between 125 and -40 C then raise the two cells in turn. On a fresh part trimmed for +15 mV, eight such passes raised cell a by 316 fC and cell b by 176 fC at fast, moved the common level by 170 mV and left 3.21 mV from -40 to 125 C, and the raise of each pass grew with every pair (cell b 13, 21, 26 and 28 fC). At tt they moved the common level by 106 mV and left 2.18 mV, and at slow 30 mV and 0.50 mV (alternating_either bench, which raises either cell). A common loss moves the offset back towards the untrimmed mismatch, so the cell that the production trim raised is the only one that a pass needs. The pass now raises only the cell that the host names on SEL_REQ, and a first decision that this cell can't correct ends the pass with CAL_DONE and no pulse. With the named cell only the part settles after its first pass with pulses: 14, 16 and 26 fC on the named cell (9.7, 11.0 and 17.9 mV), and 0.78, 0.90 and 1.81 mV from -40 to 125 C at tt, slow and fast (alternating bench). At slow the settled residual is higher than the pumped one, because the fresh part already sits at -0.007 mV at 125 C and only the cold pass raises the cell.
+
+Recalibration: the pass temperature sets the aged drift
+-------------------------------------------------------
+The aged row took its pass at 27 C only, but a pass in the field runs at whatever temperature the part is at. After 10 years at 125 C a pass at 125 C leaves 3.03 mV from -40 to 125 C at slow, and one at -40 C leaves 2.71 mV, against 1.56 mV for a pass at 27 C (aged bench with pass_temp). The pass nulls the offset at its own temperature and leaves the whole span of the aged curve at the other end, and the aged curve is steeper than the fresh one because the cells' common level has fallen. Scratch runs of the aged bench's follower split the 3.03 mV at slow with the pass at 125 C: the fresh part gives 0.78 mV, a common loss of 180 fC alone 2.85 to 2.95 mV, and the loss mismatch alone 0.52 to 1.00 mV. The common level's loss sets the margin. The mismatch adds about 0.18 mV where it falls on the cell that is not named and nothing where it falls on the named cell, which the pass raises back. The aged rows now take the pass at -40, 27 and 125 C.
+
+Recalibration: a pulse count that came out just below an integer
+----------------------------------------------------------------
+The recal deck counted the pulses as mean(rising) x length(rising), a float. With 13 pulses it came to 12.999999999999998, so the decision loop stopped one decision short, took the 13th decision for the last one and counted it as a wrong decision, and never checked the real last one. The deck now rounds the pulse count and counts the decisions by the falling edges of OPEN, and a pass whose decisions are not exactly one more than its pulses counts as a job error. No other count in the decks is taken this way.
