@@ -2,7 +2,9 @@
 
 `timescale 1ns / 1ps
 
-module fg_check_seq (
+module fg_check_seq #(
+    parameter int unsigned PULSE_CYCLES = 50_000
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       test_en,
@@ -28,10 +30,23 @@ module fg_check_seq (
 
   localparam int unsigned SETTLE_A_CYCLES = 128;
   localparam int unsigned SETTLE_B_CYCLES = 64;
-  localparam int unsigned CLOSED_CYCLES = 32;
+  localparam int unsigned FIRST_CLOSED_CYCLES = 32;
+  localparam int unsigned SETTLE_CYCLES = 27;
   localparam int unsigned OPEN_CYCLES = 64;
-  localparam int unsigned PULSE_CYCLES = 4;
   localparam int unsigned MAX_PULSES = 255;
+
+  // Size the phase counter for the longest pulse
+  localparam int unsigned PULSE_LIMIT = 100_000;
+  localparam int unsigned PHASE_BITS = $clog2(PULSE_LIMIT + SETTLE_CYCLES + 1);
+
+  localparam logic [PHASE_BITS-1:0] FIRST_CLOSED_END = PHASE_BITS'(FIRST_CLOSED_CYCLES - 1);
+  localparam logic [PHASE_BITS-1:0] PULSE_END = PHASE_BITS'(PULSE_CYCLES);
+  localparam logic [PHASE_BITS-1:0] CLOSED_END = PHASE_BITS'(PULSE_CYCLES + SETTLE_CYCLES);
+  localparam logic [PHASE_BITS-1:0] OPEN_END = PHASE_BITS'(OPEN_CYCLES - 1);
+
+  if (PULSE_CYCLES < 1 || PULSE_CYCLES > PULSE_LIMIT) begin : pulse_range
+    $error("PULSE_CYCLES must lie from 1 to 100,000");
+  end
 
   typedef enum logic [1:0] {
     IDLE,
@@ -196,17 +211,22 @@ module fg_check_seq (
   end
 
   // Recalibrate the follower
-  // CMP_CAL high at the first decision means OUT below INP, a negative
-  // offset, which cell a's pulses raise, so every later pulse goes to cell a,
-  // and to cell b otherwise. Test mode aborts a pass and sets CAL_FAIL, which
-  // only the next accepted CAL_REQ edge or a reset clears.
-  logic [5:0] phase_count;
-  logic [7:0] pulses;
-  logic       first_decision;
-  logic       start_low;
-  logic       pulse_due;
-  logic       cal_q, open_q, tun_a_q, tun_b_q;
-  logic       cal_done_q, cal_fail_q;
+  // The host names the cell with SEL_REQ, decoded as in test mode and latched
+  // by the clock edge that accepts CAL_REQ. CMP_CAL high at a decision means
+  // OUT below INP, a negative offset, which only cell a's pulses correct, and
+  // CMP_CAL low a positive one, which only cell b's correct. Every decision of
+  // the sign that the named cell can't correct ends the pass with CAL_DONE,
+  // so a first decision of that sign ends it with no pulse. Test mode aborts a
+  // pass and sets CAL_FAIL, which only the next accepted CAL_REQ edge or a
+  // reset clears.
+  logic [PHASE_BITS-1:0] phase_count;
+  logic [7:0]            pulses;
+  logic                  first_decision;
+  logic                  named_b;
+  logic                  cal_q, open_q, tun_a_q, tun_b_q;
+  logic                  cal_done_q, cal_fail_q;
+
+  wire corrects = out_low != named_b;
 
   always_ff @(posedge clk or negedge areset_n) begin
     if (!areset_n) begin
@@ -214,8 +234,7 @@ module fg_check_seq (
       phase_count    <= '0;
       pulses         <= '0;
       first_decision <= 1'b0;
-      start_low      <= 1'b0;
-      pulse_due      <= 1'b0;
+      named_b        <= 1'b0;
       cal_q          <= 1'b0;
       open_q         <= 1'b0;
       tun_a_q        <= 1'b0;
@@ -224,7 +243,6 @@ module fg_check_seq (
       cal_fail_q     <= 1'b0;
     end else if (test_on && cal_state != CAL_IDLE) begin
       cal_state  <= CAL_IDLE;
-      pulse_due  <= 1'b0;
       cal_q      <= 1'b0;
       open_q     <= 1'b0;
       tun_a_q    <= 1'b0;
@@ -238,47 +256,43 @@ module fg_check_seq (
             phase_count    <= '0;
             pulses         <= '0;
             first_decision <= 1'b1;
-            pulse_due      <= 1'b0;
+            named_b        <= want_b_idle;
             cal_q          <= 1'b1;
             cal_done_q     <= 1'b0;
             cal_fail_q     <= 1'b0;
           end
         end
 
-        // Settle as a follower, pulsing in closed cycles 1 to 4
+        // Settle as a follower, pulsing from closed cycle 1 after the first decision
         // The pulse waits one cycle after the sample, so it never meets OPEN
-        // or a sample through the skew of the level shifters.
+        // or a sample through the skew of the level shifters. The settling
+        // cycles follow the pulse's end whatever its length, because the
+        // driver may tunnel until then.
         CAL_CLOSED: begin
-          if (phase_count == 6'd0 && pulse_due) begin
-            tun_a_q   <= start_low;
-            tun_b_q   <= ~start_low;
-            pulse_due <= 1'b0;
+          if (phase_count == '0 && !first_decision) begin
+            tun_a_q <= ~named_b;
+            tun_b_q <= named_b;
           end
-          if (phase_count == 6'(PULSE_CYCLES)) begin
+          if (phase_count == PULSE_END) begin
             tun_a_q <= 1'b0;
             tun_b_q <= 1'b0;
           end
-          if (phase_count == 6'(CLOSED_CYCLES - 1)) begin
+          if (phase_count == (first_decision ? FIRST_CLOSED_END : CLOSED_END)) begin
             phase_count <= '0;
             open_q      <= 1'b1;
             cal_state   <= CAL_OPEN;
           end else begin
-            phase_count <= phase_count + 6'd1;
+            phase_count <= phase_count + 1'b1;
           end
         end
 
         // Integrate open-loop, then decide on the edge that closes the follower
         CAL_OPEN: begin
-          if (phase_count == 6'(OPEN_CYCLES - 1)) begin
-            phase_count <= '0;
-            open_q      <= 1'b0;
-            if (first_decision) begin
-              first_decision <= 1'b0;
-              start_low      <= out_low;
-              pulse_due      <= 1'b1;
-              pulses         <= 8'd1;
-              cal_state      <= CAL_CLOSED;
-            end else if (out_low != start_low) begin
+          if (phase_count == OPEN_END) begin
+            phase_count    <= '0;
+            open_q         <= 1'b0;
+            first_decision <= 1'b0;
+            if (!corrects) begin
               cal_q      <= 1'b0;
               cal_done_q <= 1'b1;
               cal_state  <= CAL_IDLE;
@@ -287,12 +301,11 @@ module fg_check_seq (
               cal_fail_q <= 1'b1;
               cal_state  <= CAL_IDLE;
             end else begin
-              pulse_due <= 1'b1;
               pulses    <= pulses + 8'd1;
               cal_state <= CAL_CLOSED;
             end
           end else begin
-            phase_count <= phase_count + 6'd1;
+            phase_count <= phase_count + 1'b1;
           end
         end
 

@@ -7,7 +7,10 @@ module fg_check_seq_cosim (
     output logic [11:0] dout
 );
 
-  fg_check_seq sequencer (
+  // Pulse for 4 cycles, so a pass fits a transistor-level transient
+  fg_check_seq #(
+      .PULSE_CYCLES(4)
+  ) sequencer (
       .clk     (din[9]),
       .rst_n   (din[8]),
       .test_en (din[7]),

@@ -2,7 +2,10 @@
 
 `timescale 1ns / 1ps
 
-module fg_check_seq_tb;
+module fg_check_seq_tb #(
+    parameter int PULSE_CYCLES = 4,
+    parameter bit ALL_CASES = 1
+);
 
   localparam int SETTLE_A_CYCLES = 128;
   localparam int SETTLE_B_CYCLES = 64;
@@ -10,13 +13,20 @@ module fg_check_seq_tb;
   localparam int LATENCY_CYCLES = 12;
   localparam int TIMEOUT_CYCLES = 400;
 
-  localparam int CLOSED_CYCLES = 32;
+  localparam int FIRST_CLOSED_CYCLES = 32;
+  localparam int SETTLE_CYCLES = 27;
   localparam int OPEN_CYCLES = 64;
+  localparam int CLOSED_CYCLES = 1 + PULSE_CYCLES + SETTLE_CYCLES;
+  localparam int FIRST_DECISION_CYCLES = FIRST_CLOSED_CYCLES + OPEN_CYCLES;
   localparam int DECISION_CYCLES = CLOSED_CYCLES + OPEN_CYCLES;
-  localparam int PULSE_CYCLES = 4;
   localparam int MAX_PULSES = 255;
+  localparam int SETUP_CYCLES = 3;
   localparam int CAL_LATENCY_CYCLES = 5;
-  localparam int CAL_TIMEOUT_CYCLES = DECISION_CYCLES * (MAX_PULSES + 2);
+  localparam int CAL_TIMEOUT_CYCLES = FIRST_DECISION_CYCLES + DECISION_CYCLES * (MAX_PULSES + 1);
+  localparam int OVERRUN_DECISIONS = 2;
+
+  // Stop a hung run after 200,000 cycles and 40 decisions with a pulse
+  localparam real BENCH_TIMEOUT_NS = 100.0 * (200.0e3 + 40.0 * DECISION_CYCLES);
 
   // A trip error of 8 mV refers to about 26 uV at the input after 62 open
   // cycles, where the synchronised sample looks, and to 35 uV after 45.
@@ -30,6 +40,12 @@ module fg_check_seq_tb;
   localparam int NONE = 0;
   localparam int CELL_A = 1;
   localparam int CELL_B = 2;
+
+  localparam int FIRST_CLOSED_PHASE = 0;
+  localparam int PULSE_PHASE = 1;
+  localparam int SETTLING_PHASE = 2;
+  localparam int OPEN_PHASE = 3;
+  localparam int CLOSED_PHASE = 4;
 
   logic clk = 1'b0;
   logic rst_n = 1'b0;
@@ -47,7 +63,9 @@ module fg_check_seq_tb;
   real vth_hi = 1.0;
   real rb_out;
 
-  fg_check_seq sequencer (
+  fg_check_seq #(
+      .PULSE_CYCLES(PULSE_CYCLES)
+  ) sequencer (
       .clk    (clk),
       .rst_n  (rst_n),
       .test_en(test_en),
@@ -86,7 +104,8 @@ module fg_check_seq_tb;
 
   recal_model #(
       .TRIP_ERROR_V(TRIP_ERROR_V),
-      .PULSE_STEP_V(PULSE_STEP_V)
+      .PULSE_STEP_V(PULSE_STEP_V),
+      .PULSE_NS    (100.0 * PULSE_CYCLES)
   ) follower (
       .cal    (cal),
       .open   (open),
@@ -187,18 +206,26 @@ module fg_check_seq_tb;
   // Watch the recalibration outputs
   // Test mode and reset hold them all low at once. A pulse never meets OPEN,
   // the two cells are never pulsed together, and OPEN and the pulses come
-  // only while CAL powers the comparator.
+  // only while CAL powers the comparator. Each fault counts once as it
+  // starts, so a pulse stuck high fails without a line every strobe.
+  bit [3:0] failing = '0;
+
+  task automatic check_once(input int index, input bit ok, input string what);
+    if (!ok && !failing[index]) check(1'b0, what);
+    failing[index] = !ok;
+  endtask
+
   initial begin
     #5;
     forever begin
-      if (test_en !== 1'b0 || rst_n !== 1'b1)
-        check(cal === 1'b0 && open === 1'b0 && tun_a === 1'b0 && tun_b === 1'b0,
-              $sformatf("CAL %b OPEN %b TUN_A %b TUN_B %b with TEST_EN %b RST_N %b", cal, open, tun_a,
-                        tun_b, test_en, rst_n));
-      check(!(tun_a === 1'b1 && tun_b === 1'b1), "both cells pulsed");
-      check(!(open === 1'b1 && (tun_a === 1'b1 || tun_b === 1'b1)), "a pulse while OPEN is high");
-      check(cal === 1'b1 || (open === 1'b0 && tun_a === 1'b0 && tun_b === 1'b0),
-            $sformatf("OPEN %b TUN_A %b TUN_B %b while CAL is low", open, tun_a, tun_b));
+      check_once(0, (test_en === 1'b0 && rst_n === 1'b1) ||
+                 (cal === 1'b0 && open === 1'b0 && tun_a === 1'b0 && tun_b === 1'b0),
+                 $sformatf("CAL %b OPEN %b TUN_A %b TUN_B %b with TEST_EN %b RST_N %b", cal, open, tun_a,
+                           tun_b, test_en, rst_n));
+      check_once(1, !(tun_a === 1'b1 && tun_b === 1'b1), "both cells pulsed");
+      check_once(2, !(open === 1'b1 && (tun_a === 1'b1 || tun_b === 1'b1)), "a pulse while OPEN is high");
+      check_once(3, cal === 1'b1 || (open === 1'b0 && tun_a === 1'b0 && tun_b === 1'b0),
+                 $sformatf("OPEN %b TUN_A %b TUN_B %b while CAL is low", open, tun_a, tun_b));
       #10;
     end
   end
@@ -283,22 +310,48 @@ module fg_check_seq_tb;
     check(!changed, $sformatf("results changed while held for %0d cycles", hold_cycles));
   endtask
 
+  // Keep the shortest and longest of each phase
+  string phase_names[5] = '{"first_closed", "pulse", "settling", "open", "closed"};
+  int phase_counts[5];
+  int phase_least[5];
+  int phase_most[5];
+
+  task automatic measure(input int phase, input int length);
+    if (phase_counts[phase] == 0 || length < phase_least[phase]) phase_least[phase] = length;
+    if (phase_counts[phase] == 0 || length > phase_most[phase]) phase_most[phase] = length;
+    phase_counts[phase]++;
+  endtask
+
+  // Name a cell on SEL_REQ, the setup time ahead of CAL_REQ
+  task automatic name_cell(input logic [1:0] request);
+    sel_req = request;
+    cycles(SETUP_CYCLES);
+  endtask
+
   // Run one recalibration pass from a CAL_REQ edge and check it
-  // The offset is set with the follower settled on it. Each decision must be
-  // 32 cycles closed and 64 open, and each pulse 4 cycles long, rising one
-  // cycle after the edge that closes the follower, on the cell that moves the
-  // offset towards zero. A pass that ends on a change must stop within one pulse step past
-  // zero.
+  // The offset is set with the follower settled on it. The first decision is
+  // 32 cycles closed and 64 open. Each later one is closed for one cycle, a
+  // pulse on the named cell and 27 cycles of settling, then open for 64. A
+  // pass that ends on a change must stop within one pulse step past zero, and
+  // one that starts with the sign the named cell can't correct must end at
+  // the first decision. A disturbed pass has SEL_REQ name the other cell from
+  // the cycle CAL_REQ rises until CAL falls. A pass that runs two decisions
+  // past its end is aborted by TEST_EN, so a wrong sequencer at 50,000 cycles
+  // a pulse fails in minutes instead of running 255 pulses a case.
   int cal_cycles;
 
-  task automatic run_cal(input real start_offset, input int expect_pulses, input bit expect_fail,
-                         input bit hold_request, input int hold_cycles);
-    bit above, seen, ended, open_last, in_pulse, changed;
-    int cycle, rise, phase_start, pulse_start, decisions;
-    int pulses_a, pulses_b, wrong_closed, wrong_open, wrong_pulses, misplaced;
+  task automatic run_cal(input real start_offset, input logic [1:0] request, input int disturb,
+                         input int expect_pulses, input bit expect_fail, input bit hold_request,
+                         input int hold_cycles);
+    bit named_b, corrects, seen, ended, open_last, in_pulse, pulsed, changed;
+    int cycle, rise, phase_start, pulse_start, pulse_end, decisions, expect_cycles, limit;
+    int pulses_a, pulses_b, wrong_closed, wrong_open, wrong_pulses, wrong_settling, misplaced, missing;
     real final_offset;
 
-    above = start_offset > 0.0;
+    named_b = request == 2'b10;
+    corrects = named_b ? start_offset > 0.0 : start_offset < 0.0;
+    check(corrects || expect_pulses == 0, "case expects pulses from a cell that can't correct its offset");
+    name_cell(request);
     follower.set_offset(start_offset);
     cycle = 0;
     rise = 0;
@@ -306,19 +359,26 @@ module fg_check_seq_tb;
     ended = 1'b0;
     open_last = 1'b0;
     in_pulse = 1'b0;
+    pulsed = 1'b0;
     phase_start = 0;
     pulse_start = 0;
+    pulse_end = 0;
     decisions = 0;
     pulses_a = 0;
     pulses_b = 0;
     wrong_closed = 0;
     wrong_open = 0;
     wrong_pulses = 0;
+    wrong_settling = 0;
     misplaced = 0;
+    missing = 0;
 
     // Raise CAL_REQ and follow the pass cycle by cycle
+    expect_cycles = FIRST_DECISION_CYCLES + DECISION_CYCLES * expect_pulses;
+    limit = CAL_LATENCY_CYCLES + expect_cycles + OVERRUN_DECISIONS * DECISION_CYCLES;
     cal_req = 1'b1;
-    while (!ended && cycle < CAL_TIMEOUT_CYCLES) begin
+    if (disturb == REQUEST_MOVES) sel_req = named_b ? 2'b00 : 2'b10;
+    while (!ended && cycle < limit) begin
       cycles(1);
       cycle++;
       if (cycle == 5 && !hold_request) cal_req = 1'b0;
@@ -334,28 +394,47 @@ module fg_check_seq_tb;
         end
       end else begin
 
-        // Time the closed and open phases
-        if (open !== open_last) begin
-          if (open === 1'b1) begin
-            if (cycle - phase_start != CLOSED_CYCLES) wrong_closed++;
-          end else begin
-            if (cycle - phase_start != OPEN_CYCLES) wrong_open++;
-            decisions++;
-          end
-          phase_start = cycle;
-          open_last = open;
-        end
-
         // Time the pulses against OPEN
         if ((tun_a === 1'b1 || tun_b === 1'b1) && !in_pulse) begin
           in_pulse = 1'b1;
+          pulsed = 1'b1;
           pulse_start = cycle;
           if (tun_a === 1'b1) pulses_a++;
           else pulses_b++;
           if (decisions == 0 || open !== 1'b0 || cycle != phase_start + 1) misplaced++;
         end else if (tun_a !== 1'b1 && tun_b !== 1'b1 && in_pulse) begin
           in_pulse = 1'b0;
+          pulse_end = cycle;
+          measure(PULSE_PHASE, cycle - pulse_start);
           if (cycle - pulse_start != PULSE_CYCLES) wrong_pulses++;
+        end
+
+        // Time the closed phase, the settling after its pulse, and the open phase
+        if (open !== open_last) begin
+          if (open === 1'b1) begin
+            if (decisions == 0) begin
+              measure(FIRST_CLOSED_PHASE, cycle - phase_start);
+              if (cycle - phase_start != FIRST_CLOSED_CYCLES) wrong_closed++;
+            end else begin
+              measure(CLOSED_PHASE, cycle - phase_start);
+              if (cycle - phase_start != CLOSED_CYCLES) wrong_closed++;
+              if (!pulsed) begin
+                missing++;
+              end else if (in_pulse) begin
+                wrong_settling++;
+              end else begin
+                measure(SETTLING_PHASE, cycle - pulse_end);
+                if (cycle - pulse_end != SETTLE_CYCLES) wrong_settling++;
+              end
+            end
+          end else begin
+            measure(OPEN_PHASE, cycle - phase_start);
+            if (cycle - phase_start != OPEN_CYCLES) wrong_open++;
+            decisions++;
+            pulsed = 1'b0;
+          end
+          phase_start = cycle;
+          open_last = open;
         end
 
         if (cal !== 1'b1) ended = 1'b1;
@@ -363,28 +442,40 @@ module fg_check_seq_tb;
     end
     cal_cycles = cycle - rise;
     final_offset = follower.offset;
-    $display("  %0d pulses on cell a, %0d on cell b, %0d decisions in %0d cycles, offset %.1f to %.1f uV",
-             pulses_a, pulses_b, decisions, cal_cycles, start_offset * 1.0e6, final_offset * 1.0e6);
+    sel_req = request;
+    if (!ended) begin
+      test_en = 1'b1;
+      cycles(4);
+      test_en = 1'b0;
+    end
+    $display("  cell %s named, %0d pulses on cell a, %0d on cell b, %0d decisions in %0d cycles, offset %.1f to %.1f uV",
+             named_b ? "b" : "a", pulses_a, pulses_b, decisions, cal_cycles, start_offset * 1.0e6,
+             final_offset * 1.0e6);
 
     // Check the timing and the outcome
     check(seen, "CAL never rose");
-    check(ended, $sformatf("CAL still high %0d cycles after CAL_REQ", CAL_TIMEOUT_CYCLES));
-    check(wrong_closed == 0, $sformatf("%0d closed phases not %0d cycles long", wrong_closed, CLOSED_CYCLES));
+    check(ended, $sformatf("CAL still high %0d cycles after CAL_REQ, then aborted", limit));
+    check(wrong_closed == 0, $sformatf("%0d closed phases not %0d cycles long, or %0d for the first", wrong_closed,
+                                       CLOSED_CYCLES, FIRST_CLOSED_CYCLES));
     check(wrong_open == 0, $sformatf("%0d open phases not %0d cycles long", wrong_open, OPEN_CYCLES));
     check(wrong_pulses == 0, $sformatf("%0d pulses not %0d cycles long", wrong_pulses, PULSE_CYCLES));
+    check(wrong_settling == 0, $sformatf("%0d pulses not followed by %0d closed cycles", wrong_settling,
+                                         SETTLE_CYCLES));
     check(misplaced == 0, $sformatf("%0d pulses not one cycle after the edge that closed the follower", misplaced));
-    check((above ? pulses_b : pulses_a) == expect_pulses && (above ? pulses_a : pulses_b) == 0,
+    check(missing == 0, $sformatf("%0d closed phases after a decision without a pulse", missing));
+    check((named_b ? pulses_b : pulses_a) == expect_pulses && (named_b ? pulses_a : pulses_b) == 0,
           $sformatf("cell a %0d and cell b %0d pulses, expected %0d on cell %s", pulses_a, pulses_b,
-                    expect_pulses, above ? "b" : "a"));
+                    expect_pulses, named_b ? "b" : "a"));
     check(decisions == expect_pulses + 1, $sformatf("%0d decisions, expected %0d", decisions, expect_pulses + 1));
-    check(cal_cycles == DECISION_CYCLES * (expect_pulses + 1),
-          $sformatf("CAL high for %0d cycles, expected %0d", cal_cycles, DECISION_CYCLES * (expect_pulses + 1)));
+    check(cal_cycles == expect_cycles, $sformatf("CAL high for %0d cycles, expected %0d", cal_cycles, expect_cycles));
     check(open === 1'b0 && tun_a === 1'b0 && tun_b === 1'b0, "OPEN or a pulse high after CAL fell");
     check(cal_done === !expect_fail && cal_fail === expect_fail,
           $sformatf("CAL_DONE %b CAL_FAIL %b, expected %b %b", cal_done, cal_fail, !expect_fail, expect_fail));
-    if (!expect_fail)
-      check(above ? (final_offset < 0.0 && final_offset > -PULSE_STEP_V)
-                  : (final_offset > 0.0 && final_offset < PULSE_STEP_V),
+    if (!corrects)
+      check(final_offset == start_offset, $sformatf("offset moved to %.1f uV", final_offset * 1.0e6));
+    else if (!expect_fail)
+      check(named_b ? (final_offset < 0.0 && final_offset > -PULSE_STEP_V)
+                    : (final_offset > 0.0 && final_offset < PULSE_STEP_V),
             $sformatf("offset left at %.1f uV", final_offset * 1.0e6));
 
     // Hold the results, with no second pass
@@ -417,10 +508,12 @@ module fg_check_seq_tb;
   endtask
 
   // Run into a pass for a number of cycles after CAL rises
-  task automatic enter_cal(input real start_offset, input int count);
+  task automatic enter_cal(input real start_offset, input logic [1:0] request, input int count);
+    name_cell(request);
     follower.set_offset(start_offset);
     cal_req = 1'b1;
-    wait (cal === 1'b1);
+    for (int cycle = 0; cycle < CAL_LATENCY_CYCLES && cal !== 1'b1; cycle++) cycles(1);
+    check(cal === 1'b1, $sformatf("CAL low %0d cycles after CAL_REQ", CAL_LATENCY_CYCLES));
     cycles(count);
     check(cal === 1'b1, $sformatf("CAL low %0d cycles into a pass", count));
   endtask
@@ -447,10 +540,14 @@ module fg_check_seq_tb;
 
   logic [1:0] codes[7] = '{2'b00, 2'b10, 2'b01, 2'b10, 2'b11, 2'b10, 2'b00};
   bit b_seen;
-  int abort_cycles[2] = '{2 * DECISION_CYCLES + CLOSED_CYCLES + 20, 2 * DECISION_CYCLES + 1};
+  int abort_cycles[2] = '{FIRST_DECISION_CYCLES + CLOSED_CYCLES + 20, FIRST_DECISION_CYCLES + 1 + PULSE_CYCLES / 2};
+  int reset_cycles[2] = '{FIRST_DECISION_CYCLES + 1 + PULSE_CYCLES / 2,
+                          FIRST_DECISION_CYCLES + DECISION_CYCLES + CLOSED_CYCLES + 18};
 
   initial begin
     $timeformat(-9, 0, " ns", 0);
+    if (ALL_CASES) $display("pulse setting %0d cycles, all cases", PULSE_CYCLES);
+    else $display("pulse setting %0d cycles, short list", PULSE_CYCLES);
 
     // Power up and release reset
     begin_case("power-up and reset release");
@@ -465,250 +562,291 @@ module fg_check_seq_tb;
     check(flags_clear(), {"after TEST_EN rose, ", flags_text()});
     end_case;
 
-    begin_case("both cells in window");
-    setup(0.86, 0.94, 0.80, 1.00, 2'b00);
-    run_pass(QUIET, 1'b0, 20);
-    $display("  pass took %0d cycles from START to DONE", pass_cycles);
-    end_case;
+    // Run the test passes at the first setting only, since no pulse bears on them
+    if (ALL_CASES) begin
+      begin_case("both cells in window");
+      setup(0.86, 0.94, 0.80, 1.00, 2'b00);
+      run_pass(QUIET, 1'b0, 20);
+      $display("  pass took %0d cycles from START to DONE", pass_cycles);
+      end_case;
 
-    begin_case("cells at both ends of the readback range, wide window");
-    setup(0.30, 1.50, 0.25, 1.55, 2'b00);
-    run_pass(QUIET, 1'b0, 20);
-    setup(1.50, 0.30, 0.25, 1.55, 2'b00);
-    run_pass(QUIET, 1'b0, 20);
-    end_case;
+      begin_case("cells at both ends of the readback range, wide window");
+      setup(0.30, 1.50, 0.25, 1.55, 2'b00);
+      run_pass(QUIET, 1'b0, 20);
+      setup(1.50, 0.30, 0.25, 1.55, 2'b00);
+      run_pass(QUIET, 1'b0, 20);
+      end_case;
 
-    begin_case("cell a above window");
-    setup(1.10, 0.90, 0.85, 0.95, 2'b00);
-    run_pass(QUIET, 1'b0, 20);
-    end_case;
+      begin_case("cell a above window");
+      setup(1.10, 0.90, 0.85, 0.95, 2'b00);
+      run_pass(QUIET, 1'b0, 20);
+      end_case;
 
-    begin_case("cell a below window");
-    setup(0.70, 0.90, 0.85, 0.95, 2'b00);
-    run_pass(QUIET, 1'b0, 20);
-    end_case;
+      begin_case("cell a below window");
+      setup(0.70, 0.90, 0.85, 0.95, 2'b00);
+      run_pass(QUIET, 1'b0, 20);
+      end_case;
 
-    begin_case("cell b above window");
-    setup(0.90, 1.10, 0.85, 0.95, 2'b00);
-    run_pass(QUIET, 1'b0, 20);
-    end_case;
+      begin_case("cell b above window");
+      setup(0.90, 1.10, 0.85, 0.95, 2'b00);
+      run_pass(QUIET, 1'b0, 20);
+      end_case;
 
-    // Start from cell b selected, so cell a must settle from 1.5 V first
-    begin_case("cell b below window, idle on cell b");
-    setup(0.90, 0.70, 0.85, 0.95, 2'b10);
-    cycles(100);
-    run_pass(QUIET, 1'b0, 20);
-    setup(0.90, 0.70, 0.85, 0.95, 2'b00);
-    cycles(20);
-    end_case;
+      // Start from cell b selected, so cell a must settle from 1.5 V first
+      begin_case("cell b below window, idle on cell b");
+      setup(0.90, 0.70, 0.85, 0.95, 2'b10);
+      cycles(100);
+      run_pass(QUIET, 1'b0, 20);
+      setup(0.90, 0.70, 0.85, 0.95, 2'b00);
+      cycles(20);
+      end_case;
 
-    begin_case("crossed window fails both cells");
-    setup(0.95, 0.95, 1.00, 0.90, 2'b00);
-    run_pass(QUIET, 1'b0, 20);
-    setup(0.80, 1.10, 1.00, 0.90, 2'b00);
-    run_pass(QUIET, 1'b0, 20);
-    end_case;
+      begin_case("crossed window fails both cells");
+      setup(0.95, 0.95, 1.00, 0.90, 2'b00);
+      run_pass(QUIET, 1'b0, 20);
+      setup(0.80, 1.10, 1.00, 0.90, 2'b00);
+      run_pass(QUIET, 1'b0, 20);
+      end_case;
 
-    begin_case("START held high runs one pass");
-    setup(0.90, 0.90, 0.85, 0.95, 2'b00);
-    run_pass(QUIET, 1'b1, 400);
-    check(sel_a === 1'b1 && sel_b === 1'b0, "cell a not selected after the pass");
-    start = 1'b0;
-    cycles(10);
-    end_case;
+      begin_case("START held high runs one pass");
+      setup(0.90, 0.90, 0.85, 0.95, 2'b00);
+      run_pass(QUIET, 1'b1, 400);
+      check(sel_a === 1'b1 && sel_b === 1'b0, "cell a not selected after the pass");
+      start = 1'b0;
+      cycles(10);
+      end_case;
 
-    begin_case("START edges during a pass are ignored");
-    setup(0.90, 1.10, 0.85, 0.95, 2'b00);
-    run_pass(START_EDGES, 1'b0, 400);
-    end_case;
+      begin_case("START edges during a pass are ignored");
+      setup(0.90, 1.10, 0.85, 0.95, 2'b00);
+      run_pass(START_EDGES, 1'b0, 400);
+      end_case;
 
-    begin_case("SEL_REQ moves during a pass are ignored");
-    setup(0.90, 0.90, 0.85, 0.95, 2'b00);
-    run_pass(REQUEST_MOVES, 1'b0, 20);
-    end_case;
+      begin_case("SEL_REQ moves during a pass are ignored");
+      setup(0.90, 0.90, 0.85, 0.95, 2'b00);
+      run_pass(REQUEST_MOVES, 1'b0, 20);
+      end_case;
 
-    // The second START follows DONE by one cycle
-    begin_case("passes back to back with different verdicts");
-    setup(0.90, 0.90, 0.85, 0.95, 2'b00);
-    run_pass(QUIET, 1'b0, 1);
-    fg_b = 1.10;
-    run_pass(QUIET, 1'b0, 1);
-    fg_b = 0.90;
-    fg_a = 0.70;
-    run_pass(QUIET, 1'b0, 1);
-    fg_a = 0.90;
-    run_pass(QUIET, 1'b0, 20);
-    end_case;
+      // The second START follows DONE by one cycle
+      begin_case("passes back to back with different verdicts");
+      setup(0.90, 0.90, 0.85, 0.95, 2'b00);
+      run_pass(QUIET, 1'b0, 1);
+      fg_b = 1.10;
+      run_pass(QUIET, 1'b0, 1);
+      fg_b = 0.90;
+      fg_a = 0.70;
+      run_pass(QUIET, 1'b0, 1);
+      fg_a = 0.90;
+      run_pass(QUIET, 1'b0, 20);
+      end_case;
 
-    // TEST_EN low from cycle 40 to 120 of a pass, the failing case of the review
-    begin_case("TEST_EN dropped during a pass");
-    setup(0.90, 0.90, 0.85, 0.95, 2'b00);
-    start = 1'b1;
-    cycles(5);
-    start = 1'b0;
-    cycles(35);
-    test_en = 1'b0;
-    cycles(4);
-    check(flags_clear(), {"with TEST_EN low, ", flags_text()});
-    cycles(76);
-    test_en = 1'b1;
-    expect_idle(300, "after TEST_EN returned");
-    run_pass(QUIET, 1'b0, 20);
-
-    // Clear held results
-    fg_b = 1.10;
-    run_pass(QUIET, 1'b0, 20);
-    test_en = 1'b0;
-    cycles(10);
-    test_en = 1'b1;
-    cycles(5);
-    check(flags_clear(), {"results not cleared by TEST_EN low, ", flags_text()});
-
-    // Drop a START edge made while TEST_EN is low
-    test_en = 1'b0;
-    cycles(10);
-    pulse_start();
-    cycles(10);
-    test_en = 1'b1;
-    expect_idle(250, "after a START edge with TEST_EN low");
-    fg_b = 0.90;
-    end_case;
-
-    begin_case("reset during a pass");
-    setup(0.90, 0.90, 0.85, 0.95, 2'b00);
-    for (int round = 0; round < 2; round++) begin
+      // TEST_EN low from cycle 40 to 120 of a pass, the failing case of the review
+      begin_case("TEST_EN dropped during a pass");
+      setup(0.90, 0.90, 0.85, 0.95, 2'b00);
       start = 1'b1;
       cycles(5);
       start = 1'b0;
-      cycles(round == 0 ? 95 : 165);
-      rst_n = 1'b0;
-      cycles(1);
-      check(flags_clear(), {"during reset, ", flags_text()});
-      check(sel_a === 1'b1 && sel_b === 1'b0, "cell a not selected during reset");
+      cycles(35);
+      test_en = 1'b0;
       cycles(4);
+      check(flags_clear(), {"with TEST_EN low, ", flags_text()});
+      cycles(76);
+      test_en = 1'b1;
+      expect_idle(300, "after TEST_EN returned");
+      run_pass(QUIET, 1'b0, 20);
+
+      // Clear held results
+      fg_b = 1.10;
+      run_pass(QUIET, 1'b0, 20);
+      test_en = 1'b0;
+      cycles(10);
+      test_en = 1'b1;
+      cycles(5);
+      check(flags_clear(), {"results not cleared by TEST_EN low, ", flags_text()});
+
+      // Drop a START edge made while TEST_EN is low
+      test_en = 1'b0;
+      cycles(10);
+      pulse_start();
+      cycles(10);
+      test_en = 1'b1;
+      expect_idle(250, "after a START edge with TEST_EN low");
+      fg_b = 0.90;
+      end_case;
+
+      begin_case("reset during a pass");
+      setup(0.90, 0.90, 0.85, 0.95, 2'b00);
+      for (int round = 0; round < 2; round++) begin
+        start = 1'b1;
+        cycles(5);
+        start = 1'b0;
+        cycles(round == 0 ? 95 : 165);
+        rst_n = 1'b0;
+        cycles(1);
+        check(flags_clear(), {"during reset, ", flags_text()});
+        check(sel_a === 1'b1 && sel_b === 1'b0, "cell a not selected during reset");
+        cycles(4);
+        rst_n = 1'b1;
+        expect_idle(300, round == 0 ? "after a reset while cell a settled" : "after a reset while cell b settled");
+      end
+
+      // Clear held results
+      fg_a = 1.10;
+      run_pass(QUIET, 1'b0, 20);
+      rst_n = 1'b0;
+      cycles(3);
       rst_n = 1'b1;
-      expect_idle(300, round == 0 ? "after a reset while cell a settled" : "after a reset while cell b settled");
-    end
-
-    // Clear held results
-    fg_a = 1.10;
-    run_pass(QUIET, 1'b0, 20);
-    rst_n = 1'b0;
-    cycles(3);
-    rst_n = 1'b1;
-    cycles(8);
-    check(flags_clear(), {"results not cleared by reset, ", flags_text()});
-    fg_a = 0.90;
-    run_pass(QUIET, 1'b0, 20);
-    end_case;
-
-    // Cells far apart, so RB_OUT shows which one is read
-    begin_case("SEL_REQ codes while idle");
-    setup(0.50, 1.20, 0.85, 0.95, 2'b00);
-    cycles(20);
-    foreach (codes[i]) begin
-      sel_req = codes[i];
       cycles(8);
-      check(sel_a === (codes[i] != 2'b10) && sel_b === (codes[i] == 2'b10),
-            $sformatf("SEL_REQ %b gives sel_a %b sel_b %b", codes[i], sel_a, sel_b));
-      cycles(100);
-      check(codes[i] == 2'b10 ? (rb_out > fg_b - 0.005 && rb_out < fg_b + 0.005)
-                              : (rb_out > fg_a - 0.005 && rb_out < fg_a + 0.005),
-            $sformatf("SEL_REQ %b leaves RB_OUT at %.4f V", codes[i], rb_out));
-    end
-    end_case;
+      check(flags_clear(), {"results not cleared by reset, ", flags_text()});
+      fg_a = 0.90;
+      run_pass(QUIET, 1'b0, 20);
+      end_case;
 
-    // One bit changes 30 ns before a clock edge and the other 10 ns after it,
-    // so the synchroniser sees 10 for one cycle.
-    begin_case("SEL_REQ 00 to 11 and back with skewed bits");
-    setup(0.50, 1.20, 0.85, 0.95, 2'b00);
-    cycles(20);
-    b_seen = 1'b0;
-    #60 sel_req[1] = 1'b1;
-    #30 sel_req[0] = 1'b1;
-    repeat (20) begin
-      cycles(1);
-      if (sel_b !== 1'b0) b_seen = 1'b1;
+      // Cells far apart, so RB_OUT shows which one is read
+      begin_case("SEL_REQ codes while idle");
+      setup(0.50, 1.20, 0.85, 0.95, 2'b00);
+      cycles(20);
+      foreach (codes[i]) begin
+        sel_req = codes[i];
+        cycles(8);
+        check(sel_a === (codes[i] != 2'b10) && sel_b === (codes[i] == 2'b10),
+              $sformatf("SEL_REQ %b gives sel_a %b sel_b %b", codes[i], sel_a, sel_b));
+        cycles(100);
+        check(codes[i] == 2'b10 ? (rb_out > fg_b - 0.005 && rb_out < fg_b + 0.005)
+                                : (rb_out > fg_a - 0.005 && rb_out < fg_a + 0.005),
+              $sformatf("SEL_REQ %b leaves RB_OUT at %.4f V", codes[i], rb_out));
+      end
+      end_case;
+
+      // One bit changes 30 ns before a clock edge and the other 10 ns after it,
+      // so the synchroniser sees 10 for one cycle.
+      begin_case("SEL_REQ 00 to 11 and back with skewed bits");
+      setup(0.50, 1.20, 0.85, 0.95, 2'b00);
+      cycles(20);
+      b_seen = 1'b0;
+      #60 sel_req[1] = 1'b1;
+      #40 sel_req[0] = 1'b1;
+      repeat (20) begin
+        cycles(1);
+        if (sel_b !== 1'b0) b_seen = 1'b1;
+      end
+      #60 sel_req[0] = 1'b0;
+      #40 sel_req[1] = 1'b0;
+      repeat (20) begin
+        cycles(1);
+        if (sel_b !== 1'b0) b_seen = 1'b1;
+      end
+      check(!b_seen, "cell b selected during a move between 00 and 11");
+      end_case;
     end
-    #60 sel_req[0] = 1'b0;
-    #30 sel_req[1] = 1'b0;
-    repeat (20) begin
-      cycles(1);
-      if (sel_b !== 1'b0) b_seen = 1'b1;
-    end
-    check(!b_seen, "cell b selected during a move between 00 and 11");
-    end_case;
 
     // Offsets put the last decision 35 uV past the trip point for a positive
     // start and 24 uV past it for a negative one, so a sample taken before
     // about 45 open cycles, or after the follower closed, changes the count.
-    begin_case("recalibration with TEST_EN low throughout, offset positive");
-    test_en = 1'b0;
-    cycles(10);
-    run_cal(525.0e-6, 8, 1'b0, 1'b0, 50);
-    check(test_en === 1'b0 && flags_clear(), {"test flags with TEST_EN low, ", flags_text()});
-    end_case;
+    if (ALL_CASES) begin
+      begin_case("recalibration with TEST_EN low throughout, offset positive");
+      test_en = 1'b0;
+      cycles(10);
+      run_cal(525.0e-6, 2'b10, QUIET, 8, 1'b0, 1'b0, 50);
+      check(test_en === 1'b0 && flags_clear(), {"test flags with TEST_EN low, ", flags_text()});
+      end_case;
 
-    begin_case("recalibration, offset negative");
-    run_cal(-440.0e-6, 7, 1'b0, 1'b0, 50);
-    end_case;
+      begin_case("recalibration, offset negative");
+      run_cal(-440.0e-6, 2'b00, QUIET, 7, 1'b0, 1'b0, 50);
+      end_case;
+    end
 
     begin_case("recalibration from the first decision's sign, small offsets");
-    run_cal(100.0e-6, 2, 1'b0, 1'b0, 20);
-    run_cal(-30.0e-6, 1, 1'b0, 1'b0, 20);
-    end_case;
-
-    // 254 pulses leave 35 uV, so the 255th ends the first pass and is one too few for the second
-    begin_case("recalibration ends on a change at the 255th pulse");
-    run_cal(17.815e-3, 255, 1'b0, 1'b0, 20);
-    end_case;
-
-    begin_case("recalibration fails after 255 pulses");
-    run_cal(17.885e-3, 255, 1'b1, 1'b0, 20);
-    end_case;
-
-    begin_case("CAL_REQ held high runs one pass");
-    run_cal(-440.0e-6, 7, 1'b0, 1'b1, 400);
-    end_case;
-
-    begin_case("START during a recalibration pass is ignored");
-    follower.set_offset(525.0e-6);
-    cal_req = 1'b1;
-    cycles(40);
-    cal_req = 1'b0;
-    for (int round = 0; round < 3; round++) begin
-      cycles(150);
-      pulse_start();
-    end
-    wait (cal === 1'b0);
-    cycles(2);
-    check(cal_done === 1'b1 && cal_fail === 1'b0, $sformatf("CAL_DONE %b CAL_FAIL %b", cal_done, cal_fail));
-    check(follower.offset < 0.0 && follower.offset > -PULSE_STEP_V,
-          $sformatf("offset left at %.1f uV", follower.offset * 1.0e6));
-    test_en = 1'b1;
-    expect_idle(250, "after START edges during a recalibration pass");
-    check(cal_done === 1'b1, "CAL_DONE hidden in test mode");
-    end_case;
-
-    begin_case("CAL_REQ in test mode starts nothing");
-    cal_req = 1'b1;
-    expect_no_cal(5, "on a CAL_REQ edge in test mode");
-    cal_req = 1'b0;
-    expect_no_cal(50, "after a CAL_REQ edge in test mode");
-    cal_req = 1'b1;
-    expect_no_cal(20, "under a CAL_REQ raised in test mode");
     test_en = 1'b0;
-    expect_no_cal(300, "when TEST_EN fell under a CAL_REQ raised in test mode");
-    cal_req = 1'b0;
-    cycles(5);
-    run_cal(525.0e-6, 8, 1'b0, 1'b0, 20);
+    cycles(10);
+    run_cal(100.0e-6, 2'b10, QUIET, 2, 1'b0, 1'b0, 20);
+    run_cal(-30.0e-6, 2'b11, QUIET, 1, 1'b0, 1'b0, 20);
     end_case;
 
-    // Once while OPEN is high, and once during a pulse with START rising
-    // with TEST_EN, which must not start a test pass
+    // A first decision of the other sign ends the pass at once
+    begin_case("recalibration, the named cell can't correct the first decision's sign");
+    run_cal(100.0e-6, 2'b01, QUIET, 0, 1'b0, 1'b0, 20);
+    run_cal(-30.0e-6, 2'b10, QUIET, 0, 1'b0, 1'b0, 20);
+    if (ALL_CASES) begin
+      run_cal(17.885e-3, 2'b00, QUIET, 0, 1'b0, 1'b0, 20);
+      run_cal(-440.0e-6, 2'b10, QUIET, 0, 1'b0, 1'b1, 50);
+    end
+    end_case;
+
+    if (ALL_CASES) begin
+      // 254 pulses leave 35 uV, so the 255th ends the first pass and is one too few for the second
+      begin_case("recalibration ends on a change at the 255th pulse");
+      run_cal(17.815e-3, 2'b10, QUIET, 255, 1'b0, 1'b0, 20);
+      end_case;
+
+      begin_case("recalibration fails after 255 pulses");
+      run_cal(17.885e-3, 2'b10, QUIET, 255, 1'b1, 1'b0, 20);
+      end_case;
+
+      begin_case("CAL_REQ held high runs one pass");
+      run_cal(-440.0e-6, 2'b01, QUIET, 7, 1'b0, 1'b1, 400);
+      end_case;
+
+      // SEL_REQ names the other cell from the cycle in which CAL_REQ rises
+      begin_case("SEL_REQ moves after CAL_REQ rose are ignored");
+      run_cal(525.0e-6, 2'b10, REQUEST_MOVES, 8, 1'b0, 1'b0, 20);
+      run_cal(-440.0e-6, 2'b11, REQUEST_MOVES, 7, 1'b0, 1'b0, 20);
+      run_cal(525.0e-6, 2'b00, REQUEST_MOVES, 0, 1'b0, 1'b0, 20);
+      end_case;
+
+      // SEL_REQ passes through 10 for one cycle and settles on 11 exactly the
+      // setup time before CAL_REQ, so cell a must be named and the positive
+      // offset end the pass with no pulse.
+      begin_case("SEL_REQ 00 to 11 with skewed bits names cell a");
+      sel_req = 2'b00;
+      cycles(20);
+      #60 sel_req[1] = 1'b1;
+      #40 sel_req[0] = 1'b1;
+      run_cal(525.0e-6, 2'b11, QUIET, 0, 1'b0, 1'b0, 20);
+      end_case;
+
+      begin_case("START during a recalibration pass is ignored");
+      name_cell(2'b10);
+      follower.set_offset(525.0e-6);
+      cal_req = 1'b1;
+      cycles(40);
+      cal_req = 1'b0;
+      for (int round = 0; round < 3; round++) begin
+        cycles(150);
+        pulse_start();
+      end
+      for (int cycle = 0; cycle < CAL_TIMEOUT_CYCLES && cal !== 1'b0; cycle++) cycles(1);
+      cycles(2);
+      check(cal_done === 1'b1 && cal_fail === 1'b0, $sformatf("CAL_DONE %b CAL_FAIL %b", cal_done, cal_fail));
+      check(follower.offset < 0.0 && follower.offset > -PULSE_STEP_V,
+            $sformatf("offset left at %.1f uV", follower.offset * 1.0e6));
+      sel_req = 2'b00;
+      test_en = 1'b1;
+      expect_idle(250, "after START edges during a recalibration pass");
+      check(cal_done === 1'b1, "CAL_DONE hidden in test mode");
+      end_case;
+
+      begin_case("CAL_REQ in test mode starts nothing");
+      cal_req = 1'b1;
+      expect_no_cal(5, "on a CAL_REQ edge in test mode");
+      cal_req = 1'b0;
+      expect_no_cal(50, "after a CAL_REQ edge in test mode");
+      cal_req = 1'b1;
+      expect_no_cal(20, "under a CAL_REQ raised in test mode");
+      test_en = 1'b0;
+      expect_no_cal(300, "when TEST_EN fell under a CAL_REQ raised in test mode");
+      cal_req = 1'b0;
+      cycles(5);
+      run_cal(525.0e-6, 2'b10, QUIET, 8, 1'b0, 1'b0, 20);
+      end_case;
+    end
+
+    // Once while OPEN is high after the first pulse, and once in the middle
+    // of the first pulse with START rising with TEST_EN, which must not start
+    // a test pass
     begin_case("TEST_EN aborts a pass, and CAL_FAIL stays when it falls");
     foreach (abort_cycles[i]) begin
-      enter_cal(525.0e-6, abort_cycles[i]);
+      enter_cal(525.0e-6, 2'b10, abort_cycles[i]);
+      sel_req = 2'b00;
       check(open === (i == 0) && (tun_b === (i == 1)), $sformatf("OPEN %b TUN_B %b before the abort", open, tun_b));
       #30 test_en = 1'b1;
       start = (i == 1);
@@ -728,30 +866,49 @@ module fg_check_seq_tb;
       check(cal_fail === 1'b1 && cal_done === 1'b0,
             $sformatf("CAL_DONE %b CAL_FAIL %b after TEST_EN fell", cal_done, cal_fail));
     end
-    run_cal(-440.0e-6, 7, 1'b0, 1'b0, 20);
+    if (ALL_CASES) run_cal(-440.0e-6, 2'b00, QUIET, 7, 1'b0, 1'b0, 20);
+    else run_cal(100.0e-6, 2'b00, QUIET, 0, 1'b0, 1'b0, 20);
     end_case;
 
+    // In the middle of the first pulse, and while OPEN is high after the second
     begin_case("reset during a recalibration pass");
-    enter_cal(-440.0e-6, 2 * DECISION_CYCLES + 50);
-    #30 rst_n = 1'b0;
-    #5 check(cal === 1'b0 && open === 1'b0 && tun_a === 1'b0 && tun_b === 1'b0 && cal_done === 1'b0 &&
-             cal_fail === 1'b0, "a recalibration output high 5 ns into a reset");
-    cycles(4);
-    rst_n = 1'b1;
-    expect_no_cal(300, "after a reset under a held CAL_REQ");
-    check(cal_done === 1'b0 && cal_fail === 1'b0, $sformatf("CAL_DONE %b CAL_FAIL %b after reset", cal_done, cal_fail));
-    cal_req = 1'b0;
-    cycles(5);
+    foreach (reset_cycles[i]) begin
+      if (ALL_CASES || i == 0) begin
+        enter_cal(-440.0e-6, 2'b00, reset_cycles[i]);
+        check(open === (i == 1) && (tun_a === (i == 0)), $sformatf("OPEN %b TUN_A %b before the reset", open, tun_a));
+        #30 rst_n = 1'b0;
+        #5 check(cal === 1'b0 && open === 1'b0 && tun_a === 1'b0 && tun_b === 1'b0 && cal_done === 1'b0 &&
+                 cal_fail === 1'b0, "a recalibration output high 5 ns into a reset");
+        cycles(4);
+        rst_n = 1'b1;
+        expect_no_cal(300, "after a reset under a held CAL_REQ");
+        check(cal_done === 1'b0 && cal_fail === 1'b0,
+              $sformatf("CAL_DONE %b CAL_FAIL %b after reset", cal_done, cal_fail));
+        cal_req = 1'b0;
+        cycles(5);
+      end
+    end
 
     // Clear held results
-    run_cal(525.0e-6, 8, 1'b0, 1'b0, 20);
+    if (ALL_CASES) run_cal(525.0e-6, 2'b10, QUIET, 8, 1'b0, 1'b0, 20);
+    else run_cal(-30.0e-6, 2'b10, QUIET, 0, 1'b0, 1'b0, 20);
     rst_n = 1'b0;
     cycles(3);
     rst_n = 1'b1;
     cycles(8);
     check(cal_done === 1'b0 && cal_fail === 1'b0,
           $sformatf("results not cleared by reset, CAL_DONE %b CAL_FAIL %b", cal_done, cal_fail));
-    run_cal(525.0e-6, 8, 1'b0, 1'b0, 20);
+    if (ALL_CASES) run_cal(525.0e-6, 2'b10, QUIET, 8, 1'b0, 1'b0, 20);
+    else run_cal(-30.0e-6, 2'b11, QUIET, 1, 1'b0, 1'b0, 20);
+    end_case;
+
+    // Report the phase lengths seen over the whole run
+    begin_case("phase lengths measured");
+    foreach (phase_names[i]) begin
+      check(phase_counts[i] > 0, {"no ", phase_names[i], " phase measured"});
+      $display("measured %s: %0d times, %0d to %0d cycles", phase_names[i], phase_counts[i], phase_least[i],
+               phase_most[i]);
+    end
     end_case;
 
     $display("failures = %0d", failures);
@@ -760,7 +917,7 @@ module fg_check_seq_tb;
 
   // Stop a run that hangs, without a figure line
   initial begin
-    #60ms;
+    #(BENCH_TIMEOUT_NS);
     $display("testbench timed out at %0t", $realtime);
     $fatal(1);
   end
