@@ -87,3 +87,105 @@ def test_verdicts_disagreeing_with_the_count_fail():
 def test_bench_without_cases_fails():
     with pytest.raises(logic_run.BenchError, match="no case verdicts"):
         logic_run.parse("failures = 0\n" + FINISH + "\n", "failures")
+
+
+# Runs at the silicon setting. bench_long_fail.log is such a run with every
+# closed phase ended at 32 cycles, most of its check lines left out.
+def long_text():
+    return (CASES / "bench_long.log").read_text()
+
+
+def test_reads_the_pulse_setting():
+    print("clean run at 50,000 cycles")
+    assert logic_run.pulse_setting(long_text().splitlines()) == 50000
+    assert logic_run.pulse_setting(["pulse setting 4 cycles, all cases"]) == 4
+
+
+def test_reads_the_phase_lengths():
+    lengths = logic_run.phase_lengths(long_text().splitlines())
+    assert lengths == {"first_closed": (7, 32, 32), "pulse": (4, 50000, 50000), "settling": (4, 27, 27),
+                       "open": (11, 64, 64), "closed": (4, 50028, 50028)}
+
+
+def test_clean_long_run_gives_zero():
+    assert logic_run.parse_sequencer(long_text(), 50000) == 0
+
+
+def test_long_run_with_phases_unseen_counts_its_failures():
+    print("closed phase ended at 32 cycles, so no pulse ends and no settling is seen")
+    text = (CASES / "bench_long_fail.log").read_text()
+    lengths = logic_run.phase_lengths(text.splitlines())
+    assert lengths["pulse"] == (0, 0, 0) and lengths["settling"] == (0, 0, 0)
+    assert lengths["closed"] == (765, 32, 32)
+    assert logic_run.parse_sequencer(text, 50000) == 1594
+
+
+def test_run_at_another_setting_fails():
+    with pytest.raises(logic_run.BenchError, match="ran at 50000 cycles a pulse, not 4"):
+        logic_run.parse_sequencer(long_text(), 4)
+    with pytest.raises(logic_run.BenchError, match="ran at 4 cycles a pulse, not 50000"):
+        logic_run.parse_sequencer(long_text().replace("setting 50000 cycles", "setting 4 cycles"), 50000)
+
+
+def test_missing_setting_fails():
+    text = long_text().replace("pulse setting 50000 cycles, short list\n", "")
+    with pytest.raises(logic_run.BenchError, match="0 pulse setting lines"):
+        logic_run.parse_sequencer(text, 50000)
+
+
+def test_repeated_setting_fails():
+    line = "pulse setting 50000 cycles, short list\n"
+    with pytest.raises(logic_run.BenchError, match="2 pulse setting lines"):
+        logic_run.parse_sequencer(long_text().replace(line, line + line), 50000)
+
+
+@pytest.mark.parametrize("garbled", ["pulse setting 5e4 cycles, short list", "pulse setting 50000 cycles",
+                                     "pulse setting -4 cycles, all cases"])
+def test_garbled_setting_fails(garbled):
+    text = long_text().replace("pulse setting 50000 cycles, short list", garbled)
+    with pytest.raises(logic_run.BenchError, match="garbled"):
+        logic_run.parse_sequencer(text, 50000)
+
+
+def test_missing_phase_line_fails():
+    text = long_text().replace("measured settling: 4 times, 27 to 27 cycles\n", "")
+    with pytest.raises(logic_run.BenchError, match="no settling line"):
+        logic_run.parse_sequencer(text, 50000)
+
+
+def test_repeated_phase_line_fails():
+    line = "measured pulse: 4 times, 50000 to 50000 cycles\n"
+    with pytest.raises(logic_run.BenchError, match="two pulse lines"):
+        logic_run.parse_sequencer(long_text().replace(line, line + line), 50000)
+
+
+@pytest.mark.parametrize("garbled", ["measured pulse: 4 times, 50000 cycles", "measured pulse: four times, 4 to 4 cycles",
+                                     "measured pulse: 4 times, 50000 to 4 cycles",
+                                     "measured pulse: 0 times, 0 to 50000 cycles",
+                                     "measured pulse 4 times, 50000 to 50000 cycles"])
+def test_garbled_phase_line_fails(garbled):
+    text = long_text().replace("measured pulse: 4 times, 50000 to 50000 cycles", garbled)
+    with pytest.raises(logic_run.BenchError):
+        logic_run.parse_sequencer(text, 50000)
+
+
+def test_unknown_phase_fails():
+    text = long_text().replace("measured open:", "measured opened:")
+    with pytest.raises(logic_run.BenchError, match="unknown phase"):
+        logic_run.parse_sequencer(text, 50000)
+
+
+def test_unseen_phase_with_no_failure_fails():
+    text = long_text().replace("measured settling: 4 times, 27 to 27 cycles", "measured settling: 0 times, 0 to 0 cycles")
+    with pytest.raises(logic_run.BenchError, match="no settling phase was measured"):
+        logic_run.parse_sequencer(text, 50000)
+
+
+@pytest.mark.parametrize("failing_first", [False, True])
+def test_figures_add_over_runs_in_either_order(failing_first):
+    counts = [("failures", 0), ("failures", 23), ("unknown_outputs", 0)]
+    if failing_first:
+        counts.reverse()
+    print(f"failing run first: {failing_first}")
+    assert logic_run.add_figures(counts) == {"failures": 23, "unknown_outputs": 0}
+    assert logic_run.add_figures([("failures", 7), ("failures", 23)])["failures"] == 30

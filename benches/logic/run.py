@@ -10,15 +10,24 @@ BENCH = Path(__file__).resolve().parent
 ROOT = BENCH.parent.parent
 RTL = ROOT / "rtl" / "fg_check_seq.sv"
 
-# Testbench top, its own sources, and the figure that closes its output
+# Testbench top, its own sources, the pulse setting and case list, and the figure that closes its output.
+# The bench runs at the transistor benches' 4 cycles with every case, and at the silicon setting with
+# the cases that a pulse's length bears on. The reset test takes the module's default.
+SEQUENCER_SOURCES = ("fg_check_seq_tb.sv", "analog_model.sv")
 TESTBENCHES = (
-    ("fg_check_seq_tb", ("fg_check_seq_tb.sv", "analog_model.sv"), "failures"),
-    ("reset_tb", ("reset_tb.sv",), "unknown_outputs"),
+    ("fg_check_seq_tb", SEQUENCER_SOURCES, {"PULSE_CYCLES": 4, "ALL_CASES": 1}, "failures"),
+    ("fg_check_seq_tb", SEQUENCER_SOURCES, {"PULSE_CYCLES": 50000, "ALL_CASES": 0}, "failures"),
+    ("reset_tb", ("reset_tb.sv",), {}, "unknown_outputs"),
 )
+
+# Phases whose lengths the sequencer bench reports
+PHASES = ("first_closed", "pulse", "settling", "open", "closed")
 
 FINISH = re.compile(r"^\S+:\d+: \$finish called at \d+ \(\S+\)$")
 CASE = re.compile(r"^case (.+): (PASS|FAIL)$")
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=")
+SETTING = re.compile(r"^pulse setting (\d+) cycles, (all cases|short list)$")
+MEASURED = re.compile(r"^measured (\w+): (\d+) times, (\d+) to (\d+) cycles$")
 
 
 class BenchError(Exception):
@@ -80,9 +89,70 @@ def parse(text, name):
     return count
 
 
-def compile_testbench(top, sources, folder):
-    executable = folder / top
+def pulse_setting(lines):
+    """The pulse length, in cycles, that the sequencer bench says it ran with."""
+    named = [line for line in lines if line.startswith("pulse setting")]
+    if len(named) != 1:
+        raise BenchError(f"{len(named)} pulse setting lines")
+    match = SETTING.match(named[0])
+    if not match:
+        raise BenchError(f"garbled line: {named[0]!r}")
+    return int(match.group(1))
+
+
+def phase_lengths(lines):
+    """Each phase's count of measurements and its shortest and longest length in cycles."""
+    lengths = {}
+    for line in lines:
+        if not line.startswith("measured"):
+            continue
+        match = MEASURED.match(line)
+        if not match:
+            raise BenchError(f"garbled line: {line!r}")
+        phase = match.group(1)
+        if phase not in PHASES:
+            raise BenchError(f"unknown phase {phase!r}")
+        if phase in lengths:
+            raise BenchError(f"two {phase} lines")
+        count, least, most = (int(match.group(index)) for index in (2, 3, 4))
+        if least > most or (count == 0 and most > 0):
+            raise BenchError(f"garbled line: {line!r}")
+        lengths[phase] = (count, least, most)
+    missing = [phase for phase in PHASES if phase not in lengths]
+    if missing:
+        raise BenchError(f"no {', '.join(missing)} line")
+    return lengths
+
+
+def parse_sequencer(text, pulse_cycles):
+    """Failed checks of one sequencer run, which must report its setting and its phase lengths.
+
+    A phase never seen is a failed check of the testbench's own, so it must show in the count.
+    """
+    lines = testbench_lines(text)
+    setting = pulse_setting(lines)
+    if setting != pulse_cycles:
+        raise BenchError(f"the testbench ran at {setting} cycles a pulse, not {pulse_cycles}")
+    unseen = [phase for phase, (count, _, _) in phase_lengths(lines).items() if count == 0]
+    failures = parse(text, "failures")
+    if unseen and failures == 0:
+        raise BenchError(f"failures = 0 but no {', '.join(unseen)} phase was measured")
+    return failures
+
+
+def add_figures(counts):
+    """Sum each figure over the runs that print it, so a failed check in any run shows."""
+    figures = {}
+    for name, count in counts:
+        figures[name] = figures.get(name, 0) + count
+    return figures
+
+
+def compile_testbench(top, sources, parameters, folder):
+    suffix = "".join(f"_{value}" for name, value in parameters.items() if name == "PULSE_CYCLES")
+    executable = folder / f"{top}{suffix}"
     command = ["iverilog", "-g2012", "-s", top, "-o", str(executable)]
+    command += [f"-P{top}.{name}={value}" for name, value in parameters.items()]
     command += [str(BENCH / source) for source in sources] + [str(RTL)]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
@@ -111,18 +181,24 @@ def run_testbench(executable, folder):
 
 def main():
     folder = output_dir()
-    figures = {}
+    counts = []
     try:
-        for top, sources, name in TESTBENCHES:
-            print(f"compiling {top}", flush=True)
-            executable = compile_testbench(top, sources, folder)
-            print(f"running {top}", flush=True)
-            figures[name] = parse(run_testbench(executable, folder), name)
+        for top, sources, parameters, name in TESTBENCHES:
+            print(f"compiling {top} {parameters}", flush=True)
+            executable = compile_testbench(top, sources, parameters, folder)
+            print(f"running {executable.name}", flush=True)
+            text = run_testbench(executable, folder)
+            if "PULSE_CYCLES" in parameters:
+                count = parse_sequencer(text, parameters["PULSE_CYCLES"])
+            else:
+                count = parse(text, name)
+            print(f"{executable.name}: {name} {count}", flush=True)
+            counts.append((name, count))
     except (BenchError, OSError) as error:
         print(f"logic bench error: {error}", flush=True)
         return 1
 
-    for name, count in figures.items():
+    for name, count in add_figures(counts).items():
         print(f"{name} = {count}")
     return 0
 
