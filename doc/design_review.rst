@@ -248,3 +248,43 @@ Building the pass changed the plan in six places: each pulse occupies closed cyc
      - A dead comparator reads CMP_CAL low and gives 255 TUN_B pulses, 0.35 to 0.53 V on one cell, beyond its window.
      - None in the logic. 255 pulses stays the limit, because the first pass after long storage needs up to 85 pulses (aged bench, 10 years at 125 C, slow), and a pass that ends with CAL_FAIL tells the host to stop and read both cells on RB_OUT before it tries again.
      - logic bench (the 255-pulse cases); datasheet (host action on CAL_FAIL, pending lifetime_record)
+
+Review of the landed recalibration pass
+---------------------------------------
+
+The landed pass was read as built (the sequencer's RTL, cal_switch, fg_store and the recal deck), and the aged and recal benches were rerun outside CI at other pass temperatures, at the crossings and from a large aged offset. At the crossings every pass ended within 60 uV with no wrong decision. The five faults below lie around the pass. The plan was fixed after them, and the fixes were built as the plan states them, with SEL_REQ as the host's naming of the cell and fg_store's hold made integrating in DC. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 16
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - E1
+     - medium
+     - The pulse lasted a fixed 4 cycles inside a 32-cycle closed phase, but the reference's silicon tunnels with pulses of 5 ms and sets their width by a signal of its own (AFG dissertation, sections 3.4 and 3.5). With such a driver the next decision comes 9.6 us after the pulse starts, while the cell still tunnels, and 255 decisions end the pass in CAL_FAIL before the first pulse is over.
+     - PULSE_CYCLES is a parameter of fg_check_seq (1 to 100,000, 17-bit phase counter). A later decision's closed phase is one cycle, the pulse and 27 settling cycles, whatever the length. The flow hardens 50,000 cycles (5 ms at 10 MHz), and the co-simulation wrapper sets 4 for the transistor benches.
+     - logic bench at 4 and 50,000 cycles, with the pulse, the settling after it and the open phase counted; planted fault seq_closed_phase_32; flow (slack and routing rows); recal bench (pulse length at 4 cycles)
+   * - E2
+     - medium
+     - fg_store held an FG through 1 GOhm in an operating point, so a homotopy that leaves a few pS on the gate moves it by millivolts. At slow and 65 C a point of the model bench needed source stepping and came out with both FGs 0.4 % low and the offset 0.23 mV off its neighbours, so model.error_mv read 0.35 instead of about 0.25 mV.
+     - fg_store integrates the gate's distance from its stored voltage into its hold, which holds the gate within nanovolts in DC and crosses unity near 0.2 mHz, so the hold stays 1 GOhm in every small-signal bench. A .nodeset starts each gate at its stored voltage. After every op the benches compare each gate with fg_store's stored-voltage node and fail beyond 10 uV, and the recal transient checks both gates at time zero.
+     - residual, aged, alternating, model and recal benches at every corner (the checks in trimsearch.Ngspice, tested by pytest); model_agreement at slow
+   * - E3
+     - medium
+     - A pass in the field runs at whatever temperature the part is at, but the aged row took its pass at 27 C only. After 10 years at 125 C a pass at 125 C left 3.03 mV from -40 to 125 C at slow and one at -40 C 2.71 mV, against 1.56 mV for a pass at 27 C, because the cells' lower common level steepens the drift that the pass does not correct.
+     - The aged bench takes the pass temperature from ``--at pass_temp``, and the aged rows take the pass at -40, 27 and 125 C. The datasheet gives the residual against the pass temperature, and the design notes split the slow-corner margin into its terms.
+     - aged bench at tt, slow and fast with the pass at -40, 27 and 125 C (aged_residual, aged_residual_pass_temp)
+   * - E4
+     - medium
+     - The recal deck counted pulses as mean(rising) x length(rising), a float. With 13 pulses it came to 12.999999999999998, so the decision loop stopped one decision short, took the 13th decision for the last one (a false wrong decision) and never checked the real last one.
+     - The deck rounds the pulse count, counts the decisions by the edges that end the open phases, and counts a job error unless the decisions are exactly one more than the pulses. No other count in the decks is taken this way.
+     - recal bench at every corner (recal_function, its decisions figure)
+   * - E5
+     - high
+     - Each pass raised whichever cell its first decision pointed to, so passes alternating between 125 and -40 C pumped both cells up. On a fresh part trimmed for +15 mV, eight such passes raised cell a by 316 fC and cell b by 176 fC at fast, moved the common level by 170 mV and left 3.21 mV from -40 to 125 C, growing with every pair (alternating_either bench).
+     - The pass raises only the cell that the host names with SEL_REQ at the CAL_REQ edge (10 names cell b, the other codes cell a), the one that the production trim raised. A first decision that this cell can't correct ends the pass with CAL_DONE and no pulse. Alternating passes then settle after the first pass with pulses. The loss mismatch on a part with a small trim, which the named cell can't correct, is left to the lifetime record on the model.
+     - logic bench (a pass of the other sign for each named cell); aged bench (aged_repeat_pass, a second pass right after the first ends with no pulse); alternating bench at tt, slow and fast (alternating_residual, alternating_raise); recal bench (no pulse on the cell that is not named); lifetime record (pending lifetime_record)

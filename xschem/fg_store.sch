@@ -36,15 +36,16 @@ FUNC="'V(cg, vss) + (q - lost) * 1e-15 / cfg'"}
 C {devices/lab_pin.sym} 320 10 0 0 {name=l5 lab=stored}
 C {devices/lab_pin.sym} 320 70 0 0 {name=l6 lab=vss}
 C {devices/bsource.sym} 320 200 0 0 {name=Bservo VAR=I
-FUNC="'1e-3 * (V(fg) - V(stored)) * (time <= 0)'"}
+FUNC="'(1e-3 * (V(fg) - V(stored)) + 1e-9 * V(servo, vss)) * (time <= 0)'"}
 C {devices/lab_pin.sym} 320 170 0 0 {name=l7 lab=servo}
 C {devices/lab_pin.sym} 320 230 0 0 {name=l8 lab=vss}
 C {devices/capa.sym} 460 200 0 0 {name=Cservo value=1 m=1}
 C {devices/lab_pin.sym} 460 170 0 0 {name=l9 lab=servo}
 C {devices/lab_pin.sym} 460 230 0 0 {name=l10 lab=vss}
-T {Integrate the gate's error into the hold, so that in DC the gate sits exactly on its stored voltage
-whatever conductance a homotopy leaves on it. The term crosses unity near 0.2 mHz, so from there up the
-hold is the plain 1 GOhm, and it is frozen for time > 0.} 320 250 0 0 0.2 0.2 {}
+T {Integrate the gate's error into the hold, so that in DC the gate sits on its stored voltage
+whatever conductance a homotopy leaves on it. The integrator's DC gain of 1e6 holds the gate within
+nanovolts, and its 1 nS leak keeps the matrix regular. It crosses unity near 0.2 mHz, so from there up
+the hold is the plain 1 GOhm, and it is frozen for time > 0.} 320 250 0 0 0.2 0.2 {}
 C {devices/code_shown.sym} 460 -40 0 0 {name=s1 only_toplevel=false value="
 .param lost=\{180 * loss_ratio * pwr(age * exp(-12765 * (1 / (age_temp + 273.15) - 1 / 398.15)) / 10, 0.55)\}
 .nodeset v(fg)=\{(q - lost) * 1e-15 / cfg\}"}
