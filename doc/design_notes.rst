@@ -335,7 +335,7 @@ With INP fed through 1 kOhm, the model bench's agreement at slow rose from 0.25 
 
 Both gates came out low by the same 0.398 % of their voltage (4.1 mV of 1.0388 V and 2.87 mV of 0.7212 V), which is what a conductance of about 4 pS to ground does against the 1 nS hold. Such a conductance is not in the circuit. It is left by the homotopy, since the same point found by gmin stepping holds both gates within 1.3 uV. A .nodeset on each gate from its charge lets that point converge by gmin stepping (65 C, 0.1087 mV, in line with its neighbours), but another point of the model's probe, at 65 C with the test current, still went through source stepping and put fg_a 3.50 mV low. A stiffer hold would pin the gate in AC.
 
-fg_store now integrates the gate's distance from its stored voltage into its hold (1 mA/V into 1 F, frozen for time > 0). The integrator's DC gain of 1e6 holds the gate within nanovolts of its stored voltage whatever conductance a homotopy leaves, and it crosses unity near 0.2 mHz, so the hold is the plain 1 GOhm in every AC, noise and loop bench. The stored voltage is a node of fg_store, and the .nodeset stays so that each operating point starts from it. After every op the residual, aged, model and recal benches compare each gate with that node and fail beyond 10 uV. In ``signoff sim`` runs the largest distance was 0 at tt, slow and fast in the residual and model benches. model.error_mv reads 0.2437 mV at slow with the nodeset alone and 0.245 mV with the integrator (0.1997 tt, 0.2368 fast), the residual 0.6284, 0.7848 and 1.1551 mV at tt, slow and fast, and the loop bench 70.5 deg and 93.0 dB at tt and 65.1 deg at fast, as before. A first integrator without a leak left its node with no conductance of its own in DC, so every operating point began with a singular-matrix warning and went through gmin stepping. A 1 nS leak on the integrator's node, which sets its DC gain, removed the warning.
+fg_store now integrates the gate's distance from its stored voltage into its hold (1 mA/V into 1 F, frozen for time > 0). The integrator's DC gain of 1e6 holds the gate within nanovolts of its stored voltage whatever conductance a homotopy leaves, and it crosses unity near 0.2 mHz, so the hold is the plain 1 GOhm in every AC, noise and loop bench. The stored voltage is a node of fg_store, and the .nodeset stays so that each operating point starts from it. After every op the residual, aged, model and recal benches compare each gate with that node and fail beyond 10 uV. In ``signoff sim`` runs the largest distance was 0 at tt, slow and fast in the residual and model benches. model.error_mv reads 0.2437 mV at slow with the nodeset alone and 0.245 mV with the integrator (0.1997 tt, 0.2368 fast), the residual 0.6284, 0.7848 and 1.1551 mV at tt, slow and fast, and the loop bench 70.5 deg and 93.0 dB at tt and 65.1 deg at fast, as before. A first integrator without a leak left its node with no conductance of its own in DC, so every operating point began with a singular-matrix warning. A 1 nS leak on the integrator's node, which sets its DC gain, removed the warning.
 
 Recalibration: passes alternating between hot and cold pumped both cells up
 ---------------------------------------------------------------------------
