@@ -348,3 +348,9 @@ The aged row took its pass at 27 C only, but a pass in the field runs at whateve
 Recalibration: a pulse count that came out just below an integer
 ----------------------------------------------------------------
 The recal deck counted the pulses as mean(rising) x length(rising), a float. With 13 pulses it came to 12.999999999999998, so the decision loop stopped one decision short, took the 13th decision for the last one and counted it as a wrong decision, and never checked the real last one. The deck now rounds the pulse count and counts the decisions by the falling edges of OPEN, and a pass whose decisions are not exactly one more than its pulses counts as a job error. No other count in the decks is taken this way.
+
+Recalibration: a pulse shorter than the driver
+----------------------------------------------
+The sequencer pulsed for a fixed 4 cycles inside a 32-cycle closed phase. A tunnelling driver like the AFG dissertation's silicon needs pulses of about 5 ms (sections 3.4 and 3.5), so with it the next decision would come 9.6 us after the pulse started, while the cell still tunnels, and 255 decisions would end the pass in CAL_FAIL before the first pulse was over. PULSE_CYCLES is now a parameter of fg_check_seq, and a later decision's closed phase is one cycle, the pulse and 27 settling cycles whatever its length. The flow hardens 50,000 cycles and the co-simulation wrapper sets 4. The logic bench runs at both settings and counted a pulse of 4 and 50,000 cycles, 27 settling cycles after it and 64 open cycles every time. A planted closed phase that ends at its old 32 cycles passes at 4 cycles and fails 1,594 checks at 50,000.
+
+Two faults of the logic bench itself showed up on the way. After a pass that named cell b, SEL_REQ was still 10 when the bench returned to test mode, so cell b stayed selected and the next test pass failed. The bench now returns SEL_REQ to 00, as a tester would. At 50,000 cycles a wrong sequencer could run 255 pulses in every case, about 1.3 s of simulated time each, and the bench would reach signoff's time-out instead of failing. A pass that runs two decisions past its expected end is now aborted, and the output monitors count each fault once.
