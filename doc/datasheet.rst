@@ -81,7 +81,7 @@ Pins
    * - SEL_REQ[1:0]
      - input
      - VDDD
-     - selects the cell on RB_OUT while the sequencer is idle
+     - selects the cell on RB_OUT while the sequencer is idle, and names the cell that a recalibration pass may raise
    * - DONE, PASS, FAIL_A, FAIL_B
      - output
      - VDDD
@@ -93,11 +93,11 @@ Pins
    * - CAL_DONE, CAL_FAIL
      - output
      - VDDD
-     - the last recalibration pass ended on a change of sign, or after 255 pulses or an abort
+     - the last recalibration pass ended on a change of sign or on a first decision that the named cell can't correct (CAL_DONE), or after 255 pulses or an abort (CAL_FAIL)
    * - TUN_A, TUN_B
      - output
      - VDD
-     - tunnelling pulses for the driver outside the macro, 400 ns each, on cell a or cell b
+     - tunnelling pulses for the driver outside the macro, PULSE_CYCLES clock cycles each, on the named cell
 
 Operating conditions
 --------------------
@@ -187,7 +187,7 @@ The figures come from the ``signoff run signoff/trimbuf.toml`` of one ``.ci/run`
    * - Unity-gain bandwidth into 2 pF
      - 5 min at slow
      - 6.59
-     - 5.33 (slow)
+     - 5.35 (slow)
      - MHz
      - loop
    * - Phase margin as a follower, worst trim state
@@ -239,9 +239,9 @@ The figures come from the ``signoff run signoff/trimbuf.toml`` of one ``.ci/run`
      -
      - top
 
-The Verilog-A model (model/trimbuf.va) is fitted at each corner to block runs of the transistors, then trimmed and swept like them. Its residual offset from -40 to 125 C lies within 0.20 mV of the transistors' at tt, 0.35 mV at slow and 0.24 mV at fast, over both signs of a differential trim and a one-sided trim (model bench, against the 0.5 mV limit).
+The Verilog-A model (model/trimbuf.va) is fitted at each corner to block runs of the transistors, then trimmed and swept like them. Its residual offset from -40 to 125 C lies within 0.20 mV of the transistors' at tt, 0.25 mV at slow and 0.24 mV at fast, over both signs of a differential trim and a one-sided trim (model bench, against the 0.5 mV limit).
 
-The loop rows take the worst of four trim states: both cells at V0, each cell at the top of its window, and a -15 mV trim aged by 10 years at 125 C and raised by 170 fC, the largest charge that a recalibration added in the aged bench. In every loop run cal_switch is in the follower's loop and the recalibration comparator, switched off, hangs on OUT.
+The loop rows take the worst of four trim states: both cells at V0, each cell at the top of its window, and a -15 mV trim aged by 10 years at 125 C and raised by 200 fC, the largest charge that a recalibration added in the aged bench (slow, pass at -40 C). In every loop run cal_switch is in the follower's loop and the recalibration comparator, switched off, hangs on OUT.
 
 Charge loss and its recalibration are judged by the project's own rows in the same run (transistors, trim_core extracted):
 
@@ -260,6 +260,36 @@ Charge loss and its recalibration are judged by the project's own rows in the sa
      - 1.56 (slow)
      - mV
      - aged
+   * - Same, recalibration at -40 C
+     - 4 max
+     - 1.62
+     - 2.71 (slow)
+     - mV
+     - aged
+   * - Same, recalibration at 125 C
+     - 4 max
+     - 1.81
+     - 3.03 (slow)
+     - mV
+     - aged
+   * - Pulses of a second pass right after the first, at -40, 27 and 125 C
+     - 0
+     - 0
+     - 0 (every corner)
+     -
+     - aged
+   * - Residual offset from -40 to 125 C after eight passes alternating between 125 and -40 C, fresh part, ±15 mV
+     - 4 max
+     - 0.78
+     - 1.81 (fast)
+     - mV
+     - alternating
+   * - Rise of the named cell above its trimmed voltage after the same eight passes
+     - 30 max
+     - 9.65
+     - 17.9 (fast)
+     - mV
+     - alternating
    * - Offset at 27 C after 10 years at 125 C without recalibration (no row)
      -
      - 6.57
@@ -291,7 +321,7 @@ Charge loss and its recalibration are judged by the project's own rows in the sa
      -
      - recal
 
-A pass took 9 to 11 pulses at the four corners, 20 at half and 7 at one and a half times the charge per pulse, and 0.08 to 0.2 ms at 10 MHz. The pins, timing and schedule of the pass for the chip team follow in a section of their own once the model carries the loss law.
+A pass took 9 to 11 pulses at the four corners, 20 at half and 7 at one and a half times the charge per pulse, and 0.08 to 0.2 ms at 10 MHz with the benches' 4-cycle pulses, and every pulse went to the named cell. The transistor rows above (trim_core extracted) run the pass and its aged states at 4-cycle pulses. The section on recalibration below gives its interface and timing for the chip team.
 
 The offset sigma and the supply current are specified at tt alone, and the unity-gain bandwidth at slow alone. The comparator trip error and the window decisions are the project's own rows, which carry the review's 10 mV trip budget.
 
@@ -370,6 +400,76 @@ Trimming
 --------
 
 Measure the buffer's offset at 27 C with both cells at V0, then program the differential charge that nulls it: cell a up and cell b down by the same charge for a positive correction. At tt a 15 mV offset takes a differential charge of about 418 fC, so each cell moves by 209 fC, about 0.14 V. The window of the trim is V0 ± 0.25 V on each cell, which nulls at least 15 mV of offset either way at every corner.
+
+Recalibration
+-------------
+
+The cells lose charge over the years, and the common part of that loss moves the offset back towards the untrimmed mismatch. A recalibration pass raises the cell that the production trim raised until the follower's offset changes sign. Record that cell with the trim: for a positive correction cell a was raised, for a negative one cell b. Tunnelling only adds charge, so the other cell is never pulsed.
+
+To run a pass, hold TEST_EN low, set SEL_REQ to name the cell (10 for cell b, 00, 01 or 11 for cell a) at least 3 clock cycles before CAL_REQ rises, and raise CAL_REQ at least 5 cycles after RST_N. SEL_REQ may change again as soon as CAL_REQ has risen, because the sequencer latches the named cell on the edge that accepts CAL_REQ. CAL rises about 3 cycles after CAL_REQ and powers the recalibration comparator. OUT is not valid until CAL falls, and during each open phase the INM pin is disconnected from the amplifier.
+
+Each decision closes the follower, so that OUT settles at INP plus the present offset, then opens it by tying the inverting gate to INP, and samples the comparator at the end of the open phase:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Decision
+     - Closed (OPEN low)
+     - Open (OPEN high)
+   * - first
+     - 32 cycles, no pulse
+     - 64 cycles, then the sample
+   * - each later one
+     - 1 cycle, TUN_A or TUN_B for PULSE_CYCLES, 27 cycles of settling
+     - 64 cycles, then the sample
+
+If the first decision shows an offset that the named cell can't correct, the pass ends with CAL_DONE and no pulse. Otherwise each later decision follows a pulse on the named cell, and the pass ends with CAL_DONE at the first decision of the other sign, or with CAL_FAIL after 255 pulses. TEST_EN high aborts a pass with CAL_FAIL, and a reset clears it. CAL_DONE and CAL_FAIL clear only on the next accepted CAL_REQ edge or a reset.
+
+PULSE_CYCLES is a parameter of the sequencer's RTL. The hardened sequencer has 50,000 cycles, 5 ms at 10 MHz, for a tunnelling driver that needs pulses as long as the AFG dissertation's silicon (sections 3.4 and 3.5). The transistor benches run the RTL with 4 cycles, so that a pass fits a transient. A pass of n pulses keeps CAL high for 96 + n (PULSE_CYCLES + 92) cycles:
+
+.. list-table::
+   :header-rows: 1
+
+   * - PULSE_CYCLES
+     - 0 pulses
+     - 10 pulses
+     - 255 pulses
+   * - 50,000 (hardened)
+     - 9.6 us
+     - 50.1 ms
+     - 1.28 s
+   * - 4 (benches)
+     - 9.6 us
+     - 106 us
+     - 2.46 ms
+
+The driver must tunnel while TUN_A or TUN_B is high and deliver about 2 fC a pulse (1.4 mV of FG, about 0.11 mV of offset at tt). The pass holds its 0.2 mV row with the charge per pulse from half to one and a half times nominal, and needs the clock at 10 MHz within 5 %. Run a pass on a schedule, no more than once a month and at least every six months, because each pass adds at least one pulse.
+
+A pass nulls the offset at the temperature it runs at. After 10 years at 125 C the residual from -40 to 125 C depends on the pass temperature:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pass at
+     - tt
+     - slow
+     - fast
+   * - -40 C
+     - 1.62
+     - 2.71
+     - 0.68
+   * - 27 C
+     - 1.10
+     - 1.56
+     - 0.58
+   * - 125 C
+     - 1.81
+     - 3.03
+     - 0.47
+
+The figures are in mV, the worst of both signs and of a loss 10 % apart either way (aged bench, transistors with trim_core extracted, CI run). The pass nulls the offset at its own temperature and leaves the span of the aged curve at the other end, which the cells' lower common level makes steeper than the fresh one. At slow with the pass at 125 C that term sets the margin: the common loss alone gives 2.85 to 2.95 mV of the 3.03 mV.
+
+Passes that alternate between hot and cold raise the named cell once and then settle. Eight passes alternating between 125 and -40 C on a freshly trimmed part raised the named cell by 14, 16 and 26 fC (9.7, 11.0 and 17.9 mV) at tt, slow and fast, all in the first pass with pulses, and left 0.78, 0.90 and 1.81 mV from -40 to 125 C (alternating bench, CI run). A pass free to raise either cell would have pumped both cells up, by 316 and 176 fC at fast after the same eight passes.
 
 Layout
 ------

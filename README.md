@@ -2,7 +2,7 @@
 
 A 3.3 V precision buffer amplifier for IHP SG13G2, built from sg13_hv devices, whose input offset is trimmed by charge stored on two analog floating gates (FG). A constant-gm reference biases a two-stage Miller amplifier with a PMOS input pair. Each FG cell shunts current from one drain of the input pair, and a replica of the shunted current is mirrored back into the tail, so the tail current holds as the trim moves. The trim is differential: one cell is raised and the other lowered about a common baseline V0. In test mode the tester reads each FG voltage on a test pin through a readback buffer, and a window comparator lets a small sequencer check both cells and flag pass or fail.
 
-The cells lose charge over the years, so the sequencer can also recalibrate the buffer in the field. On a CAL_REQ edge cal_switch opens the follower by moving the inverting gate to INP, a third comparator compares OUT with INP, and TUN_A or TUN_B pulses a tunnelling driver outside the macro until the comparator changes state. Each decision first closes the follower for 32 cycles and then opens it for 64, so the amplifier's gain over the open phase turns the present offset into a swing that the comparator resolves.
+The cells lose charge over the years, so the sequencer can also recalibrate the buffer in the field. On a CAL_REQ edge cal_switch opens the follower by moving the inverting gate to INP, a third comparator compares OUT with INP, and TUN_A or TUN_B pulses a tunnelling driver outside the macro until the comparator changes state. Only the cell that the production trim raised is pulsed, and the host names it on SEL_REQ at the CAL_REQ edge. Each decision first closes the follower and then opens it for 64 cycles, so the amplifier's gain over the open phase turns the present offset into a swing that the comparator resolves. The pulse lasts PULSE_CYCLES clock cycles, a parameter of the sequencer: 50,000 (5 ms at 10 MHz) in the hardened sequencer and 4 in the transistor benches.
 
 ```
             VDD 3.0-3.6 V                                       VDDD 1.08-1.32 V
@@ -40,7 +40,7 @@ The datasheet, doc/datasheet.rst, gives every row with its typical and worst fig
 | trim reach up, 20 samples, every corner | 15 mV min | 20.1 worst (cold), 23.3 (tt) | trim |
 | trim reach down, 20 samples, every corner | 15 mV min | 19.4 worst (cold), 22.5 (tt) | trim |
 | DC gain into 2 pF, worst trim state, aged state included | 70 dB min | 91.6 worst (slow), 93.0 (tt) | loop |
-| unity-gain bandwidth into 2 pF, slow | 5 MHz min | 5.33 (aged state) | loop |
+| unity-gain bandwidth into 2 pF, slow | 5 MHz min | 5.35 (aged state) | loop |
 | phase margin, worst trim state | 60 deg min | 65.1 worst (fast), 70.5 (tt) | loop |
 | readback phase margin into 10 pF and 10 MOhm | 60 deg min | 69.2 worst (fast), 72.1 (tt) | rbloop |
 | readback error, 0.3 to 1.5 V, 20 samples, every corner | 15 mV max | 8.4 worst (fast), 8.0 (tt) | readback |
@@ -50,18 +50,23 @@ The datasheet, doc/datasheet.rst, gives every row with its typical and worst fig
 | start-up, 2 us and 200 us ramps | 50 us max | 1.74 worst (cold) | startup |
 | whole-macro transient at typical | 0 failed checks | 0 | top |
 | whole-macro transient at every corner | 0 failed checks | 0 at tt, slow, fast and cold | top |
-| model less transistors on residual offset, both signs | 0.5 mV max | 0.20 (tt), 0.35 (slow), 0.24 (fast) | model |
+| model less transistors on residual offset, both signs | 0.5 mV max | 0.20 (tt), 0.25 (slow), 0.24 (fast) | model |
 | sequencer bench, RTL | 0 failures | 0 | logic |
 | unknown outputs after reset, RTL | 0 | 0 | logic |
 | slack at slow and fast, 5% derate | 0 ns min | 0.26 (slow), 0.11 (fast) | flow |
 | violations after detailed routing | 0 | 0 | flow |
 | residual after 10 years at 125 C and a recalibration at 27 C, both signs, loss 10 % apart (project row) | 4 mV max | 1.10 (tt), 1.56 (slow), 0.58 (fast) | aged |
+| same, recalibration at -40 C (project row) | 4 mV max | 1.62 (tt), 2.71 (slow), 0.68 (fast) | aged |
+| same, recalibration at 125 C (project row) | 4 mV max | 1.81 (tt), 3.03 (slow), 0.47 (fast) | aged |
+| pulses of a second pass right after the first, pass at -40, 27 and 125 C (project row) | 0 | 0 | aged |
+| residual after eight passes alternating between 125 and -40 C, fresh part, both signs (project row) | 4 mV max | 0.78 (tt), 0.90 (slow), 1.81 (fast) | alternating |
+| rise of the named cell above its trimmed voltage after those passes (project row) | 30 mV max | 9.65 (tt), 11.0 (slow), 17.9 (fast) | alternating |
 | follower offset after a recalibration pass, every corner (project row) | 0.2 mV max | 0.038 (tt), 0.046 (slow), 0.008 (fast), 0.039 (cold) | recal |
 | failed checks of the recalibration pass, every corner (project row) | 0 | 0 | recal |
 | offset after a pass at 0.5 and 1.5 times the charge per pulse, tt (project row) | 0.2 mV max | 0.038, 0.094 | recal |
 | offset and failed checks after a pass from a -15 mV mismatch, tt and slow (project rows) | 0.2 mV max, 0 | 0.038 and 0.045, 0 | recal |
 
-Both configurations end in SIGNOFF PASS. signoff/trim_core.toml signs off the drawn core alone: DRC, LVS and the unity-gain bandwidth at slow on its extraction. The recalibration pass takes 9 to 11 pulses at the four corners (20 at half and 7 at one and a half times the charge per pulse), about 0.1 ms at 10 MHz. Without it, 10 years at 125 C leave 6.0 to 7.2 mV of offset at 27 C (aged bench). The project's own items that are not met or not built yet stand in `signoff/pending`, which CI prints: the trim sensitivity at the crossing of fast devices with slow passives, the model's loss law with its lifetime record, and the blocks that are not drawn.
+Both configurations end in SIGNOFF PASS. signoff/trim_core.toml signs off the drawn core alone: DRC, LVS and the unity-gain bandwidth at slow on its extraction. The recalibration pass takes 9 to 11 pulses at the four corners (20 at half and 7 at one and a half times the charge per pulse), about 0.1 ms at 10 MHz with the benches' 4-cycle pulses and 50 ms for 10 pulses at the hardened 50,000 cycles. A pass at -40 or 125 C leaves more of the aged drift than one at 27 C, at most 3.03 mV at slow with the pass at 125 C. Without a pass, 10 years at 125 C leave 6.0 to 7.2 mV of offset at 27 C (aged bench). The project's own items that are not met or not built yet stand in `signoff/pending`, which CI prints: the trim sensitivity at the crossing of fast devices with slow passives, the model's loss law with its lifetime record, and the blocks that are not drawn.
 
 The retention and injected-offset records, too long for CI, run on the model with `make record-retention` and `make record-injection` and write doc/records.
 
