@@ -303,7 +303,7 @@ The first recal run at tt ended at -150 uV, more than its 112 uV pulse step, bec
 
 cal_switch: dead time of 1.5 ns at fast
 ---------------------------------------
-In the first cal_switch the long pull-up of each NOR gate alone could not hold the other side off, because it conducts as soon as the other drive falls below VDD - |Vt|. A 2u/2u MOS capacitor on each NOR output gave 3.4 ns at fast and 8.5 ns at slow in the first cut (calswitch bench). That long dead time turned out to bias the recalibration decisions, so the capacitors went again with the charge-cancelled switch below.
+In the first cal_switch the long pull-up of each NOR gate alone could not hold the other side off, because it conducts as soon as the other drive falls below VDD less its threshold. A 2u/2u MOS capacitor on each NOR output gave 3.4 ns at fast and 8.5 ns at slow in the first cut (calswitch bench). That long dead time turned out to bias the recalibration decisions, so the capacitors went again with the charge-cancelled switch below.
 
 cal_switch: 10.8 fC left on the gate
 ------------------------------------
