@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import residual  # noqa: E402
-from aged import RAISED_CELL, STEP_FC, TUN_RATE_FC_PER_US  # noqa: E402
+from aged import RAISED_CELL, STEP_FC, TUN_RATE_FC_PER_US, named_cell  # noqa: E402
 from trimsearch import Ngspice, SimulationError, secant_search  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -58,13 +58,6 @@ def age_for_loss(lost_fc):
     if lost_fc < 0:
         raise SimulationError(f"a charge gain of {-lost_fc:.1f} fC, not a loss, would be needed")
     return 10.0 * (lost_fc / LOSS_10_YEARS_FC) ** (1.0 / LOSS_EXPONENT)
-
-
-def named_cell(dq):
-    """The cell that the production trim raised, which is the only one a pass may raise."""
-    if dq == 0:
-        raise SimulationError("no trim, so no cell to name")
-    return "a" if dq > 0 else "b"
 
 
 def clock_plan(expected_pulses):
