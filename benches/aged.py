@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import residual  # noqa: E402
-from trimsearch import Ngspice, SimulationError, secant_search, worst_abs  # noqa: E402
+from trimsearch import SimulationError, secant_search, worst_abs  # noqa: E402
 
 AGE_YEARS = 10
 LOSS_RATIOS = (0.9, 1.1)
@@ -196,9 +196,7 @@ def print_figures(values):
 
 def main():
     conditions = settings()
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/aged"))
-    spice = Ngspice(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                    [residual.ROOT / "spice/trimbuf_amp.spice"])
+    spice = residual.simulator("aged")
     cases = run(spice, residual.circuit(conditions), conditions["inject_mv"], conditions["pass_temp"])
     print_figures(figures(cases))
     print(f"simulations = {spice.count}")

@@ -1,7 +1,6 @@
 """Residual offset after recalibration passes alternating between 125 and -40 C."""
 
 import argparse
-import os
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -9,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import aged  # noqa: E402
 import residual  # noqa: E402
-from trimsearch import Ngspice, SimulationError, worst_abs  # noqa: E402
+from trimsearch import SimulationError, worst_abs  # noqa: E402
 
 PASS_TEMPERATURES = (125.0, -40.0) * 4
 READ_TEMP = residual.TRIM_TEMP
@@ -102,9 +101,7 @@ def main():
                         help="let each pass raise the cell that its start sign picks, for comparison")
     options = parser.parse_args()
     conditions = residual.settings()
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/alternating"))
-    spice = Ngspice(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                    [residual.ROOT / "spice/trimbuf_amp.spice"])
+    spice = residual.simulator("alternating")
     sequences = run(spice, residual.circuit(conditions), conditions["inject_mv"], options.either_cell)
     aged.print_figures(figures(sequences))
     print(f"simulations = {spice.count}")

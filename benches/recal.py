@@ -9,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import residual  # noqa: E402
 from aged import RAISED_CELL, STEP_FC, TUN_RATE_FC_PER_US, named_cell  # noqa: E402
-from trimsearch import Ngspice, SimulationError, secant_search  # noqa: E402
+from trimsearch import SimulationError, secant_search  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SEQUENCER = ROOT / "build/rtl/fg_check_seq_cosim"
@@ -204,15 +204,13 @@ def transient_body(conditions, state):
 
 def main():
     conditions = settings()
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/recal"))
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    spice = Ngspice(folder, header, netlist, [ROOT / "spice/trimbuf_amp.spice"])
+    spice = residual.simulator("recal")
     follower = Follower(spice, residual.circuit(conditions, FOLLOWER))
     state = prepare(follower, conditions)
 
     print("running the pass on the whole macro", flush=True)
     text = spice.run("pass", transient_body(conditions, state), "", check=check_transient_log)
-    reversals, largest = time_reversals((folder / "pass.log").read_text())
+    reversals, largest = time_reversals((spice.folder / "pass.log").read_text())
     for line in text.splitlines():
         if line.startswith("decision "):
             print(f"  {line}", flush=True)

@@ -41,6 +41,13 @@ def circuit(conditions, follower=FOLLOWER):
     return params + follower
 
 
+def simulator(name):
+    """Ngspice on the follower's netlists in signoff's run folder, or in build/NAME by hand."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", f"build/{name}"))
+    return Ngspice(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                   [ROOT / "spice/trimbuf_amp.spice"])
+
+
 def operating_points(temperatures, cells=False):
     """Control lines that echo the offset at each temperature by a fresh operating point.
 
@@ -121,9 +128,7 @@ def print_points(points):
 
 def main():
     conditions = settings()
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/residual"))
-    spice = Ngspice(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                    [ROOT / "spice/trimbuf_amp.spice"])
+    spice = simulator("residual")
     body = circuit(conditions)
     worst = {}
     for sign in (+1, -1):
