@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import aged  # noqa: E402
 import modelfit  # noqa: E402
 import residual  # noqa: E402
 from trimsearch import Ngspice, SimulationError, worst_abs  # noqa: E402
@@ -42,19 +43,22 @@ vdrain drain 0 0.8
 xshunt drain gate 0 0 sg13_hv_nmos w=1u l=5u ng=1
 """
 
-MODEL_WRAPPER = """* Trimmed amplifier as the fitted Verilog-A model
-.subckt trimbuf_model vdd vss inp inm out fg_a fg_b cg q0=1276 dq=0 aging=1
-ntrim vdd vss inp inm out fg_a fg_b cg trimbuf_fit q_a={q0+dq/2} q_b={q0-dq/2} aging={aging}
+MODEL_WRAPPER = """* Trimmed amplifier as the fitted Verilog-A model, with the parameters of trimbuf_amp
+.subckt trimbuf_model vdd vss inp inm out fg_a fg_b cg tun_a tun_b
++ q0=1276 dq=0 raise_a=0 raise_b=0 age=0 age_temp=125 loss_ratio=1 tun_rate=5 aging=1
+ntrim vdd vss inp inm out fg_a fg_b cg tun_a tun_b trimbuf_fit q_a={q0+dq/2+raise_a} q_b={q0-dq/2+raise_b}
++ age={age} age_temp={age_temp} loss_ratio={loss_ratio} tun_rate={tun_rate} aging={aging}
 .ends
 """
 
 MODEL_FOLLOWER = """
-.param dq=0 inject=0
+.param dq=0 inject=0 age=0 age_temp=125 loss_ratio=1 raise_a=0 raise_b=0
 vsupply vdd 0 {vdd}
 vcm in 0 {vcm}
 vinject source in {inject}
 rsource source inp 1k
-xamp vdd 0 inp out out fg_a fg_b 0 trimbuf_model q0={q0} dq={dq}
+xamp vdd 0 inp out out fg_a fg_b 0 0 0 trimbuf_model q0={q0} dq={dq}
++ age={age} age_temp={age_temp} loss_ratio={loss_ratio} raise_a={raise_a} raise_b={raise_b}
 cload out 0 2p
 """
 
@@ -148,9 +152,13 @@ def fit(probe, loop, shunt, conditions, corner_temp):
 
 
 def compare(make_spice, bodies, conditions):
-    """Trim both followers at 27 C in each case and sign, and sweep temperature."""
+    """Trim both followers at 27 C in each case and sign, and sweep temperature.
+
+    Returns the errors and worst residuals by case, and the differential trims by label and sign.
+    """
     errors = {}
     worst = {}
+    trims = {}
     for case, charge in CASES:
         for sign in (+1, -1):
             inject = sign * conditions["inject_mv"] * 1e-3
@@ -161,11 +169,36 @@ def compare(make_spice, bodies, conditions):
                     raise SimulationError(f"{label}: the follower deck has no single q0={{q0}} to set")
                 print(f"{tag} on the {label}", flush=True)
                 spice = make_spice(label, tag)
-                _, curves[label] = residual.trim_and_sweep(spice, body.replace("q0={q0}", charge), inject)
+                dq, curves[label] = residual.trim_and_sweep(spice, body.replace("q0={q0}", charge), inject)
+                if case == "differential":
+                    trims[label, sign] = dq
             errors[tag] = modelfit.worst_difference(curves["model"], curves["transistors"])
             worst[tag] = {label: worst_abs(value for _, value in curve) for label, curve in curves.items()}
             print(f"{tag}: model less transistors at worst {errors[tag] * 1e3:+.4f} mV", flush=True)
-    return errors, worst
+    return errors, worst, trims
+
+
+def compare_aged(make_spice, bodies, conditions, trims):
+    """The aged bench's cases on both followers: each differential trim aged 10 years at 125 C
+    with the loss 10 % apart either way, a pass at 27 C on the named cell, then the sweep."""
+    errors = {}
+    worst = {}
+    pulses = {}
+    for sign in (+1, -1):
+        inject = sign * conditions["inject_mv"] * 1e-3
+        for ratio in aged.LOSS_RATIOS:
+            curves = {}
+            for label, body in bodies.items():
+                print(f"aged, inject {inject * 1e3:+.0f} mV, loss ratio {ratio} on the {label}", flush=True)
+                spice = make_spice(label, f"aged_{'plus' if sign > 0 else 'minus'}_{round(ratio * 100)}")
+                result = aged.recalibrate(spice, body, trims[label, sign], inject, ratio)
+                curves[label] = result.points
+                pulses[f"aged_{result.tag}_{label}"] = result.pulses
+            tag = f"aged_{result.tag}"
+            errors[tag] = modelfit.worst_difference(curves["model"], curves["transistors"])
+            worst[tag] = {label: worst_abs(value for _, value in curve) for label, curve in curves.items()}
+            print(f"{tag}: model less transistors at worst {errors[tag] * 1e3:+.4f} mV", flush=True)
+    return errors, worst, pulses
 
 
 def trim_sensitivity(spice, body):
@@ -235,9 +268,16 @@ def main():
     # Compare the trim sensitivity and the residuals
     for label, body in bodies.items():
         print(f"trim_uv_per_fc_{label} = {trim_sensitivity(fitted.simulator(label, 'trim'), body):.4f}")
-    errors, worst = compare(fitted.simulator, bodies, fitted.conditions)
+    errors, worst, trims = compare(fitted.simulator, bodies, fitted.conditions)
+    aged_errors, aged_worst, pulses = compare_aged(fitted.simulator, bodies, fitted.conditions, trims)
 
-    # Print each case, then the worst
+    # Print each case, then the worst of the fresh cases and of the aged ones, then of all
+    for name, count in pulses.items():
+        print(f"pulses_{name} = {count}")
+    fresh_error = abs(worst_abs(errors.values()))
+    aged_error = abs(worst_abs(aged_errors.values()))
+    errors.update(aged_errors)
+    worst.update(aged_worst)
     for tag, value in errors.items():
         print(f"error_{tag}_mv = {value * 1e3:.4f}")
     for tag, curves in worst.items():
@@ -246,7 +286,9 @@ def main():
     for label in bodies:
         value = worst_abs(worst[f"differential_{sign}"][label] for sign in ("plus", "minus"))
         print(f"residual_{label}_mv = {abs(value) * 1e3:.4f}")
-    print(f"error_mv = {abs(worst_abs(errors.values())) * 1e3:.4f}")
+    print(f"error_fresh_mv = {fresh_error * 1e3:.4f}")
+    print(f"error_aged_mv = {aged_error * 1e3:.4f}")
+    print(f"error_mv = {max(fresh_error, aged_error) * 1e3:.4f}")
     print(f"charge_error_uv = {fitted.charge_error * 1e6:.3f}")
     print(f"simulations = {fitted.count}")
 

@@ -10,6 +10,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import model  # noqa: E402
 import modelfit  # noqa: E402
+from test_aged import AgedFollower  # noqa: E402
 from trimsearch import SimulationError  # noqa: E402
 
 # A shunt law near the fitted 1u/5u device at tt: beta0, bex, vth0, tcv, tcv2, nsh0, tcnsh, theta0, tctheta
@@ -113,11 +114,49 @@ class Follower:
 def test_compare_reports_the_known_disagreement():
     # A relative drift of 1e-4 per K on 15 mV of correction parts by 0.147 mV at 125 C
     followers = {"transistors": Follower(0.0), "model": Follower(1e-4)}
-    errors, worst = model.compare(lambda label, tag: followers[label],
-                                  {"transistors": "q0={q0}", "model": "q0={q0}"}, {"inject_mv": 15.0})
+    errors, worst, trims = model.compare(lambda label, tag: followers[label],
+                                         {"transistors": "q0={q0}", "model": "q0={q0}"}, {"inject_mv": 15.0})
     assert errors["differential_plus"] == pytest.approx(-0.147e-3, rel=1e-3)
     assert errors["differential_minus"] == pytest.approx(0.147e-3, rel=1e-3)
     assert worst["differential_plus"]["transistors"] == pytest.approx(0.0, abs=2e-6)
+
+    # 15 mV at 36 uV/fC, with the sign that nulls the injection
+    assert trims["transistors", +1] == pytest.approx(416.67, rel=1e-4)
+    assert trims["model", -1] == pytest.approx(-416.67, rel=1e-4)
+
+
+class DriftingFollower(AgedFollower):
+    """The aged stand-in with extra x (T - 27) more offset, which a pass at 27 C can't see."""
+
+    def __init__(self, extra):
+        super().__init__()
+        self.extra = extra
+
+    def run(self, name, body, control):
+        lines = []
+        for line in super().run(name, body, control).splitlines():
+            fields = line.split()
+            if fields[0] == "offset":
+                value = float(fields[2]) + self.extra * (float(fields[1]) - 27)
+                line = f"offset {fields[1]} {value:.9e}"
+            lines.append(line)
+        return "\n".join(lines)
+
+
+@pytest.mark.parametrize("extra", [2e-6, -2e-6])
+def test_aged_comparison_reports_the_known_disagreement(extra):
+    # The pass at 27 C takes the same pulses on both, so they part by 98 x extra at 125 C
+    followers = {"transistors": AgedFollower(), "model": DriftingFollower(extra)}
+    bodies = {"transistors": "q0={q0}", "model": "q0={q0}"}
+    conditions = {"inject_mv": 15.0}
+    _, _, trims = model.compare(lambda label, tag: followers[label], bodies, conditions)
+    errors, worst, pulses = model.compare_aged(lambda label, tag: followers[label], bodies, conditions, trims)
+    assert sorted(errors) == ["aged_minus_ratio110", "aged_minus_ratio90", "aged_plus_ratio110",
+                              "aged_plus_ratio90"]
+    for tag, error in errors.items():
+        assert error == pytest.approx(98 * extra, rel=1e-6), tag
+        assert pulses[f"{tag}_model"] == pulses[f"{tag}_transistors"] > 0
+    assert pulses["aged_plus_ratio110_model"] == 78
 
 
 def test_missing_model_output_fails():
