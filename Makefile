@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl layout model plots test signoff crossings record-retention record-injection clean
+.PHONY: all netlists rtl layout model plots test signoff crossings record-retention record-injection record-lifetime clean
 
 all: netlists rtl layout model
 
@@ -71,6 +71,9 @@ record-retention: all
 
 record-injection: all
 	signoff sim signoff/trimbuf.toml record_injection --corner tt
+
+record-lifetime: all
+	signoff sim signoff/trimbuf.toml record_lifetime --corner tt
 
 clean:
 	rm -rf build spec

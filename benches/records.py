@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import lifetime  # noqa: E402
 import model  # noqa: E402
 import modelfit  # noqa: E402
 import residual  # noqa: E402
@@ -27,7 +28,7 @@ def table(header, rows):
 
 
 def retention_control(dq, inject):
-    """Operating point at 125 C, then the leakage of ten years in a transient of ten seconds."""
+    """Operating point at 125 C, then the charge loss of ten years in a transient of ten seconds."""
     lines = [f"alterparam dq={dq}", f"alterparam inject={inject}", "reset",
              f"option temp = {RETENTION_TEMP}", "op", "let offset = v(out) - v(in)",
              "echo aged 0 $&v(fg_a) $&v(fg_b) $&offset",
@@ -44,6 +45,7 @@ def retention(fitted):
     """Residual from -40 to 125 C fresh and after ten years at 125 C, from the trim at 27 C."""
     aged_rows = {}
     curves = {}
+    capacitance = fitted.params["cfg"]
     for sign, tag in SIGNS:
         inject = sign * fitted.conditions["inject_mv"] * 1e-3
         spice = fitted.model(f"retention_{tag}")
@@ -54,13 +56,20 @@ def retention(fitted):
         rows = modelfit.read_table(spice.run(f"age_{tag}", body, retention_control(dq, inject)), "aged", 4)
         if len(rows) != len(RETENTION_YEARS) + 1:
             raise SimulationError(f"retention {tag}: {len(rows)} of {len(RETENTION_YEARS) + 1} ages")
-        lost_fc = (rows[0][1] - rows[-1][1]) * fitted.params["cfg"] * 1e15
+
+        # The transient's loss must follow the law that the operating points take from the age
+        for years, row in zip((0, *RETENTION_YEARS), rows):
+            lost_fc = (rows[0][1] - row[1]) * capacitance * 1e15
+            expected = lifetime.loss_fc(years, RETENTION_TEMP) if years else 0.0
+            if row[0] != years or abs(lost_fc - expected) > 0.01 * max(expected, 1.0):
+                raise SimulationError(f"retention {tag}: {lost_fc:.2f} fC lost after {row[0]:g} years, "
+                                      f"the law gives {expected:.2f}")
         print(f"inject {inject * 1e3:+.1f} mV: {lost_fc:.2f} fC lost by each cell in "
               f"{RETENTION_YEARS[-1]} years at {RETENTION_TEMP:.0f} C", flush=True)
 
-        # Sweep again with the charge that remains
-        aged = residual.sweep(spice, fitted.model_body(fitted.conditions["q0"] - lost_fc), dq, inject,
-                              f"aged_{tag}")
+        # Sweep again at the age of the last row
+        aged = residual.sweep(spice, fitted.model_body(), dq, inject, f"aged_{tag}",
+                              age=RETENTION_YEARS[-1], age_temp=RETENTION_TEMP)
         aged_rows[tag] = rows
         curves[tag] = (fresh, aged)
 
@@ -75,16 +84,18 @@ def retention(fitted):
              for tag in ("plus", "minus") for state in (0, 1)]
     sweep.append(["worst", *worst])
 
-    text = ("Both cells are trimmed at 27 C for +15 mV and for -15 mV of injected offset. They then leak "
-            f"at {RETENTION_TEMP:.0f} C for {RETENTION_YEARS[-1]} years, by the model's integrated "
-            "Arrhenius law, and the residual is swept from -40 to 125 C with the charge that remains.\n\n"
+    text = ("Both cells are trimmed at 27 C for +15 mV and for -15 mV of injected offset. They then lose "
+            f"charge at {RETENTION_TEMP:.0f} C for {RETENTION_YEARS[-1]} years by the model's law, "
+            f"{lifetime.LOSS_10Y_FC:.0f} fC x (age / 10 years)^{lifetime.LOSS_EXPONENT} at 125 C, the same on "
+            "both cells and with no recalibration, and the residual is swept from -40 to 125 C with the charge "
+            "that remains. The transient's loss agrees with the law within 1 % at every age in the table.\n\n"
             f"Charge loss at {RETENTION_TEMP:.0f} C, with the cell voltages of the +15 mV trim:\n\n")
     text += table(["years", "V(fg_a) (V)", "V(fg_b) (V)", "offset, +15 mV trim (mV)",
                    "offset, -15 mV trim (mV)"], ages)
     text += "\nResidual offset over temperature, fresh and after the charge loss:\n\n"
     text += table(["temperature (C)", "+15 mV fresh (mV)", "+15 mV aged (mV)", "-15 mV fresh (mV)",
                    "-15 mV aged (mV)"], sweep)
-    return text
+    return text, []
 
 
 def injection(fitted):
@@ -101,10 +112,25 @@ def injection(fitted):
             "residual is swept from -40 to 125 C.\n\n")
     text += table(["injected (mV)", "trim dq (fC)", "residual at -40 C (mV)", "residual at 125 C (mV)",
                    "worst residual (mV)"], rows)
-    return text
+    return text, []
 
 
-RECORDS = {"retention": ("Retention", retention), "injection": ("Injected offset", injection)}
+def lifetime_record(fitted):
+    """Ten years on the model with and without recalibration passes, for each part and profile."""
+    engine = lifetime.Engine(fitted.model("lifetime"), fitted.conditions, fitted.params["cfg"])
+    lives = []
+    for part in lifetime.PARTS:
+        for profile in lifetime.PROFILES:
+            varied = profile.interval is not None and abs(part.inject_mv) >= 10
+            for scale in lifetime.CHARGE_SCALES if varied else (1.0,):
+                lives.append(lifetime.live(engine, part, profile, scale,
+                                           log=lambda line: print(line, flush=True)))
+    failures = lifetime.record_failures(lives)
+    return lifetime.report(lives, failures), failures
+
+
+RECORDS = {"retention": ("Retention", retention), "injection": ("Injected offset", injection),
+           "lifetime": ("Lifetime", lifetime_record)}
 
 
 def main():
@@ -116,11 +142,12 @@ def main():
     preamble = (f"{heading}\n{'=' * len(heading)}\n\n"
                 f"Generated by ``make record-{name}`` (benches/records.py). The figures come from the "
                 "Verilog-A model (model/trimbuf.va), fitted to block runs of the transistors at the "
-                f"{corner} corner, not from a transistor simulation.\n\n")
+                f"{corner} corner (trim_core from its extracted layout, the other blocks from their schematics), "
+                "not from a transistor simulation.\n\n")
     folder.mkdir(parents=True, exist_ok=True)
     try:
         fitted = model.FittedModel(os.environ.get("SIGNOFF_DIR", f"build/records/{name}"))
-        body = record(fitted)
+        body, failures = record(fitted)
     except (SimulationError, modelfit.FitError, KeyError, ValueError, OSError) as error:
         target.write_text(preamble + f"The record failed: {error}\n")
         print(f"records: {error}", file=sys.stderr)
@@ -128,6 +155,9 @@ def main():
     target.write_text(preamble + body)
     print(f"wrote {target}")
     print(f"simulations = {fitted.count}")
+    if failures:
+        print(f"records: {len(failures)} rows over the record's limits, listed in {target}", file=sys.stderr)
+        sys.exit(1)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,8 @@
 """Datasheet curves from the runs that signoff leaves.
 
-Usage: python3 doc/plots.py RUNS OUTDIR
-RUNS is the spec folder of a signoff run or sim (build/signoff/trimbuf/spec).
+Usage: python3 doc/plots.py RUNS OUTDIR [RECORDS]
+RUNS is the spec folder of a signoff run or sim (build/signoff/trimbuf/spec), RECORDS the
+folder of the model's records (doc/records, written by make record-lifetime).
 """
 
 import re
@@ -146,15 +147,65 @@ def plot_readback(runs, outdir):
     finish(fig, [axis], "floating-gate voltage (V)", ["readback error (mV)"], outdir / "readback_error.png")
 
 
-def main(runs, outdir):
-    runs, outdir = Path(runs), Path(outdir)
+def record_sections(text):
+    """Each titled section of a record, as its heading and its simple table's rows by column."""
+    lines = text.splitlines()
+    sections = {}
+    for index in range(len(lines) - 1):
+        heading, underline = lines[index], lines[index + 1]
+        if not heading or not re.fullmatch(r"-+", underline) or len(underline) != len(heading):
+            continue
+        rules = [number for number in range(index + 2, len(lines)) if re.fullmatch(r"[= ]*=[= ]*", lines[number])]
+        if len(rules) < 3:
+            raise MissingRun(f"no table under {heading!r}")
+        spans = [match.span() for match in re.finditer(r"=+", lines[rules[0]])]
+
+        def cells(line):
+            return [line[start:end if column < len(spans) - 1 else None].strip()
+                    for column, (start, end) in enumerate(spans)]
+
+        header = cells(lines[rules[0] + 1])
+        rows = [dict(zip(header, cells(line))) for line in lines[rules[1] + 1:rules[2]]]
+        sections[heading] = rows
+    if not sections:
+        raise MissingRun("no sections in the record")
+    return sections
+
+
+def plot_lifetime(records, outdir):
+    """Residual against years at 125 C for the +15 mV part, with and without passes."""
+    sections = record_sections((records / "lifetime_tt.rst").read_text())
+    fig, axis = plt.subplots(figsize=FIGSIZE)
+    profiles = (("125 C, no pass", "no pass"), ("125 C, a pass every six months", "a pass every six months"),
+                ("125 C, a pass every month", "a pass every month"))
+    for profile, label in profiles:
+        heading = next((name for name in sections if name.startswith("+15 mV")
+                        and f"; {profile}; charge x1" in name), None)
+        if heading is None:
+            raise MissingRun(f"no +15 mV section for {profile} in the lifetime record")
+        years, residuals = [], []
+        for row in sections[heading]:
+            for column in ("residual before (mV)", "residual after (mV)"):
+                if row[column] != "-":
+                    years.append(float(row["years"]))
+                    residuals.append(float(row[column]))
+        axis.plot(years, residuals, label=label, linewidth=1)
+    axis.axhline(4, color="k", linewidth=0.8)
+    axis.axhline(-4, color="k", linewidth=0.8)
+    finish(fig, [axis], "years at 125 C", ["worst residual, -40 to 125 C (mV)"], outdir / "lifetime.png")
+
+
+def main(runs, outdir, records="doc/records"):
+    runs, outdir, records = Path(runs), Path(outdir), Path(records)
     outdir.mkdir(parents=True, exist_ok=True)
 
     # Draw each curve
     for name, plot in (("residual", plot_residual), ("loop", plot_loop), ("readback", plot_readback)):
         print(f"plots: {name}")
         plot(runs, outdir)
+    print("plots: lifetime")
+    plot_lifetime(records, outdir)
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:3])
+    main(*sys.argv[1:4])

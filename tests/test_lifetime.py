@@ -1,0 +1,216 @@
+"""Loss law, pass timing, passes, checks and worst picks of the lifetime record."""
+
+import math
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import lifetime  # noqa: E402
+from trimsearch import SimulationError  # noqa: E402
+
+GAIN = 40e-6
+FADE = 0.3 / 180
+DRIFT = 5e-6
+OPEN_GAIN = 200.0
+CAPACITANCE = 1.45e-12
+
+
+def test_loss_law_known_answers():
+    assert lifetime.loss_fc(10, 125) == pytest.approx(180.0, rel=1e-9)
+    # 180 x (1/120)^0.55 in the first month, and the Arrhenius factor of 12,765 K at 27 C
+    assert lifetime.loss_fc(1 / 12, 125) == pytest.approx(12.94, rel=1e-3)
+    assert lifetime.loss_fc(10, 27) == pytest.approx(0.5687, rel=1e-3)
+    assert lifetime.loss_fc(10, 125, 1.1) == pytest.approx(198.0, rel=1e-9)
+
+
+def test_decision_timing_at_the_hardened_pulse():
+    first = lifetime.decision_timing(pulse=False)
+    assert first.open_at == pytest.approx(3.2e-6) and first.sample_at == pytest.approx(9.6e-6)
+    later = lifetime.decision_timing(pulse=True)
+    assert later.pulse_on == pytest.approx(0.1e-6)
+    assert later.pulse_off - later.pulse_on == pytest.approx(5e-3)
+    assert later.open_at == pytest.approx(50_028 * 100e-9)
+    # A pass of n pulses lasts 96 + n (PULSE_CYCLES + 92) cycles
+    assert later.sample_at == pytest.approx((50_000 + 92) * 100e-9)
+    assert lifetime.tun_rate(1.0) == pytest.approx(4e-4)
+    assert lifetime.tun_rate(1.5) * 5e3 == pytest.approx(3.0)
+
+
+def linear_decide(start, step_v, step_fc=2.0, cell="b", other_fc=0.0, added_fc=None):
+    """decide(cell) on an offset that each pulse moves by step_v towards and past zero."""
+    state = {"offset": start, "calls": []}
+
+    def decide(pulsed):
+        state["calls"].append(pulsed)
+        moved = {"a": 0.0, "b": 0.0}
+        if pulsed:
+            state["offset"] -= math.copysign(step_v, start)
+            moved[pulsed] = step_fc if added_fc is None else added_fc
+            moved["a" if pulsed == "b" else "b"] = other_fc
+        return lifetime.Decision(OPEN_GAIN * state["offset"], moved["a"], moved["b"])
+
+    return decide, state
+
+
+def test_pass_counts_pulses_until_the_sign_changes():
+    # 0.95 mV at 0.1 mV a pulse changes sign at the tenth pulse
+    decide, state = linear_decide(0.95e-3, 0.1e-3)
+    result = lifetime.run_pass(decide, "b", 2.0)
+    assert (result.pulses, result.outcome, result.charge_fc) == (10, "CAL_DONE", pytest.approx(20.0))
+    assert state["calls"] == [None] + ["b"] * 10
+
+    # A negative start is corrected by cell a
+    decide, _ = linear_decide(-0.35e-3, 0.1e-3)
+    assert lifetime.run_pass(decide, "a", 2.0).pulses == 4
+
+
+def test_pass_with_the_other_sign_ends_with_no_pulse():
+    decide, state = linear_decide(-0.35e-3, 0.1e-3)
+    result = lifetime.run_pass(decide, "b", 2.0)
+    assert (result.pulses, result.outcome, result.charge_fc) == (0, "CAL_DONE", 0.0)
+    assert state["calls"] == [None]
+
+
+def test_pass_fails_after_the_last_pulse():
+    decide, _ = linear_decide(1e-3, 1e-6)
+    result = lifetime.run_pass(decide, "b", 2.0)
+    assert (result.pulses, result.outcome) == (255, "CAL_FAIL")
+
+
+def test_pass_rejects_a_wrong_pulse():
+    decide, _ = linear_decide(1e-3, 0.1e-3, added_fc=1.0)
+    with pytest.raises(SimulationError):
+        lifetime.run_pass(decide, "b", 2.0)
+    decide, _ = linear_decide(1e-3, 0.1e-3, other_fc=0.5)
+    with pytest.raises(SimulationError):
+        lifetime.run_pass(decide, "b", 2.0)
+
+
+def test_read_decision_and_garbled_output():
+    text = "decision 0.25 0 0.00137931\n"
+    decision = lifetime.read_decision(text, CAPACITANCE)
+    assert decision.sampled == 0.25
+    assert decision.moved_a == 0.0 and decision.moved_b == pytest.approx(2.0, rel=1e-6)
+    for garbled in ("", "Error: no such vector\n", "decision 0.25 0\n", "decision 0.25 0 nan\n",
+                    "decision 0.25 0 $&moved_b\n", text + text):
+        with pytest.raises(SimulationError):
+            lifetime.read_decision(garbled, CAPACITANCE)
+
+
+def row(before, after=None, cell_a=0.80, cell_b=0.95, outcome="CAL_DONE"):
+    return lifetime.Row(1.0, 125.0, 1, outcome, cell_a, cell_b, before, after)
+
+
+def test_checks_flag_each_limit():
+    trimmed = (0.80, 0.95)
+    assert lifetime.check(row(3.9e-3, -3.9e-3), trimmed, "b", 0.88) == []
+    assert len(lifetime.check(row(4.1e-3, 1e-3), trimmed, "b", 0.88)) == 1
+    assert len(lifetime.check(row(1e-3, -4.1e-3), trimmed, "b", 0.88)) == 1
+    assert "outside" in lifetime.check(row(0, cell_a=0.6299), trimmed, "b", 0.88)[0]
+    assert "outside" in lifetime.check(row(0, cell_a=1.1301), trimmed, "b", 0.88)[0]
+    assert "above its trimmed" in lifetime.check(row(0, cell_b=0.9801), trimmed, "b", 0.88)[0]
+    assert lifetime.check(row(0, cell_b=0.9799), trimmed, "b", 0.88) == []
+    # The rise is the named cell's only
+    assert lifetime.check(row(0, cell_a=0.85), trimmed, "b", 0.88) == []
+    assert lifetime.check(row(0, outcome="CAL_FAIL"), trimmed, "b", 0.88) == ["CAL_FAIL"]
+
+
+def life(rows, interval=0.5):
+    part = lifetime.PARTS[0]
+    profile = lifetime.Profile("test", 125.0, interval, (125.0,) if interval else ())
+    result = lifetime.Life(part, profile, 1.0, "b", (0.80, 0.95), 0.88)
+    result.rows = rows
+    return result
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_picks_the_worst_in_either_order(order):
+    rows = [row(3.0e-3, -1.0e-3, cell_b=0.96), row(-3.5e-3, 2.0e-3, cell_a=0.70, cell_b=0.99)][::order]
+    figures = life(rows).summary()
+    assert figures["residual"] == pytest.approx(-3.5e-3)
+    assert figures["rise"] == pytest.approx(0.04)
+    assert figures["lowest"] == pytest.approx(0.70) and figures["highest"] == pytest.approx(0.99)
+    assert figures["pulses"] == 2
+
+
+def test_only_lives_with_passes_fail_the_record():
+    flagged = [row(5e-3)]
+    flagged[0].flags = ["residual +5.00 mV, over 4 mV"]
+    assert lifetime.record_failures([life(flagged, interval=None)]) == []
+    assert len(lifetime.record_failures([life(flagged)])) == 1
+
+
+class ModelStandIn:
+    """Stands in for ngspice on the model follower and on the pass deck.
+
+    offset = inject + gain x fade x (charge of a - charge of b) + drift x (T - 27), each cell
+    losing by the record's law at age and age_temp, cell a loss_ratio times as much, the fade
+    1 - FADE x the mean loss. A decision samples 200 x the offset and adds tun_rate x the
+    pulse's length to the pulsed cell.
+    """
+
+    def __init__(self):
+        self.decisions = []
+
+    def run(self, name, body, control):
+        values = {"age": 0.0, "age_temp": 125.0, "loss_ratio": 1.0, "raise_a": 0.0, "raise_b": 0.0}
+        values.update((key, float(value)) for key, value in re.findall(r"alterparam (\w+)=(\S+)", control))
+        lost = lifetime.loss_fc(values["age"], values["age_temp"]) if values["age"] else 0.0
+        lost_a, lost_b = lost * values["loss_ratio"], lost
+        charge_a = values["dq"] / 2 + values["raise_a"] - lost_a
+        charge_b = -values["dq"] / 2 + values["raise_b"] - lost_b
+        cell_a, cell_b = (1276 + charge_a) / 1450, (1276 + charge_b) / 1450
+
+        def offset(temperature):
+            fade = 1 - FADE * (lost_a + lost_b) / 2
+            return values["inject"] + GAIN * fade * (charge_a - charge_b) + DRIFT * (temperature - 27)
+
+        temperatures = [float(value) for value in re.findall(r"option temp = (\S+)", control)]
+        if "tran" in control:
+            # The pulse ends before the open phase, so the sample sees its charge
+            added = values["tun_rate"] * (values["t_off"] - values["t_on"]) * 1e6
+            charge_a += added * (values["pulse_a"] > 1.5)
+            charge_b += added * (values["pulse_b"] > 1.5)
+            moved_a, moved_b = (1276 + charge_a) / 1450 - cell_a, (1276 + charge_b) / 1450 - cell_b
+            self.decisions.append((temperatures[0], values["pulse_a"], values["pulse_b"]))
+            return f"decision {OPEN_GAIN * offset(temperatures[0]):.9e} {moved_a:.9e} {moved_b:.9e}\n"
+        lines = []
+        for temperature in temperatures:
+            lines.append(f"offset {temperature} {offset(temperature):.9e}")
+            if "cell_a" in control:
+                lines += [f"cell_a {temperature} {cell_a:.9e}", f"cell_b {temperature} {cell_b:.9e}"]
+        return "\n".join(lines)
+
+
+def expected_pulses(inject, ratio, years, temperature, raised):
+    """Pulses on cell b of a pass on the stand-in, from the trim that nulls it fresh at 27 C."""
+    lost = lifetime.loss_fc(years, 125.0)
+    fade = 1 - FADE * lost * (1 + ratio) / 2
+    difference = -inject / GAIN - lost * (ratio - 1) - raised
+    start = inject + GAIN * fade * difference + DRIFT * (temperature - 27)
+    if start < 0:
+        return 0
+    return math.floor(start / (GAIN * fade * 2.0)) + 1
+
+
+def test_a_life_on_the_stand_in():
+    spice = ModelStandIn()
+    engine = lifetime.Engine(spice, {"vdd": 3.3, "vcm": 1.0, "q0": 1276.0}, CAPACITANCE)
+    part = lifetime.Part("test", 15.0, 1.1)
+    profile = lifetime.Profile("test", 125.0, 0.5, (125.0, -40.0))
+    result = lifetime.live(engine, part, profile, 1.0, log=lambda line: None)
+
+    # A +15 mV trim raises cell b; the first pass at 125 C, the second at -40 C
+    assert result.cell == "b" and len(result.rows) == 21
+    first = result.rows[1]
+    assert first.pass_temp == 125.0 and first.pulses == expected_pulses(15e-3, 1.1, 0.5, 125.0, 0.0)
+    assert first.pulses > 5
+    second = result.rows[2]
+    assert second.pass_temp == -40.0
+    assert second.pulses == expected_pulses(15e-3, 1.1, 1.0, -40.0, 2.0 * first.pulses)
+    assert all(pulse_a == 0 for _, pulse_a, _ in spice.decisions)
+    assert result.rows[1].cell_b == pytest.approx((1276 + 187.5 - 180 * 0.05 ** 0.55 + 2.0 * first.pulses)
+                                                  / 1450, rel=1e-3)
