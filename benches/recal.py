@@ -32,7 +32,7 @@ STEP_S = 6e-6
 
 FIGURES = ("pulses", "decisions", "other_pulses", "charge_a_uv", "charge_b_uv", "offset_mv", "offset_signed_uv",
            "job_errors", "pass_us", "pulse_ns", "settle_error_mv", "gate_error_mv", "step_error_mv", "overlap_time",
-           "late_pulses", "wrong_decisions")
+           "late_pulses", "wrong_decisions", "idd_pass_ua")
 
 # Follower of the searches, with the pair's mismatch as a current into the first stage's output
 FOLLOWER = residual.FOLLOWER + """.param offset_current=0

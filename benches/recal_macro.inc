@@ -105,7 +105,7 @@ set num_threads=1
 let stop_at = @rsetting_stop[resistance]
 let step_at = @rsetting_step[resistance]
 let named_b = @rsetting_named[resistance] - 1
-save vdd vddd in_src inp out cal open pulse_a pulse_b cal_done cal_fail tun_a tun_b xmacro.open_hv xmacro.xamp.gate
+save vsupply#branch vdd vddd in_src inp out cal open pulse_a pulse_b cal_done cal_fail tun_a tun_b xmacro.open_hv xmacro.xamp.gate
 + xmacro.fg_a xmacro.fg_b xmacro.xamp.xstore_a.stored xmacro.xamp.xstore_b.stored
 tran 10n $&stop_at
 let half = 0.5 * v(vddd)[0]
@@ -213,6 +213,11 @@ let step_error_mv = 1000 * abs(step_error - offset_after)
 let job_errors = job_errors + (gate_error_mv gt 1) + (step_error_mv gt 1)
 
 let pass_us = (cal_fall - cal_rise) * 1e6
+
+* 3.3 V supply current while CAL is high, test mode off
+meas tran idd_pass avg i(vsupply) from=$&cal_rise to=$&cal_fall
+let idd_pass_ua = -1e6 * idd_pass
+print idd_pass_ua
 print charge_a_uv charge_b_uv pass_us pulse_ns settle_error_mv gate_error_mv step_error_mv overlap_time late_pulses wrong_decisions
 print pulses decisions other_pulses offset_signed_uv offset_mv job_errors
 .endc
