@@ -398,9 +398,17 @@ def life_table(life):
         rows.append([f"{row.years:.3f}", "-" if row.pass_temp is None else f"{row.pass_temp:g}",
                      "-" if row.pulses is None else row.pulses, row.outcome or "-", f"{row.cell_a:.4f}",
                      f"{row.cell_b:.4f}", f"{row.before * 1e3:+.3f}",
-                     "-" if row.after is None else f"{row.after * 1e3:+.3f}",
-                     "; ".join(row.flags).replace(",", "") or "-"])
+                     "-" if row.after is None else f"{row.after * 1e3:+.3f}", flag_codes(row.flags)])
     return simple_table(header, rows)
+
+
+FLAG_CODES = (("residual", "R"), ("outside", "W"), ("above its trimmed", "U"), ("CAL_FAIL", "F"))
+
+
+def flag_codes(flags):
+    """Short codes of a row's flags for the tables: R residual, W window, U named cell up, F CAL_FAIL."""
+    codes = "".join(code for word, code in FLAG_CODES if any(word in flag for flag in flags))
+    return codes or "-"
 
 
 def life_heading(life):
@@ -432,10 +440,16 @@ def report(lives, failures):
         "residual exceeds 4 mV, a cell leaves V0 +/- 0.25 V or the named cell has risen more than 30 mV "
         "above its trimmed voltage, or the pass ends in CAL_FAIL. Flags of a profile with passes fail the "
         "record; a profile with no pass, checked every six months, is the reference that shows what the "
-        "schedule prevents, and its flags do not.\n\n")
+        "schedule prevents, and its flags do not. In the tables the flags are R (a residual over 4 mV), "
+        "W (a cell outside its window), U (the named cell up more than 30 mV) and F (CAL_FAIL).\n\n")
     text += "Summary\n-------\n\n" + summary_table(lives) + "\n"
     if failures:
-        text += "The record fails:\n\n" + "".join(f"- {failure}\n" for failure in failures) + "\n"
+        text += "The record fails. The first flag of each life with passes, and how many rows it flags:\n\n"
+        for life in lives:
+            if life.scheduled and life.failures:
+                flagged = sum(bool(row.flags) for row in life.rows)
+                text += f"- {life_heading(life)}: {life.failures[0]} ({flagged} rows)\n"
+        text += "\n"
     else:
         text += "Every profile with passes meets the record's limits.\n\n"
     for life in lives:

@@ -136,6 +136,12 @@ def test_summary_picks_the_worst_in_either_order(order):
     assert figures["pulses"] == 2
 
 
+def test_flag_codes():
+    flags = lifetime.check(lifetime.Row(1.0, 125.0, 255, "CAL_FAIL", 0.60, 1.2, 5e-3, -5e-3), (0.80, 0.95), "b", 0.88)
+    assert lifetime.flag_codes(flags) == "RWUF"
+    assert lifetime.flag_codes([]) == "-"
+
+
 def test_only_lives_with_passes_fail_the_record():
     flagged = [row(5e-3)]
     flagged[0].flags = ["residual +5.00 mV, over 4 mV"]

@@ -42,7 +42,8 @@ def test_lifetime_record_flags_the_cell_that_leaves_its_window(one_life):
     assert failures and all("cell a at" in failure for failure in failures)
     assert failures[0].endswith("8.00 y: cell a at 0.6299 V, outside V0 +/- 0.25 V")
     assert len(failures) == 5
-    assert "The record fails:" in text and "+15 mV trim, test; 125 C, six-monthly; charge x1" in text
+    assert "+15 mV trim, test; 125 C, six-monthly; charge x1: 8.00 y: cell a at 0.6299 V" in text
+    assert "(5 rows)" in text
 
 
 def run_main(monkeypatch, tmp_path, fit):
