@@ -239,7 +239,7 @@ The figures come from the ``signoff run signoff/trimbuf.toml`` of one ``.ci/run`
      -
      - top
 
-The Verilog-A model (model/trimbuf.va) is fitted at each corner to block runs of the transistors, then trimmed and swept like them. Its residual offset from -40 to 125 C lies within 0.20 mV of the transistors' at tt, 0.25 mV at slow and 0.24 mV at fast, over both signs of a differential trim and a one-sided trim (model bench, against the 0.5 mV limit).
+The Verilog-A model (model/trimbuf.va) is fitted at each corner to block runs of the transistors, then trimmed and swept like them. It loses charge by fg_store's law and its TUN inputs add charge as fg_store's do. Its residual offset from -40 to 125 C lies within 0.2345 mV of the transistors' at tt, 0.3228 mV at slow and 0.2368 mV at fast (model bench, against the 0.5 mV limit), over both signs of a differential trim and a one-sided trim, fresh, and over the aged bench's four cases: 10 years at 125 C with the loss 10 % apart either way and a pass at 27 C, after which the model and the transistors differ by one or two pulses. The fresh cases alone give 0.1997, 0.2450 and 0.2368 mV.
 
 The loop rows take the worst of four trim states: both cells at V0, each cell at the top of its window, and a -15 mV trim aged by 10 years at 125 C and raised by 200 fC, the largest charge that a recalibration added in the aged bench (slow, pass at -40 C). In every loop run cal_switch is in the follower's loop and the recalibration comparator, switched off, hangs on OUT.
 
@@ -375,7 +375,7 @@ Readback error at 0.3, 0.9 and 1.5 V for both cells over 20 mismatch samples at 
 Charge retention
 ----------------
 
-A cell loses about 180 fC (125 mV) in 10 years at 125 C after the AFG dissertation (section 3.1, AFG correction and charge loss), which the transistor benches model in fg_store and the recalibration pass corrects (see the rows above). The records below still run on the Verilog-A model with the earlier law, in which each cell loses about 10 mV in 10 years at 125 C by its Arrhenius leakage. That loss is common to both cells, but it lowers the shunt currents and so moves the offset: after 10 years the worst residual from -40 to 125 C rises from 0.43 to 0.86 mV at tt (model, ``make record-retention``, doc/records). For injected offsets from -20 to +20 mV the worst residual stays within 0.56 mV at tt (model, ``make record-injection``).
+A cell loses about 180 fC (125 mV) in 10 years at 125 C after the AFG dissertation (section 3.1, AFG correction and charge loss): 180 fC x (age / 10 years)^0.55 at 125 C, with an Arrhenius factor of 12,765 K, which is about 13 fC in the first month at 125 C and 0.57 fC in 10 years at 27 C. The transistor benches take this law in fg_store and the Verilog-A model takes it too. The loss common to both cells does not cancel: it lowers the shunt currents, and the offset drifts back towards the untrimmed mismatch. With no recalibration, the offset at 125 C of a part trimmed for +15 mV moves from 0.43 mV to 1.53 mV after one year at 125 C, 3.18 mV after five and 4.53 mV after ten, and after ten years the worst residual from -40 to 125 C is 6.88 mV, at -40 C (model at tt, both cells losing alike, ``make record-retention``, doc/records). For injected offsets from -20 to +20 mV the fresh worst residual stays within 0.56 mV at tt (model, ``make record-injection``). The recalibration pass below corrects the drift.
 
 Test mode
 ---------
@@ -425,6 +425,8 @@ Each decision closes the follower, so that OUT settles at INP plus the present o
 
 If the first decision shows an offset that the named cell can't correct, the pass ends with CAL_DONE and no pulse. Otherwise each later decision follows a pulse on the named cell, and the pass ends with CAL_DONE at the first decision of the other sign, or with CAL_FAIL after 255 pulses. TEST_EN high aborts a pass with CAL_FAIL, and a reset clears it. CAL_DONE and CAL_FAIL clear only on the next accepted CAL_REQ edge or a reset.
 
+CAL_FAIL after a pass that TEST_EN did not abort means that 255 pulses did not change the sign. A pass whose driver works took at most 31 pulses in the lifetime record below (the first pass after six months at 125 C, at half the charge per pulse), so CAL_FAIL points at the driver or the pulse: no tunnelling voltage, a clock far from 10 MHz, or a PULSE_CYCLES that the driver can't use. Tunnelling only adds charge, so the host should not repeat the pass blindly. It should read both cells on RB_OUT in test mode (SEL_REQ), compare them with the production readings, and repair the driver if the named cell has not moved. 255 pulses of 1 fC, half the nominal charge, raise a cell by 0.18 V: a named cell that rose by that much shows a working driver and an offset beyond the pass's reach, and the part should be flagged. A CAL_FAIL from a TEST_EN abort needs only a new pass.
+
 PULSE_CYCLES is a parameter of the sequencer's RTL. The hardened sequencer has 50,000 cycles, 5 ms at 10 MHz, for a tunnelling driver that needs pulses as long as the AFG dissertation's silicon (sections 3.4 and 3.5). The transistor benches run the RTL with 4 cycles, so that a pass fits a transient. A pass of n pulses keeps CAL high for 96 + n (PULSE_CYCLES + 92) cycles:
 
 .. list-table::
@@ -443,7 +445,11 @@ PULSE_CYCLES is a parameter of the sequencer's RTL. The hardened sequencer has 5
      - 106 us
      - 2.46 ms
 
-The driver must tunnel while TUN_A or TUN_B is high and deliver about 2 fC a pulse (1.4 mV of FG, about 0.11 mV of offset at tt). The pass holds its 0.2 mV row with the charge per pulse from half to one and a half times nominal, and needs the clock at 10 MHz within 5 %. Run a pass on a schedule, no more than once a month and at least every six months, because each pass adds at least one pulse.
+TUN_A and TUN_B are outputs at VDD level (3.3 V) for the tunnelling driver outside the macro, one for each cell; the benches load each with 1 pF. Only the named cell's pin pulses. It rises one clock cycle after a later decision's closed phase begins, stays high for PULSE_CYCLES cycles and falls 27 cycles before OPEN rises, and neither pin is high while OPEN is high or at a sample. The driver must tunnel while its pin is high and deliver about 2 fC a pulse (1.4 mV of FG, about 0.07 mV of offset at tt). The pass holds its 0.2 mV row with the charge per pulse from half to one and a half times nominal (recal bench at 4 cycles, transistors), and the lifetime record below ends every pass on a change of sign at those charges with the hardened 50,000 cycles (model). A pulse's charge is its length times the tunnelling rate, so the pass needs the clock at 10 MHz within 5 % for the PULSE_CYCLES that the flow hardened.
+
+During a pass, with test mode off, the macro draws 56.8 uA from VDD on average from CAL's rise to its fall, the recalibration comparator included (recal bench at tt, 4-cycle pulses, transistors with trim_core extracted). The tunnelling driver's own current is outside the macro.
+
+Run a pass on a schedule, no more than once a month and at least every six months. Every pass whose first decision has the sign that the named cell corrects ends one pulse past the null, so passes that come more often than the drift needs only add such steps: at 27 C, where a cell loses 0.57 fC in 10 years, 120 monthly passes added a single pulse in 10 years (lifetime record). A first decision of the other sign ends a pass with no pulse, which stops the walk. The loss is fastest at first, since it grows as the age to the power 0.55: at 125 C a cell loses 35 fC in the first six months, and the residual just before the first six-monthly pass reaches 1.55 mV. Without passes a part trimmed for 15 mV is over the 4 mV row by 3 or 4 years at 125 C.
 
 A pass nulls the offset at the temperature it runs at. After 10 years at 125 C the residual from -40 to 125 C depends on the pass temperature:
 
@@ -470,6 +476,55 @@ A pass nulls the offset at the temperature it runs at. After 10 years at 125 C t
 The figures are in mV, the worst of both signs and of a loss 10 % apart either way (aged bench, transistors with trim_core extracted, CI run). The pass nulls the offset at its own temperature and leaves the span of the aged curve at the other end, which the cells' lower common level makes steeper than the fresh one. At slow with the pass at 125 C that term sets the margin: the common loss alone gives 2.85 to 2.95 mV of the 3.03 mV.
 
 Passes that alternate between hot and cold raise the named cell once and then settle. Eight passes alternating between 125 and -40 C on a freshly trimmed part raised the named cell by 14, 16 and 26 fC (9.7, 11.0 and 17.9 mV) at tt, slow and fast, all in the first pass with pulses, and left 0.78, 0.90 and 1.81 mV from -40 to 125 C (alternating bench, CI run). A pass free to raise either cell would have pumped both cells up, by 316 and 176 fC at fast after the same eight passes.
+
+Lifetime record
+~~~~~~~~~~~~~~~
+
+``make record-lifetime`` stores a trimmed part for 10 years on the Verilog-A model, fitted at tt, and runs each pass as the sequencer does, decision by decision, at the hardened 50,000-cycle pulse and 2 fC a pulse (doc/records). Each row gives the worst residual from -40 to 125 C, taken just before each pass and just after it, over the 10 years, and the pulses of all passes. In every part cell a loses 10 % more than cell b. Passes run at the record's temperature, or alternate between 125 and -40 C with the part stored at 125 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Profile
+     - +15 mV trim, cell b named
+     - -15 mV trim, cell a named
+     - +2 mV trim
+   * - 125 C, no pass
+     - 6.84 mV (over 4 mV from 4 years)
+     - 7.55 mV (over 4 mV from 3 years)
+     - 0.67 mV
+   * - 125 C, a pass every six months
+     - 2.29 mV, 56 pulses
+     - 2.15 mV, 67 pulses
+     - 0.50 mV, 4 pulses
+   * - 125 C, a pass every month
+     - 2.16 mV, 56 pulses
+     - 1.97 mV, 67 pulses
+     - 0.50 mV, 4 pulses
+   * - 125 C, six-monthly passes alternately at 125 and -40 C
+     - 1.91 mV, 78 pulses
+     - 1.79 mV, 88 pulses
+     - 0.62 mV, 15 pulses
+   * - 27 C, no pass
+     - 0.44 mV
+     - 0.44 mV
+     - 0.055 mV
+   * - 27 C, a pass every six months
+     - 0.43 mV, 1 pulse
+     - 0.42 mV, 1 pulse
+     - 0.055 mV, 0 pulses
+   * - 27 C, a pass every month
+     - 0.43 mV, 1 pulse
+     - 0.42 mV, 1 pulse
+     - 0.055 mV, 0 pulses
+
+At half and one and a half times the charge per pulse the passes take about twice and two thirds the pulses, and the worst residual moves by at most 0.07 mV. The named cell never rises more than 3.5 mV above its trimmed voltage. In the +2 mV part cell a, which is not named, loses 10 % more, so the loss mismatch moves the offset the way that the named cell can't correct; the residual stays within 0.67 mV.
+
+The record fails on one count. The cell that a 15 mV trim lowered sits 104 mV above the bottom of its window, and at 125 C it loses 124 to 137 mV in 10 years, which no pass can restore, since a pass raises only the named cell and tunnelling can't lower one. It leaves V0 - 0.25 V after 6.2 years when it loses 10 % more (0.5975 V after 10 years) and after 7.3 years otherwise (0.6101 V), on every schedule. Both cells stay within the window at 27 C, and at 125 C for trims up to about 11.7 mV. The figure stays on the project's list of open items.
+
+Residual against years at 125 C for the +15 mV part, with no pass and with passes every six months and every month (model, ``make record-lifetime``):
+
+.. image:: lifetime.png
 
 Layout
 ------
@@ -505,4 +560,4 @@ The PCells' terminals are on Metal2. Each terminal drops a Metal4 stub to a Meta
 Not covered
 -----------
 
-The other blocks (bias_gen, amp_output, readback_buf, window_cmp, level_up, cal_switch) are not drawn, so their figures come from schematics with estimated wire loads. The trim sensitivity reaches 67 mV/V with fast devices and slow passives at -40 C, above the 60 mV/V design target, and stays on the project's pending list. The Verilog-A model and its records still drain the cells by the signed-off leakage of 10 mV in 10 years, not by fg_store's t^0.55 law, so the charge-retention figures above come from that older law.
+The other blocks (bias_gen, amp_output, readback_buf, window_cmp, level_up, cal_switch) are not drawn, so their figures come from schematics with estimated wire loads. The trim sensitivity reaches 67 mV/V with fast devices and slow passives at -40 C, above the 60 mV/V design target, and stays on the project's pending list. In a part trimmed for more than about 11.7 mV, the cell that the trim lowered leaves its window after 6 to 7 years at 125 C (lifetime record); the level restore that would raise it back is not built.

@@ -354,3 +354,23 @@ Recalibration: a pulse shorter than the driver
 The sequencer pulsed for a fixed 4 cycles inside a 32-cycle closed phase. A tunnelling driver like the AFG dissertation's silicon needs pulses of about 5 ms (sections 3.4 and 3.5), so with it the next decision would come 9.6 us after the pulse started, while the cell still tunnels, and 255 decisions would end the pass in CAL_FAIL before the first pulse was over. PULSE_CYCLES is now a parameter of fg_check_seq, and a later decision's closed phase is one cycle, the pulse and 27 settling cycles whatever its length. The flow hardens 50,000 cycles and the co-simulation wrapper sets 4. The logic bench runs at both settings and counted a pulse of 4 and 50,000 cycles, 27 settling cycles after it and 64 open cycles every time. A planted closed phase that ends at its old 32 cycles passes at 4 cycles and fails 1,594 checks at 50,000.
 
 Two faults of the logic bench itself showed up on the way. After a pass that named cell b, SEL_REQ was still 10 when the bench returned to test mode, so cell b stayed selected and the next test pass failed. The bench now returns SEL_REQ to 00, as a tester would. At 50,000 cycles a wrong sequencer could run 255 pulses in every case, about 1.3 s of simulated time each, and the bench would reach signoff's time-out instead of failing. A pass that runs two decisions past its expected end is now aborted, and the output monitors count each fault once.
+
+Model: cells drained by another law than fg_store's
+---------------------------------------------------
+The Verilog-A model drained both cells by an Arrhenius leakage of about 10 mV in 10 years at 125 C, while fg_store, which the transistor benches use, loses 180 fC x (age / 10 years)^0.55, about 125 mV. The model's records therefore showed a part that hardly aged, and the model bench had no aged case to compare. The model now takes fg_store's law: an Arrhenius-weighted age (12,765 K, referred to 125 C) raised to 0.55, cell a losing loss_ratio times as much as cell b, and tunnelling inputs that add charge at tun_rate while they are above 1.5 V. The age is the instance parameter ``age`` at ``age_temp`` plus the integral of the Arrhenius factor over the simulated time (``aging`` seconds a second), so both an operating point and a ten-year transient see the same law. The power law's slope is infinite at age zero, so the model adds 1e-15 to the age ratio, which is 1e-6 fC of loss. The retention record checks the transient's loss against the law at every age in its table.
+
+The model bench now also runs the aged bench's four cases (10 years at 125 C, loss 10 % apart either way, a pass at 27 C on the named cell, both signs) on the model and on the transistors. The model takes one or two pulses fewer than the transistors: 68 against 69, 66/67, 58/59 and 76/77 at tt, and 60/62 to 49/51 at fast. After the pass the model's curve lies within 0.2345 mV of the transistors' at tt, 0.3228 mV at slow and 0.1525 mV at fast, so model.error_mv, now the worst of the fresh and the aged cases, reads 0.2345, 0.3228 and 0.2368 mV (fresh 0.1997, 0.2450 and 0.2368 mV; model bench by ``signoff sim`` at each corner, trim_core extracted).
+
+Lifetime record: a pass that never ended
+----------------------------------------
+The first lifetime record ran each decision of a pass as a transient from the charge that the pass started with. Every decision after a pulse then began again from the unpulsed cell, so the sign never changed: the first pass at 125 C ran 255 pulses into CAL_FAIL and raised cell b by 510 fC, the record read -29.9 mV of residual, and the named cell stood 328 mV above its trimmed voltage. The cells hold their charge between decisions, so each decision must start from all that the pulses before it added. The pass now carries each pulse's measured charge into the next decision, and the first pass at 125 C ends after 13 pulses.
+
+Lifetime record: pulses read 1.4 % short
+----------------------------------------
+At half the charge per pulse the record stopped with "a pulse on cell b added 0.9860 fC, not 1.0000". The decision deck echoed each cell's voltage before and after the pulse, and echo keeps six digits, 10 uV on a cell near 1 V, which is 1.5 % of a 1 fC pulse (0.69 mV). The deck now echoes each cell's change, so a pulse reads to a few parts in a million, and the record still fails any pulse more than 1 % off its nominal charge.
+
+Lifetime record: the lowered cell leaves its window at 125 C
+------------------------------------------------------------
+With a 15 mV trim the production trim lowers one cell by about 146 mV to 0.734 V, 104 mV above the bottom of its window (V0 - 0.25 V = 0.63 V). Ten years at 125 C take 124 mV from a cell, 137 mV from one that loses 10 % more. A pass raises only the named cell, the one that the trim raised (design review, row E5), and tunnelling cannot lower a cell, so nothing brings the lowered cell back. It leaves the window after 6.2 years when it is the cell that loses more (0.5975 V at 10 years, 32.5 mV below) and after 7.3 years when the named cell does (0.6101 V, 20 mV below), with passes every month or every six months at any charge per pulse (``make record-lifetime``, model at tt). Both cells stay within their window at 27 C, and no profile lets a residual pass 2.3 mV or the named cell rise more than 3.5 mV above its trimmed voltage. The lowered cell's shunt then runs further into weak inversion. That costs nothing that the pass needs, since the pass moves the offset with the named cell only, but it is outside the range in which the trim window was designed.
+
+From the record's figures, both cells stay within the window for 10 years at 125 C up to a trim of about 11.7 mV when the lowered cell loses 10 % more, and 12.9 mV when it does not. The offset sigma before trim is 1.77 mV (offset bench, CI run), so these are 6.6 and 7.3 sigma. The level restore that the architecture plans (not built) raises each cell back to its production reading before the differential pass, and would hold both cells near their trimmed voltages. The record marks the rows, fails, and the figure stays on the pending list.
