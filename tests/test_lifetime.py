@@ -136,6 +136,12 @@ def test_summary_picks_the_worst_in_either_order(order):
     assert figures["pulses"] == 2
 
 
+@pytest.mark.parametrize("before, after", [(1e-3, -3.6e-3), (-3.6e-3, 1e-3)])
+def test_row_worst_takes_either_side_of_the_pass(before, after):
+    assert row(before, after).worst == pytest.approx(-3.6e-3)
+    assert row(before).worst == pytest.approx(before)
+
+
 def test_flag_codes():
     flags = lifetime.check(lifetime.Row(1.0, 125.0, 255, "CAL_FAIL", 0.60, 1.2, 5e-3, -5e-3), (0.80, 0.95), "b", 0.88)
     assert lifetime.flag_codes(flags) == "RWUF"
