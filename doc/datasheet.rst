@@ -447,7 +447,7 @@ PULSE_CYCLES is a parameter of the sequencer's RTL. The hardened sequencer has 5
 
 TUN_A and TUN_B are outputs at VDD level (3.3 V) for the tunnelling driver outside the macro, one for each cell; the benches load each with 1 pF. Only the named cell's pin pulses. It rises one clock cycle after a later decision's closed phase begins, stays high for PULSE_CYCLES cycles and falls 27 cycles before OPEN rises, and neither pin is high while OPEN is high or at a sample. The driver must tunnel while its pin is high and deliver about 2 fC a pulse (1.4 mV of FG, about 0.07 mV of offset at tt). The pass holds its 0.2 mV row with the charge per pulse from half to one and a half times nominal (recal bench at 4 cycles, transistors), and the lifetime record below ends every pass on a change of sign at those charges with the hardened 50,000 cycles (model). A pulse's charge is its length times the tunnelling rate, so the pass needs the clock at 10 MHz within 5 % for the PULSE_CYCLES that the flow hardened.
 
-During a pass, with test mode off, the macro draws 56.8 uA from VDD on average from CAL's rise to its fall, the recalibration comparator included (recal bench at tt, 4-cycle pulses, transistors with trim_core extracted). The tunnelling driver's own current is outside the macro.
+During a pass, with test mode off, the macro draws on average from VDD, from CAL's rise to its fall and with the recalibration comparator, 56.8 uA at tt, 67.1 uA at slow (68.1 uA from a -15 mV mismatch), 52.5 uA at fast and 38.8 uA at cold (recal bench with 4-cycle pulses, CI run, transistors with trim_core extracted). The tunnelling driver's own current is outside the macro.
 
 Run a pass on a schedule, no more than once a month and at least every six months. Every pass whose first decision has the sign that the named cell corrects ends one pulse past the null, so passes that come more often than the drift needs only add such steps: at 27 C, where a cell loses 0.57 fC in 10 years, 120 monthly passes added a single pulse in 10 years (lifetime record). A first decision of the other sign ends a pass with no pulse, which stops the walk. The loss is fastest at first, since it grows as the age to the power 0.55: at 125 C a cell loses 35 fC in the first six months, and the residual just before the first six-monthly pass reaches 1.55 mV. Without passes a part trimmed for 15 mV is over the 4 mV row by 3 or 4 years at 125 C.
 
