@@ -72,8 +72,11 @@ record-retention: all
 record-injection: all
 	signoff sim signoff/trimbuf.toml record_injection --corner tt
 
+# The lifetime record at the model bench's corners; a corner that fails does not stop the others
 record-lifetime: all
-	signoff sim signoff/trimbuf.toml record_lifetime --corner tt
+	@status=0; for corner in tt slow fast; do \
+	  signoff sim signoff/trimbuf.toml record_lifetime --corner $$corner || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build spec

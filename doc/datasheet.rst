@@ -518,9 +518,35 @@ Lifetime record
      - 0.42 mV, 1 pulse
      - 0.055 mV, 0 pulses
 
-At half and one and a half times the charge per pulse the passes take about twice and two thirds the pulses, and the worst residual moves by at most 0.07 mV. The named cell never rises more than 3.5 mV above its trimmed voltage. In the +2 mV part cell a, which is not named, loses 10 % more, so the loss mismatch moves the offset the way that the named cell can't correct; the residual stays within 0.67 mV.
+At half and one and a half times the charge per pulse the passes take about twice and two thirds the pulses, and the worst residual moves by at most 0.07 mV. The named cell never rises more than 3.5 mV above its trimmed voltage at tt.
 
-The record fails on one count. The cell that a 15 mV trim lowered sits 104 mV above the bottom of its window, and at 125 C it loses 124 to 137 mV in 10 years, which no pass can restore, since a pass raises only the named cell and tunnelling can't lower one. It leaves V0 - 0.25 V after 6.2 years when it loses 10 % more (0.5975 V after 10 years) and after 7.3 years otherwise (0.6101 V), on every schedule. Both cells stay within the window at 27 C, and at 125 C for trims up to about 11.7 mV. The figure stays on the project's list of open items.
+The record also runs on the model fitted at slow and at fast. The worst residual over the 10 years, at nominal charge, with the worst of the three charges per pulse where it differs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Profile
+     - slow, +15 mV / -15 mV
+     - fast, +15 mV / -15 mV
+   * - 125 C, no pass
+     - 7.92 / 8.55 mV
+     - 5.63 / 6.47 mV
+   * - 125 C, a pass every six months
+     - 3.58 / 3.41 (3.46) mV
+     - 1.55 / 1.77 mV
+   * - 125 C, a pass every month
+     - 3.42 / 3.28 mV
+     - 1.29 / 1.29 mV
+   * - 125 C, six-monthly passes alternately at 125 and -40 C
+     - 3.07 (3.16) / 2.93 (3.02) mV
+     - 1.55 / 1.77 mV
+   * - 27 C, a pass every six months or every month
+     - 0.83 / 0.84 mV
+     - 0.99 / 0.98 mV
+
+At slow, the corner with the least margin, the worst residual is 3.58 mV against the 4 mV row, and the model lies within 0.32 mV of the transistors there after 10 years and a pass (model bench). The named cell rises at most 7.0 mV at slow (alternating passes) and 10.9 mV at fast (monthly passes at 125 C). The +2 mV part stays within 1.11 mV at slow and 0.40 mV at fast. In the +2 mV part cell a, which is not named, loses 10 % more, so the loss mismatch moves the offset the way that the named cell can't correct; the residual stays within 0.67 mV.
+
+The record fails on one count. The cell that a 15 mV trim lowered sits 104 mV above the bottom of its window, and at 125 C it loses 124 to 137 mV in 10 years, which no pass can restore, since a pass raises only the named cell and tunnelling can't lower one. It leaves V0 - 0.25 V after 6.2 years at tt when it loses 10 % more (0.5975 V after 10 years) and after 7.3 years otherwise (0.6101 V), on every schedule. At slow, where the same trim takes more charge, it leaves after 4.6 and 5.4 years (0.5817 V after 10 years), and at fast after 7.4 and 8.9 years. Both cells stay within the window at 27 C, and at 125 C for trims up to about 10.5 mV at slow, 11.7 mV at tt and 12.7 mV at fast. The figure stays on the project's list of open items.
 
 Residual against years at 125 C for the +15 mV part, with no pass and with passes every six months and every month (model, ``make record-lifetime``):
 
@@ -560,4 +586,4 @@ The PCells' terminals are on Metal2. Each terminal drops a Metal4 stub to a Meta
 Not covered
 -----------
 
-The other blocks (bias_gen, amp_output, readback_buf, window_cmp, level_up, cal_switch) are not drawn, so their figures come from schematics with estimated wire loads. The trim sensitivity reaches 67 mV/V with fast devices and slow passives at -40 C, above the 60 mV/V design target, and stays on the project's pending list. In a part trimmed for more than about 11.7 mV, the cell that the trim lowered leaves its window after 6 to 7 years at 125 C (lifetime record); the level restore that would raise it back is not built.
+The other blocks (bias_gen, amp_output, readback_buf, window_cmp, level_up, cal_switch) are not drawn, so their figures come from schematics with estimated wire loads. The trim sensitivity reaches 67 mV/V with fast devices and slow passives at -40 C, above the 60 mV/V design target, and stays on the project's pending list. In a part trimmed for more than about 10.5 mV, the cell that the trim lowered leaves its window after 4.6 to 9 years at 125 C (lifetime record, model); the level restore that would raise it back is not built.

@@ -66,9 +66,9 @@ The datasheet, doc/datasheet.rst, gives every row with its typical and worst fig
 | offset after a pass at 0.5 and 1.5 times the charge per pulse, tt (project row) | 0.2 mV max | 0.038, 0.094 | recal |
 | offset and failed checks after a pass from a -15 mV mismatch, tt and slow (project rows) | 0.2 mV max, 0 | 0.038 and 0.045, 0 | recal |
 
-Both configurations end in SIGNOFF PASS. signoff/trim_core.toml signs off the drawn core alone: DRC, LVS and the unity-gain bandwidth at slow on its extraction. The recalibration pass takes 9 to 11 pulses at the four corners (20 at half and 7 at one and a half times the charge per pulse), about 0.1 ms at 10 MHz with the benches' 4-cycle pulses and 50 ms for 10 pulses at the hardened 50,000 cycles. A pass at -40 or 125 C leaves more of the aged drift than one at 27 C, at most 3.03 mV at slow with the pass at 125 C. Without a pass, 10 years at 125 C leave 6.0 to 7.2 mV of offset at 27 C (aged bench). The project's own items that are not met or not built yet stand in `signoff/pending`, which CI prints: the trim sensitivity at the crossing of fast devices with slow passives, the cell that a 15 mV trim lowered, which leaves its window after 6 to 7 years at 125 C in the lifetime record, the blocks that are not drawn, and the buffer's own datasheet parameters.
+Both configurations end in SIGNOFF PASS. signoff/trim_core.toml signs off the drawn core alone: DRC, LVS and the unity-gain bandwidth at slow on its extraction. The recalibration pass takes 9 to 11 pulses at the four corners (20 at half and 7 at one and a half times the charge per pulse), about 0.1 ms at 10 MHz with the benches' 4-cycle pulses and 50 ms for 10 pulses at the hardened 50,000 cycles. A pass at -40 or 125 C leaves more of the aged drift than one at 27 C, at most 3.03 mV at slow with the pass at 125 C. Without a pass, 10 years at 125 C leave 6.0 to 7.2 mV of offset at 27 C (aged bench). The project's own items that are not met or not built yet stand in `signoff/pending`, which CI prints: the trim sensitivity at the crossing of fast devices with slow passives, the cell that a 15 mV trim lowered, which leaves its window after 4.6 to 8.9 years at 125 C in the lifetime record, the blocks that are not drawn, and the buffer's own datasheet parameters.
 
-The retention, injected-offset and lifetime records, too long for CI, run on the Verilog-A model with `make record-retention`, `make record-injection` and `make record-lifetime` and write doc/records. The lifetime record stores a trimmed part for 10 years at 125 C and at 27 C with no pass, a pass every six months and a pass every month, and with six-monthly passes alternating between 125 and -40 C, each pass run decision by decision at the hardened 50,000-cycle pulse. At 125 C the worst residual from -40 to 125 C stays within 2.29 mV with passes every six months and 2.16 mV with passes every month, against 6.84 mV with none (+15 mV trim, model at tt); at 27 C a pass adds one pulse in 10 years. The record fails, and says so, because the cell that a 15 mV trim lowered leaves V0 - 0.25 V after 6.2 years at 125 C, which a pass can't restore.
+The retention, injected-offset and lifetime records, too long for CI, run on the Verilog-A model with `make record-retention`, `make record-injection` and `make record-lifetime` and write doc/records. The lifetime record stores a trimmed part for 10 years at 125 C and at 27 C with no pass, a pass every six months and a pass every month, and with six-monthly passes alternating between 125 and -40 C, each pass run decision by decision at the hardened 50,000-cycle pulse. At 125 C the worst residual from -40 to 125 C stays within 2.29 mV with passes every six months and 2.16 mV with passes every month, against 6.84 mV with none (+15 mV trim, model at tt), and within 3.58 mV at slow; at 27 C a pass adds one pulse in 10 years. The record fails, and says so, because the cell that a 15 mV trim lowered leaves V0 - 0.25 V after 4.6 (slow) to 8.9 years (fast) at 125 C, which a pass can't restore.
 
 ## Layout of the repository
 
