@@ -1,5 +1,6 @@
 """Residual offset after 10 years at 125 C and a recalibration pass."""
 
+import math
 import os
 import sys
 from dataclasses import dataclass
@@ -21,6 +22,26 @@ RAISED_CELL = {+1: "b", -1: "a"}
 
 # First guess of the offset moved by one fC on one cell, for the secant's second point
 RAISE_GUESS_V_PER_FC = 40e-6
+
+# fg_store's loss law: 180 fC x ratio x (age x AF / 10 years)^0.55, AF the Arrhenius factor
+# of 12,765 K referred to 125 C
+LOSS_10Y_FC = 180.0
+LOSS_EXPONENT = 0.55
+LOSS_REFERENCE_K = 398.15
+ACTIVATION_K = 12765.0
+
+
+def loss_fc(years, temperature=125.0, ratio=1.0):
+    """Charge (fC) that a cell loses in years at temperature (C)."""
+    factor = math.exp(-ACTIVATION_K * (1.0 / (temperature + 273.15) - 1.0 / LOSS_REFERENCE_K))
+    return LOSS_10Y_FC * ratio * (years * factor / 10.0) ** LOSS_EXPONENT
+
+
+def age_for_loss(lost_fc):
+    """Years at 125 C after which a cell has lost lost_fc."""
+    if lost_fc < 0:
+        raise SimulationError(f"a charge gain of {-lost_fc:.1f} fC, not a loss, would be needed")
+    return 10.0 * (lost_fc / LOSS_10Y_FC) ** (1.0 / LOSS_EXPONENT)
 
 
 def settings():

@@ -7,13 +7,13 @@ sample. The comparator is taken as ideal: its 10 mV trip error maps to under 50 
 input after the open phase (design review, row C1).
 """
 
-import math
 from dataclasses import dataclass, field
 
 import aged
 import model
 import modelfit
 import residual
+from aged import ACTIVATION_K, LOSS_10Y_FC, LOSS_EXPONENT, MAX_PULSES, STEP_FC
 from trimsearch import SimulationError, worst_abs
 
 YEARS = 10.0
@@ -26,29 +26,15 @@ FIRST_CLOSED_CYCLES = 32
 PULSE_START_CYCLES = 1
 SETTLE_CYCLES = 27
 OPEN_CYCLES = 64
-MAX_PULSES = 255
 TUN_HIGH_V = 3.3
 
-# Tunnelling charge of one nominal pulse, fC
-STEP_FC = 2.0
+# A pulse may add its nominal charge (STEP_FC x the charge scale) within this fraction
 STEP_TOLERANCE = 0.01
-
-# Loss law of fg_store and the model
-LOSS_10Y_FC = 180.0
-LOSS_EXPONENT = 0.55
-LOSS_REFERENCE_K = 398.15
-ACTIVATION_K = 12765.0
 
 # Limits of the record
 RESIDUAL_LIMIT_V = 4e-3
 WINDOW_V = 0.25
 RISE_LIMIT_V = 30e-3
-
-
-def loss_fc(years, temperature, ratio=1.0):
-    """Charge (fC) that a cell loses in years at temperature (C), as fg_store's law."""
-    factor = math.exp(-ACTIVATION_K * (1.0 / (temperature + 273.15) - 1.0 / LOSS_REFERENCE_K))
-    return LOSS_10Y_FC * ratio * (years * factor / 10.0) ** LOSS_EXPONENT
 
 
 @dataclass(frozen=True)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import residual  # noqa: E402
-from aged import RAISED_CELL, STEP_FC, TUN_RATE_FC_PER_US, named_cell  # noqa: E402
+from aged import RAISED_CELL, STEP_FC, TUN_RATE_FC_PER_US, age_for_loss, named_cell  # noqa: E402
 from trimsearch import SimulationError, secant_search  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,8 +19,6 @@ LOSS_RATIO = 1.1
 PROBE_RAISE_FC = 20.0
 TARGET_PULSES = 9.5
 LEAST_PULSES_MORE = 4
-LOSS_10_YEARS_FC = 180.0
-LOSS_EXPONENT = 0.55
 
 CLOCK_START_S = 0.5e-6
 CLOCK_PERIOD_S = 100e-9
@@ -51,13 +49,6 @@ def settings():
         "temperature": float(os.environ["SIGNOFF_TEMP"]),
         "tun_rate": float(os.environ.get("SIGNOFF_TUN_RATE", str(TUN_RATE_FC_PER_US))),
     }
-
-
-def age_for_loss(lost_fc):
-    """Years at 125 C after which fg_store has lost lost_fc."""
-    if lost_fc < 0:
-        raise SimulationError(f"a charge gain of {-lost_fc:.1f} fC, not a loss, would be needed")
-    return 10.0 * (lost_fc / LOSS_10_YEARS_FC) ** (1.0 / LOSS_EXPONENT)
 
 
 def clock_plan(expected_pulses):

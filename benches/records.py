@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import aged  # noqa: E402
 import lifetime  # noqa: E402
 import model  # noqa: E402
 import modelfit  # noqa: E402
@@ -60,7 +61,7 @@ def retention(fitted):
         # The transient's loss must follow the law that the operating points take from the age
         for years, row in zip((0, *RETENTION_YEARS), rows):
             lost_fc = (rows[0][1] - row[1]) * capacitance * 1e15
-            expected = lifetime.loss_fc(years, RETENTION_TEMP) if years else 0.0
+            expected = aged.loss_fc(years, RETENTION_TEMP) if years else 0.0
             if row[0] != years or abs(lost_fc - expected) > 0.01 * max(expected, 1.0):
                 raise SimulationError(f"retention {tag}: {lost_fc:.2f} fC lost after {row[0]:g} years, "
                                       f"the law gives {expected:.2f}")
@@ -68,10 +69,10 @@ def retention(fitted):
               f"{RETENTION_YEARS[-1]} years at {RETENTION_TEMP:.0f} C", flush=True)
 
         # Sweep again at the age of the last row
-        aged = residual.sweep(spice, fitted.model_body(), dq, inject, f"aged_{tag}",
-                              age=RETENTION_YEARS[-1], age_temp=RETENTION_TEMP)
+        aged_points = residual.sweep(spice, fitted.model_body(), dq, inject, f"aged_{tag}",
+                                     age=RETENTION_YEARS[-1], age_temp=RETENTION_TEMP)
         aged_rows[tag] = rows
-        curves[tag] = (fresh, aged)
+        curves[tag] = (fresh, aged_points)
 
     ages = [[f"{rows_plus[0]:.0f}", f"{rows_plus[1]:.4f}", f"{rows_plus[2]:.4f}",
              f"{rows_plus[3] * 1e3:+.3f}", f"{rows_minus[3] * 1e3:+.3f}"]
@@ -86,7 +87,7 @@ def retention(fitted):
 
     text = ("Both cells are trimmed at 27 C for +15 mV and for -15 mV of injected offset. They then lose "
             f"charge at {RETENTION_TEMP:.0f} C for {RETENTION_YEARS[-1]} years by the model's law, "
-            f"{lifetime.LOSS_10Y_FC:.0f} fC x (age / 10 years)^{lifetime.LOSS_EXPONENT} at 125 C, the same on "
+            f"{aged.LOSS_10Y_FC:.0f} fC x (age / 10 years)^{aged.LOSS_EXPONENT} at 125 C, the same on "
             "both cells and with no recalibration, and the residual is swept from -40 to 125 C with the charge "
             "that remains. The transient's loss agrees with the law within 1 % at every age in the table.\n\n"
             f"Charge loss at {RETENTION_TEMP:.0f} C, with the cell voltages of the +15 mV trim:\n\n")

@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import aged  # noqa: E402
 import lifetime  # noqa: E402
 from trimsearch import SimulationError  # noqa: E402
 
@@ -19,11 +20,11 @@ CAPACITANCE = 1.45e-12
 
 
 def test_loss_law_known_answers():
-    assert lifetime.loss_fc(10, 125) == pytest.approx(180.0, rel=1e-9)
+    assert aged.loss_fc(10, 125) == pytest.approx(180.0, rel=1e-9)
     # 180 x (1/120)^0.55 in the first month, and the Arrhenius factor of 12,765 K at 27 C
-    assert lifetime.loss_fc(1 / 12, 125) == pytest.approx(12.94, rel=1e-3)
-    assert lifetime.loss_fc(10, 27) == pytest.approx(0.5687, rel=1e-3)
-    assert lifetime.loss_fc(10, 125, 1.1) == pytest.approx(198.0, rel=1e-9)
+    assert aged.loss_fc(1 / 12, 125) == pytest.approx(12.94, rel=1e-3)
+    assert aged.loss_fc(10, 27) == pytest.approx(0.5687, rel=1e-3)
+    assert aged.loss_fc(10, 125, 1.1) == pytest.approx(198.0, rel=1e-9)
 
 
 def test_decision_timing_at_the_hardened_pulse():
@@ -170,7 +171,7 @@ class ModelStandIn:
     def run(self, name, body, control):
         values = {"age": 0.0, "age_temp": 125.0, "loss_ratio": 1.0, "raise_a": 0.0, "raise_b": 0.0}
         values.update((key, float(value)) for key, value in re.findall(r"alterparam (\w+)=(\S+)", control))
-        lost = lifetime.loss_fc(values["age"], values["age_temp"]) if values["age"] else 0.0
+        lost = aged.loss_fc(values["age"], values["age_temp"]) if values["age"] else 0.0
         lost_a, lost_b = lost * values["loss_ratio"], lost
         charge_a = values["dq"] / 2 + values["raise_a"] - lost_a
         charge_b = -values["dq"] / 2 + values["raise_b"] - lost_b
@@ -199,7 +200,7 @@ class ModelStandIn:
 
 def expected_pulses(inject, ratio, years, temperature, raised):
     """Pulses on cell b of a pass on the stand-in, from the trim that nulls it fresh at 27 C."""
-    lost = lifetime.loss_fc(years, 125.0)
+    lost = aged.loss_fc(years, 125.0)
     fade = 1 - FADE * lost * (1 + ratio) / 2
     difference = -inject / GAIN - lost * (ratio - 1) - raised
     start = inject + GAIN * fade * difference + DRIFT * (temperature - 27)

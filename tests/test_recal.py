@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import aged  # noqa: E402
 import recal  # noqa: E402
 from trimsearch import SimulationError  # noqa: E402
 
@@ -27,7 +28,7 @@ class LinearFollower:
     def offset_mv(self, temperature=27.0, dq=0.0, offset_current=0.0, raise_a=0.0, raise_b=0.0, age=0.0,
                   loss_ratio=1.0):
         self.runs += 1
-        lost = recal.LOSS_10_YEARS_FC * (age / 10) ** recal.LOSS_EXPONENT
+        lost = aged.LOSS_10Y_FC * (age / 10) ** aged.LOSS_EXPONENT
         trim_sign = -1 if dq > 0 else 1
         return (PER_MICROAMP_MV * offset_current * 1e6 + TRIM_MV_PER_FC * dq + RAISE_A_MV_PER_FC * raise_a
                 + RAISE_B_MV_PER_FC * raise_b + trim_sign * LOSS_MV_PER_FC * lost
