@@ -7,6 +7,7 @@ sample. The comparator is taken as ideal: its 10 mV trip error maps to under 50 
 input after the open phase (design review, row C1).
 """
 
+import itertools
 from dataclasses import dataclass, field
 
 import aged
@@ -271,20 +272,24 @@ class Engine:
         self.v0 = conditions["q0"] * 1e-15 / capacitance
         self.follower = residual.circuit(conditions, model.MODEL_FOLLOWER)
         self.pass_body = residual.circuit(conditions, PASS_FOLLOWER)
-        self.count = iter(range(10**9))
+        self.count = itertools.count()
+        self.trims = {}
 
     def name(self, tag):
         return f"{tag}_{next(self.count)}"
 
     def trim(self, inject):
-        return residual.trim(self.spice, self.follower, inject)
+        """The production trim at 27 C, searched once for each injected offset."""
+        if inject not in self.trims:
+            self.trims[inject] = residual.trim(self.spice, self.follower, inject)
+        return self.trims[inject]
 
     def cells(self, dq, inject, state):
         _, cell_a, cell_b = residual.state_at(self.spice, self.follower, dq, inject, self.name("cells"),
                                               residual.TRIM_TEMP, **state)
         return cell_a, cell_b
 
-    def residual(self, dq, inject, state):
+    def worst_residual(self, dq, inject, state):
         points = residual.sweep(self.spice, self.follower, dq, inject, self.name("sweep"), **state)
         return worst_abs(value for _, value in points)
 
@@ -313,7 +318,7 @@ def live(engine, part, profile, scale, log=print):
              "raise_a": 0.0, "raise_b": 0.0}
     trimmed = engine.cells(dq, inject, state)
     life = Life(part, profile, scale, cell, trimmed, engine.v0)
-    fresh = engine.residual(dq, inject, state)
+    fresh = engine.worst_residual(dq, inject, state)
     life.rows.append(Row(0.0, cell_a=trimmed[0], cell_b=trimmed[1], before=fresh))
     log(f"{part.name}; {profile.name}; charge x{scale:g}: cell {cell} named, cells {trimmed[0]:.4f} and "
         f"{trimmed[1]:.4f} V, fresh residual {fresh * 1e3:+.3f} mV")
@@ -321,13 +326,13 @@ def live(engine, part, profile, scale, log=print):
     step = scale * STEP_FC
     for number, years in enumerate(profile.times(), 1):
         state["age"] = years
-        row = Row(years, before=engine.residual(dq, inject, state))
+        row = Row(years, before=engine.worst_residual(dq, inject, state))
         if profile.interval is not None:
             row.pass_temp = profile.pass_temp(number)
             result = run_pass(engine.decider(dq, inject, state, row.pass_temp, tun_rate(scale)), cell, step)
             state[f"raise_{cell}"] += result.charge_fc
             row.pulses, row.outcome = result.pulses, result.outcome
-            row.after = engine.residual(dq, inject, state)
+            row.after = engine.worst_residual(dq, inject, state)
         row.cell_a, row.cell_b = engine.cells(dq, inject, state)
         row.flags = check(row, trimmed, cell, engine.v0)
         life.rows.append(row)
