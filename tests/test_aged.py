@@ -262,8 +262,8 @@ def test_garbled_or_missing_output_fails():
             aged.run(AgedFollower(output=output), "", 15.0)
 
 
-def test_sweep_with_missing_temperatures_fails():
-    follower = AgedFollower()
+def short_sweeps(follower):
+    """The follower with every sweep cut to its first three lines."""
     honest = follower.run
 
     def run(name, body, control):
@@ -271,8 +271,12 @@ def test_sweep_with_missing_temperatures_fails():
         return "\n".join(text.splitlines()[:3]) if name.startswith("sweep_") else text
 
     follower.run = run
+    return follower
+
+
+def test_sweep_with_missing_temperatures_fails():
     with pytest.raises(SimulationError):
-        aged.run(follower, "", 15.0)
+        aged.run(short_sweeps(AgedFollower()), "", 15.0)
 
 
 def test_bench_exits_non_zero_without_its_settings():

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import aged  # noqa: E402
 import alternating  # noqa: E402
-from test_aged import DRIFT, AgedFollower  # noqa: E402
+from test_aged import DRIFT, AgedFollower, short_sweeps  # noqa: E402
 from trimsearch import SimulationError  # noqa: E402
 
 BENCH = Path(__file__).resolve().parent.parent / "benches/alternating.py"
@@ -131,16 +131,8 @@ def test_missing_or_garbled_cell_lines_fail():
 
 
 def test_sweep_with_missing_temperatures_fails():
-    follower = AgedFollower()
-    honest = follower.run
-
-    def run(name, body, control):
-        text = honest(name, body, control)
-        return "\n".join(text.splitlines()[:3]) if name.startswith("sweep_") else text
-
-    follower.run = run
     with pytest.raises(SimulationError):
-        alternating.run(follower, "", 15.0)
+        alternating.run(short_sweeps(AgedFollower()), "", 15.0)
 
 
 def test_bench_exits_non_zero_without_its_settings():

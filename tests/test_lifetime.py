@@ -10,11 +10,9 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import aged  # noqa: E402
 import lifetime  # noqa: E402
+from test_aged import DRIFT, FADE, GAIN  # noqa: E402
 from trimsearch import SimulationError  # noqa: E402
 
-GAIN = 40e-6
-FADE = 0.3 / 180
-DRIFT = 5e-6
 OPEN_GAIN = 200.0
 CAPACITANCE = 1.45e-12
 
