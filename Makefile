@@ -37,22 +37,24 @@ build/model/trimbuf.osdi: model/trimbuf.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
 
-# Draw trim_core with Magic and the kit's PCells
+# Draw each block with Magic and the kit's PCells: one script a block in layout/,
+# each sourcing the shared helpers of layout/draw.tcl
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-layout: build/layout/trim_core.gds
+DRAWN := $(basename $(notdir $(filter-out layout/draw.tcl,$(wildcard layout/*.tcl))))
+layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/trim_core.gds: layout/trim_core.tcl
-	@rm -rf $(@D) && mkdir -p $(@D)
-	cd $(@D) && LAYOUT_OUT=. magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > magic.log 2>&1 </dev/null
-	@if grep -q -i "error\|can.t\|invalid command\|couldn.t" $(@D)/magic.log; then tail -30 $(@D)/magic.log; rm -f $@; exit 1; fi
-	@test -s $@ || { tail -30 $(@D)/magic.log; exit 1; }
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	@rm -rf build/layout/$*.run && mkdir -p build/layout/$*.run && rm -f $@
+	cd build/layout/$*.run && LAYOUT_OUT=.. magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > magic.log 2>&1 </dev/null
+	@if grep -q -i "error\|can.t\|invalid command\|couldn.t" build/layout/$*.run/magic.log; then tail -30 build/layout/$*.run/magic.log; rm -f $@; exit 1; fi
+	@test -s $@ || { tail -30 build/layout/$*.run/magic.log; exit 1; }
 
 # Figures for the documentation (KLayout's Python module: $(PYTHON_EXE))
 PYTHON_EXE ?= python3
-plots: doc/trim_core_layout.png
+plots: $(DRAWN:%=doc/%_layout.png)
 	python3 doc/plots.py build/signoff/trimbuf/spec doc
 
-doc/trim_core_layout.png: build/layout/trim_core.gds layout/plot_layout.py
+doc/%_layout.png: build/layout/%.gds layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py $< $@
 
 test: all

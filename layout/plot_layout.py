@@ -1,4 +1,4 @@
-"""Render the drawn trim_core to a PNG for the documentation.
+"""Render a drawn block to a PNG for the documentation.
 
 Usage: python plot_layout.py GDS PNG   (needs KLayout's Python module)
 """
