@@ -34,10 +34,10 @@ C {sg13g2_pr/cap_cmim.sym} 300 -160 0 0 {name=Cc model=cap_cmim w=36.5e-6 l=36.5
 C {devices/lab_pin.sym} 300 -190 0 0 {name=l11 lab=zc}
 C {devices/lab_pin.sym} 300 -130 0 0 {name=l12 lab=out}
 
-T {estimated wire loads} 0 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 0 0 0 {name=Cw1 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 0 -30 0 0 {name=l13 lab=out}
-C {devices/lab_pin.sym} 0 30 0 0 {name=l14 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 100 0 0 0 {name=Cw2 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 100 -30 0 0 {name=l15 lab=zc}
-C {devices/lab_pin.sym} 100 30 0 0 {name=l16 lab=vss}
+T {dummy bars at both ends of the Rz array, both ends on vss} 500 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 -340 0 0 {name=Rdum1 w=1e-6 l=22e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 500 -370 0 0 {name=l13 lab=vss}
+C {devices/lab_pin.sym} 500 -310 0 0 {name=l14 lab=vss}
+C {sg13g2_pr/rppd.sym} 600 -340 0 0 {name=Rdum2 w=1e-6 l=22e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 600 -370 0 0 {name=l15 lab=vss}
+C {devices/lab_pin.sym} 600 -310 0 0 {name=l16 lab=vss}
