@@ -165,37 +165,23 @@ puts the zero in the left half plane} 2100 -1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2100 -840 0 0 {name=Rz w=1e-6 l=38e-6 model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 -870 0 0 {name=l93 lab=out1}
 C {devices/lab_pin.sym} 2100 -810 0 0 {name=l94 lab=zc}
-C {sg13g2_pr/cap_cmim.sym} 2100 -700 0 0 {name=Cc model=cap_cmim w=31.6e-6 l=31.6e-6 m=1 spiceprefix=X}
+T {Cc as four 15.8 um units in parallel, since the kit's capacitor cell stops at 30 um} 2100 -600 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 -700 0 0 {name=Cc_1 model=cap_cmim w=15.8e-6 l=15.8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 -730 0 0 {name=l95 lab=zc}
 C {devices/lab_pin.sym} 2100 -670 0 0 {name=l96 lab=rb_out}
-T {estimated wire loads} 0 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 -240 0 0 {name=Cw1 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 0 -270 0 0 {name=l97 lab=out1}
-C {devices/lab_pin.sym} 0 -210 0 0 {name=l98 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 100 -240 0 0 {name=Cw2 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 100 -270 0 0 {name=l99 lab=mir}
-C {devices/lab_pin.sym} 100 -210 0 0 {name=l100 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 -240 0 0 {name=Cw3 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 200 -270 0 0 {name=l101 lab=tail}
-C {devices/lab_pin.sym} 200 -210 0 0 {name=l102 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 -240 0 0 {name=Cw4 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 300 -270 0 0 {name=l103 lab=dr_a}
-C {devices/lab_pin.sym} 300 -210 0 0 {name=l104 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 -240 0 0 {name=Cw5 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 400 -270 0 0 {name=l105 lab=dr_b}
-C {devices/lab_pin.sym} 400 -210 0 0 {name=l106 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 500 -240 0 0 {name=Cw6 model=cparasitic C=30f spiceprefix=X}
-C {devices/lab_pin.sym} 500 -270 0 0 {name=l107 lab=rb_out}
-C {devices/lab_pin.sym} 500 -210 0 0 {name=l108 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 -240 0 0 {name=Cw7 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 600 -270 0 0 {name=l109 lab=zc}
-C {devices/lab_pin.sym} 600 -210 0 0 {name=l110 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 700 -240 0 0 {name=Cw8 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 700 -270 0 0 {name=l111 lab=pb}
-C {devices/lab_pin.sym} 700 -210 0 0 {name=l112 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 -240 0 0 {name=Cw9 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 800 -270 0 0 {name=l113 lab=fg_a}
-C {devices/lab_pin.sym} 800 -210 0 0 {name=l114 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 -240 0 0 {name=Cw10 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 900 -270 0 0 {name=l115 lab=fg_b}
-C {devices/lab_pin.sym} 900 -210 0 0 {name=l116 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2200 -700 0 0 {name=Cc_2 model=cap_cmim w=15.8e-6 l=15.8e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2200 -730 0 0 {name=l202 lab=zc}
+C {devices/lab_pin.sym} 2200 -670 0 0 {name=l203 lab=rb_out}
+C {sg13g2_pr/cap_cmim.sym} 2300 -700 0 0 {name=Cc_3 model=cap_cmim w=15.8e-6 l=15.8e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2300 -730 0 0 {name=l204 lab=zc}
+C {devices/lab_pin.sym} 2300 -670 0 0 {name=l205 lab=rb_out}
+C {sg13g2_pr/cap_cmim.sym} 2400 -700 0 0 {name=Cc_4 model=cap_cmim w=15.8e-6 l=15.8e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2400 -730 0 0 {name=l206 lab=zc}
+C {devices/lab_pin.sym} 2400 -670 0 0 {name=l207 lab=rb_out}
+T {dummy resistors beside Rz, both ends on vss} 2300 -920 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2300 -840 0 0 {name=Rdum_1 w=1e-6 l=38e-6 model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2300 -870 0 0 {name=l210 lab=vss}
+C {devices/lab_pin.sym} 2300 -810 0 0 {name=l211 lab=vss}
+C {sg13g2_pr/rppd.sym} 2400 -840 0 0 {name=Rdum_2 w=1e-6 l=38e-6 model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2400 -870 0 0 {name=l212 lab=vss}
+C {devices/lab_pin.sym} 2400 -810 0 0 {name=l213 lab=vss}
