@@ -31,7 +31,7 @@ proc passive {name type cx cy args} {
 }
 
 # A 0.5 um gate's pad is too small for a via2 patch beside the stripes, so its
-# Metal2 is drawn out 0.38 um away from the channel on both sides (which also
+# Metal2 is drawn 0.24 um further out on both sides (which also
 # gives the unused pad its minimum area), and the via sits on that extension.
 proc pads05 {name} {
     global D
