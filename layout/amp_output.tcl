@@ -9,46 +9,6 @@ box 0 0 0 0
 source [file join [file dirname [info script]] draw.tcl]
 # Metal3 horizontal and Metal4 vertical as in draw.tcl; Metal5 and TopMetal1 only at the Miller plates
 
-# Append EXTBlock (111/0) rectangles, given in um, to the top cell of a written GDS.
-# Magic's GDS output leaves EXTBlock off rppd, and the kit's deck and the extraction
-# both need it to recognise the resistor.
-proc gds_add_extblock {file top rects} {
-    set f [open $file rb]
-    set data [read $f]
-    close $f
-    set pos 0
-    set name ""
-    set insert -1
-    set dbu 0
-    while {$pos + 4 <= [string length $data]} {
-        binary scan $data @${pos}Sucu len type
-        if {$len < 4} break
-        if {$type == 0x03} {
-            # meters per database unit, a GDS real
-            binary scan $data @[expr {$pos + 12}]cu8 b
-            set m 0
-            foreach x [lrange $b 1 end] {set m [expr {$m * 256 + $x}]}
-            set dbu [expr {$m / pow(2, 56) * pow(16, ([lindex $b 0] & 0x7f) - 64) * 1e6}]
-        }
-        if {$type == 0x06} {set name [string trimright [string range $data [expr {$pos + 4}] [expr {$pos + $len - 1}]] "\0"]}
-        if {$type == 0x07 && $name eq $top} {set insert $pos}
-        incr pos $len
-    }
-    if {$insert < 0 || $dbu <= 0} {error "no structure $top or no units in $file"}
-    set records ""
-    foreach r $rects {
-        lassign [lmap v $r {expr {round($v / $dbu)}}] x1 y1 x2 y2
-        append records [binary format SuSu 4 0x0800]
-        append records [binary format SuSuSu 6 0x0D02 111]
-        append records [binary format SuSuSu 6 0x0E02 0]
-        append records [binary format SuSuI10 44 0x1003 [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1]]
-        append records [binary format SuSu 4 0x1100]
-    }
-    set f [open $file wb]
-    puts -nonewline $f [string range $data 0 [expr {$insert - 1}]]$records[string range $data $insert end]
-    close $f
-}
-
 # Place a kit PCell given by its parameters, centred at cx cy
 proc place {name type cx cy args} {
     box 0 0 0 0
@@ -164,5 +124,5 @@ gds write $out/amp_output.gds
 
 # EXTBlock over the resistor array, 0.18 um round its poly
 lassign $bbR x1 y1 x2 y2
-gds_add_extblock $out/amp_output.gds amp_output [list [list [expr {$x1 - 0.18}] [expr {$y1 - 0.18}] [expr {$x2 + 0.18}] [expr {$y2 + 0.18}]]]
+gds_add_boxes $out/amp_output.gds amp_output 111 [list [list [expr {$x1 - 0.18}] [expr {$y1 - 0.18}] [expr {$x2 + 0.18}] [expr {$y2 + 0.18}]]]
 quit -noprompt

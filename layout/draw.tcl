@@ -111,3 +111,47 @@ proc dummy2bus {name ybus} {
     for {set k 0} {$k <= $D($name,nf)} {incr k} {sd2bus $name $k $ybus}
     for {set j 0} {$j < $D($name,nf)} {incr j} {g2bus $name $j $ybus}
 }
+
+# Append rectangles (x1 y1 x2 y2 in um) on layer/0 to a cell of a written GDS.
+# Magic writes rppd without EXTBlock (111/0), which the kit's deck and the
+# extraction need to see the resistor, so each script adds it after gds write.
+proc gds_real {bytes} {
+    binary scan $bytes cu8 b
+    set v 0.0
+    for {set i 1} {$i < 8} {incr i} {set v [expr {$v * 256 + [lindex $b $i]}]}
+    set e [expr {([lindex $b 0] & 0x7f) - 64}]
+    set v [expr {$v / pow(2, 56) * pow(16, $e)}]
+    return [expr {[lindex $b 0] & 0x80 ? -$v : $v}]
+}
+proc gds_add_boxes {file cell layer boxes} {
+    set f [open $file rb]
+    set data [read $f]
+    close $f
+    set pos 0
+    set here ""
+    set at -1
+    while {$pos < [string length $data]} {
+        binary scan $data @${pos}Su len
+        binary scan $data @[expr {$pos+2}]Su kind
+        if {$kind == 0x0305} {
+            set um [expr {[gds_real [string range $data [expr {$pos+12}] [expr {$pos+19}]]] * 1e6}]
+        }
+        if {$kind == 0x0606} {
+            set here [string trimright [string range $data [expr {$pos+4}] [expr {$pos+$len-1}]] "\0"]
+        }
+        if {$kind == 0x0700 && $here eq $cell} {set at $pos}
+        incr pos $len
+    }
+    if {$at < 0} {error "no structure $cell in $file"}
+    set add ""
+    foreach b $boxes {
+        lassign [lmap v $b {expr {round($v / $um)}}] x1 y1 x2 y2
+        append add [binary format SS 4 0x0800] [binary format SSS 6 0x0D02 $layer] \
+            [binary format SSS 6 0x0E02 0] \
+            [binary format SSI10 44 0x1003 [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1]] \
+            [binary format SS 4 0x1100]
+    }
+    set f [open $file wb]
+    puts -nonewline $f [string range $data 0 [expr {$at-1}]]$add[string range $data $at end]
+    close $f
+}

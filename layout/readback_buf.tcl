@@ -57,49 +57,6 @@ proc g05bus {name ybus} {
     stub [gx $name 0] $y $ybus
 }
 
-# Magic writes rppd without EXTBlock (111/0), so the written GDS gets one
-# rectangle over each resistor, on the outline of its pSD (0.18 um beyond the poly).
-proc gds_real {bytes} {
-    binary scan $bytes cu8 b
-    set v 0.0
-    for {set i 1} {$i < 8} {incr i} {set v [expr {$v * 256 + [lindex $b $i]}]}
-    set e [expr {([lindex $b 0] & 0x7f) - 64}]
-    set v [expr {$v / pow(2, 56) * pow(16, $e)}]
-    return [expr {[lindex $b 0] & 0x80 ? -$v : $v}]
-}
-proc gds_add_boxes {file cell layer boxes} {
-    set f [open $file rb]
-    set data [read $f]
-    close $f
-    set pos 0
-    set here ""
-    set at -1
-    while {$pos < [string length $data]} {
-        binary scan $data @${pos}Su len
-        binary scan $data @[expr {$pos+2}]Su kind
-        if {$kind == 0x0305} {
-            set um [expr {[gds_real [string range $data [expr {$pos+12}] [expr {$pos+19}]]] * 1e6}]
-        }
-        if {$kind == 0x0606} {
-            set here [string trimright [string range $data [expr {$pos+4}] [expr {$pos+$len-1}]] "\0"]
-        }
-        if {$kind == 0x0700 && $here eq $cell} {set at $pos}
-        incr pos $len
-    }
-    if {$at < 0} {error "no structure $cell in $file"}
-    set add ""
-    foreach b $boxes {
-        lassign [lmap v $b {expr {round($v / $um)}}] x1 y1 x2 y2
-        append add [binary format SS 4 0x0800] [binary format SSS 6 0x0D02 $layer] \
-            [binary format SSS 6 0x0E02 0] \
-            [binary format SSI10 44 0x1003 [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1]] \
-            [binary format SS 4 0x1100]
-    }
-    set f [open $file wb]
-    puts -nonewline $f [string range $data 0 [expr {$at-1}]]$add[string range $data $at end]
-    close $f
-}
-
 # ---------------------------------------------------------------- rows
 set P 0.8
 set yA 0.0
@@ -397,6 +354,7 @@ pin rb_out m4 [expr {$kOut-0.15}] $yBot [expr {$kOut+0.15}] [expr {$yBot+0.5}]
 select top cell
 gds write $out/readback_buf.gds
 
+# Add EXTBlock over each resistor, on the outline of its pSD (0.18 um beyond the poly)
 set boxes {}
 foreach x [list $xRd1 $xRz $xRd2] {
     lappend boxes [list [expr {$x-0.68}] [expr {$yR-19.61}] [expr {$x+0.68}] [expr {$yR+19.61}]]
