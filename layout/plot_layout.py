@@ -38,7 +38,11 @@ def main(gds, png):
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, 560, 700)
+
+    # Fit the image to the cell's outline, at most 600 pixels a side
+    box = view.active_cellview().layout().top_cell().dbbox()
+    scale = 600 / max(box.width(), box.height())
+    view.save_image(png, round(box.width() * scale) + 20, round(box.height() * scale) + 20)
 
 
 if __name__ == "__main__":
