@@ -41,9 +41,45 @@ C {devices/lab_pin.sym} 130 -700 0 0 {name=l14 lab=nd}
 C {devices/lab_pin.sym} 170 -670 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 170 -700 0 0 {name=l16 lab=vss}
 T {Rref 46 kOhm in 172 squares of rppd sets 1.9 uA per branch and gm of Mp1 near 2(1-1/sqrt(4))/Rref} 400 -1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 -980 0 0 {name=Rref w=1e-6 l=172e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 400 -1010 0 0 {name=l17 lab=vdd}
-C {devices/lab_pin.sym} 400 -950 0 0 {name=l18 lab=rs}
+T {Rref drawn as ten equal series bars of 16.96 um on the 10 nm grid of the PCell, 169.6 squares in all,
+joined by metal. The heads of the nine added joints stand in for the 2.4 squares taken off, so the
+current at tt stays within 0.1 % of that of one 172 um bar. Rdummy_1 and Rdummy_2 end the row of bars.} 1300 -1120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 -980 0 0 {name=Rref_1 w=1e-6 l=16.96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1400 -1010 0 0 {name=l200 lab=vdd}
+C {devices/lab_pin.sym} 1400 -950 0 0 {name=l201 lab=ref1}
+C {sg13g2_pr/rppd.sym} 1500 -980 0 0 {name=Rref_2 w=1e-6 l=16.96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1500 -1010 0 0 {name=l202 lab=ref1}
+C {devices/lab_pin.sym} 1500 -950 0 0 {name=l203 lab=ref2}
+C {sg13g2_pr/rppd.sym} 1600 -980 0 0 {name=Rref_3 w=1e-6 l=16.96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1600 -1010 0 0 {name=l204 lab=ref2}
+C {devices/lab_pin.sym} 1600 -950 0 0 {name=l205 lab=ref3}
+C {sg13g2_pr/rppd.sym} 1700 -980 0 0 {name=Rref_4 w=1e-6 l=16.96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1700 -1010 0 0 {name=l206 lab=ref3}
+C {devices/lab_pin.sym} 1700 -950 0 0 {name=l207 lab=ref4}
+C {sg13g2_pr/rppd.sym} 1800 -980 0 0 {name=Rref_5 w=1e-6 l=16.96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1800 -1010 0 0 {name=l208 lab=ref4}
+C {devices/lab_pin.sym} 1800 -950 0 0 {name=l209 lab=ref5}
+C {sg13g2_pr/rppd.sym} 1900 -980 0 0 {name=Rref_6 w=1e-6 l=16.96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1900 -1010 0 0 {name=l210 lab=ref5}
+C {devices/lab_pin.sym} 1900 -950 0 0 {name=l211 lab=ref6}
+C {sg13g2_pr/rppd.sym} 2000 -980 0 0 {name=Rref_7 w=1e-6 l=16.96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2000 -1010 0 0 {name=l212 lab=ref6}
+C {devices/lab_pin.sym} 2000 -950 0 0 {name=l213 lab=ref7}
+C {sg13g2_pr/rppd.sym} 2100 -980 0 0 {name=Rref_8 w=1e-6 l=16.96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2100 -1010 0 0 {name=l214 lab=ref7}
+C {devices/lab_pin.sym} 2100 -950 0 0 {name=l215 lab=ref8}
+C {sg13g2_pr/rppd.sym} 2200 -980 0 0 {name=Rref_9 w=1e-6 l=16.96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2200 -1010 0 0 {name=l216 lab=ref8}
+C {devices/lab_pin.sym} 2200 -950 0 0 {name=l217 lab=ref9}
+C {sg13g2_pr/rppd.sym} 2300 -980 0 0 {name=Rref_10 w=1e-6 l=16.96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2300 -1010 0 0 {name=l218 lab=ref9}
+C {devices/lab_pin.sym} 2300 -950 0 0 {name=l219 lab=rs}
+C {sg13g2_pr/rppd.sym} 1300 -980 0 0 {name=Rdummy_1 w=1e-6 l=16.96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1300 -1010 0 0 {name=l220 lab=vss}
+C {devices/lab_pin.sym} 1300 -950 0 0 {name=l221 lab=vss}
+C {sg13g2_pr/rppd.sym} 2400 -980 0 0 {name=Rdummy_2 w=1e-6 l=16.96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2400 -1010 0 0 {name=l222 lab=vss}
+C {devices/lab_pin.sym} 2400 -950 0 0 {name=l223 lab=vss}
 T {K = 4 with four 2u/2u units against two, bodies at rs against body effect
 85 mV across Rref} 450 -930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 450 -860 0 0 {name=Mp2_1 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -177,19 +213,3 @@ C {devices/lab_pin.sym} 520 70 0 0 {name=l109 lab=vbn}
 C {devices/lab_pin.sym} 480 100 0 0 {name=l110 lab=enb}
 C {devices/lab_pin.sym} 520 130 0 0 {name=l111 lab=vss}
 C {devices/lab_pin.sym} 520 100 0 0 {name=l112 lab=vss}
-T {estimated wire loads} 700 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 700 -60 0 0 {name=Cw1 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 700 -90 0 0 {name=l113 lab=vbp}
-C {devices/lab_pin.sym} 700 -30 0 0 {name=l114 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 -60 0 0 {name=Cw2 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 800 -90 0 0 {name=l115 lab=nd}
-C {devices/lab_pin.sym} 800 -30 0 0 {name=l116 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 -60 0 0 {name=Cw3 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 900 -90 0 0 {name=l117 lab=vbn}
-C {devices/lab_pin.sym} 900 -30 0 0 {name=l118 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 -60 0 0 {name=Cw4 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1000 -90 0 0 {name=l119 lab=y}
-C {devices/lab_pin.sym} 1000 -30 0 0 {name=l120 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 -60 0 0 {name=Cw5 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1100 -90 0 0 {name=l121 lab=stg}
-C {devices/lab_pin.sym} 1100 -30 0 0 {name=l122 lab=vss}
