@@ -51,7 +51,7 @@ rnprobe vfast_pad nfr 1.8meg
 
 .control
 set num_threads=1
-save v(vfast_pad) v(vslow_pad) v(vbpf) v(vbnf) i(vprobef) i(vprobes) i(vnprobe) i(vsupf) i(vsups) @n.xfast.xmkick.nsg13_hv_nmos[ids] @n.xfast.xmsense.nsg13_hv_nmos[ids] @n.xslow.xmkick.nsg13_hv_nmos[ids] @n.xslow.xmsense.nsg13_hv_nmos[ids]
+save v(vfast_pad) v(vslow_pad) v(vbpf) v(vbnf) i(vprobef) i(vprobes) i(vnprobe) i(vsupf) i(vsups) v(xfast.y) v(xfast.stg) v(xslow.y) v(xslow.stg)
 echo "startup: 2 us and 200 us ramps, 300 us transient"
 tran 20n 300u 0 100n
 
@@ -63,10 +63,13 @@ meas tran idd_slow find i(vsups) at=299u
 meas tran ivbn find i(vnprobe) at=299u
 meas tran vbp_v find v(vbpf) at=299u
 meas tran vbn_v find v(vbnf) at=299u
-meas tran kick_fast find @n.xfast.xmkick.nsg13_hv_nmos[ids] at=299u
-meas tran sense_fast find @n.xfast.xmsense.nsg13_hv_nmos[ids] at=299u
-meas tran kick_slow find @n.xslow.xmkick.nsg13_hv_nmos[ids] at=299u
-meas tran sense_slow find @n.xslow.xmsense.nsg13_hv_nmos[ids] at=299u
+
+* Judge the start-up from its nodes, since an extraction renumbers the devices
+* that a current probe would name: y and stg both low once the kick is off
+meas tran y_fast find v(xfast.y) at=299u
+meas tran stg_fast find v(xfast.stg) at=299u
+meas tran y_slow find v(xslow.y) at=299u
+meas tran stg_slow find v(xslow.stg) at=299u
 
 * Find the last instant outside the 2 % band after each ramp
 let outf = abs(i(vprobef) - ifast) gt 0.02 * abs(ifast)
@@ -75,13 +78,13 @@ let lastf = vecmax(time * outf) - 2u
 let lasts = vecmax(time * outs) - 200u
 let worst = (lastf + lasts + abs(lastf - lasts)) / 2
 let settle_us = 1e6 * (worst + abs(worst)) / 2
-let startup_f = abs(kick_fast) + abs(sense_fast)
-let startup_s = abs(kick_slow) + abs(sense_slow)
-let startup_na = 1e9 * (startup_f + startup_s + abs(startup_f - startup_s)) / 2
+let startup_f = (y_fast + stg_fast + abs(y_fast - stg_fast)) / 2
+let startup_s = (y_slow + stg_slow + abs(y_slow - stg_slow)) / 2
+let startup_v = (startup_f + startup_s + abs(startup_f - startup_s)) / 2
 let ibias_ua = 1e6 * (abs(ifast) + abs(islow) - abs(abs(ifast) - abs(islow))) / 2
 let ivbn_ua = 1e6 * abs(ivbn)
 let idd_ua = 1e6 * (abs(idd_fast) + abs(idd_slow) + abs(abs(idd_fast) - abs(idd_slow))) / 2
 echo "startup: fast ramp settles $&lastf s after the ramp, slow ramp $&lasts s"
-print settle_us startup_na ibias_ua ivbn_ua idd_ua vbp_v vbn_v
+print settle_us startup_v ibias_ua ivbn_ua idd_ua vbp_v vbn_v
 .endc
 .end
