@@ -54,34 +54,6 @@ proc fatten {name {pads 1}} {
     }
 }
 
-# Magic leaves EXTBlock (111/0) off its rppd, and keeps the layers of a cell
-# read with 'gds readonly true': write that layer as a GDS cell of its own.
-proc gds_box {file cell layer x1 y1 x2 y2} {
-    set record {{type format args} {
-        set body [binary format $format {*}$args]
-        return [binary format SS [expr {4 + [string length $body]}] $type]$body
-    }}
-    if {[string length $cell] % 2} {append cell "\0"}
-    set stamp [lrepeat 12 0]
-    set points [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1]
-    set f [open $file wb]
-    puts -nonewline $f [apply $record 0x0002 S 600]
-    puts -nonewline $f [apply $record 0x0102 S12 $stamp]
-    puts -nonewline $f [apply $record 0x0206 a8 extblock]
-    # units of 1e-3 um and 1e-9 m as GDS reals
-    puts -nonewline $f [apply $record 0x0305 H32 3E4189374BC6A7EF3944B82FA09B5A51]
-    puts -nonewline $f [apply $record 0x0502 S12 $stamp]
-    puts -nonewline $f [apply $record 0x0606 a[string length $cell] $cell]
-    puts -nonewline $f [apply $record 0x0800 {}]
-    puts -nonewline $f [apply $record 0x0D02 S $layer]
-    puts -nonewline $f [apply $record 0x0E02 S 0]
-    puts -nonewline $f [apply $record 0x1003 I10 $points]
-    puts -nonewline $f [apply $record 0x1100 {}]
-    puts -nonewline $f [apply $record 0x0700 {}]
-    puts -nonewline $f [apply $record 0x0400 {}]
-    close $f
-}
-
 # ---------------------------------------------------------------- levels
 set P 0.8                  ;# bus pitch in a channel
 set R 1.87                 ;# ring centre line from a row's centre
@@ -409,18 +381,9 @@ pin vss m3 $xE [expr {$lVss-0.15}] [expr {$xE+0.5}] [expr {$lVss+0.15}]
 pin en m3 $xE [expr {$s(en)-0.15}] [expr {$xE+0.5}] [expr {$s(en)+0.15}]
 pin vbn m3 $xE [expr {$s(vbn)-0.15}] [expr {$xE+0.5}] [expr {$s(vbn)+0.15}]
 
-# ---------------------------------------------------------------- EXTBlock
-# One block over all twelve bars, 0.18 um outside their poly
-set nm 1000.0
-gds_box rref_extblock.gds rref_extblock 111 \
-    [expr {round(($xr0 - 0.18) * $nm)}] [expr {round(($ybot - 0.18) * $nm)}] \
-    [expr {round(($xr0 + $rw + 0.18) * $nm)}] [expr {round(($ytop + 0.18) * $nm)}]
-gds readonly true
-gds read rref_extblock.gds
-load bias_gen
-box 0 0 0 0
-getcell rref_extblock
-
 select top cell
 gds write $out/bias_gen.gds
+
+# Add one EXTBlock over all twelve bars, 0.18 um outside their poly
+gds_add_boxes $out/bias_gen.gds bias_gen 111 [list [list [expr {$xr0 - 0.18}] [expr {$ybot - 0.18}] [expr {$xr0 + $rw + 0.18}] [expr {$ytop + 0.18}]]]
 quit -noprompt
