@@ -37,6 +37,10 @@ xrb vdd 0 en en_n sel_a sel_a_n sel_b sel_b_n fg_a fg_b rb_out vbp readback_buf
 cpin rb_out 0 10p
 rpin rb_out 0 10meg
 
+* Start each operating point from the follower's own output. With the extracted
+* blocks, Newton from zero once ended on a false solution hundreds of volts off.
+.nodeset v(rb_out)={fg_level}
+
 .control
 set num_threads=1
 echo "rbloop: loop gain at fg_a = 0.3, 0.9 and 1.5 V"
