@@ -137,7 +137,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures come from the ``signoff run signoff/trimbuf.toml`` of one ``.ci/run`` on a clean clone. trim_core is simulated from its extracted layout (Magic, wiring capacitance) and the other blocks from their schematics. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 125 C, wcs passives), fast (ff, 3.6 V, -40 C, bcs passives) and cold (ss, 3.0 V, -40 C, wcs passives). Rows with samples draw mismatch with fixed seeds, and the worst sample is given.
+The figures come from the ``signoff run signoff/trimbuf.toml`` of one ``.ci/run`` on a clean clone. trim_core, amp_output, bias_gen and readback_buf are simulated from their extracted layouts (Magic, wiring capacitance) and the other blocks from their schematics. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 125 C, wcs passives), fast (ff, 3.6 V, -40 C, bcs passives) and cold (ss, 3.0 V, -40 C, wcs passives). Rows with samples draw mismatch with fixed seeds, and the worst sample is given.
 
 .. list-table::
    :header-rows: 1
@@ -150,32 +150,32 @@ The figures come from the ``signoff run signoff/trimbuf.toml`` of one ``.ci/run`
      - Bench
    * - Residual offset after trim, -40 to 125 C, ±15 mV injected
      - 4 max
-     - 0.63
-     - 1.16 (fast)
+     - 0.65
+     - 1.18 (fast)
      - mV
      - residual
    * - Residual offset, stretch goal
      - 2 max
-     - 0.63
-     - 1.16 (fast)
+     - 0.65
+     - 1.18 (fast)
      - mV
      - residual
    * - Offset sigma before trim, 50 samples
      - 5 max
-     - 1.77
+     - 1.60
      -
      - mV
      - offset
    * - Trim reach up, 20 samples a corner
      - 15 min
-     - 23.3
-     - 20.1 (cold)
+     - 21.0
+     - 18.0 (cold)
      - mV
      - trim
    * - Trim reach down, 20 samples a corner
      - 15 min
-     - 22.5
-     - 19.4 (cold)
+     - 23.0
+     - 19.7 (cold)
      - mV
      - trim
    * - DC gain into 2 pF, worst trim state
@@ -186,32 +186,32 @@ The figures come from the ``signoff run signoff/trimbuf.toml`` of one ``.ci/run`
      - loop
    * - Unity-gain bandwidth into 2 pF
      - 5 min at slow
-     - 6.59
-     - 5.35 (slow)
+     - 6.64
+     - 5.38 (slow)
      - MHz
      - loop
    * - Phase margin as a follower, worst trim state
      - 60 min
-     - 70.5
-     - 65.1 (fast)
+     - 70.3
+     - 64.8 (fast)
      - deg
      - loop
    * - Readback buffer phase margin into the test pin
      - 60 min
-     - 72.1
-     - 69.2 (fast)
+     - 71.7
+     - 68.8 (fast)
      - deg
      - rbloop
    * - Readback error, 0.3 to 1.5 V, 20 samples a corner
      - 15 max
-     - 8.0
-     - 8.4 (fast)
+     - 8.4
+     - 8.7 (fast)
      - mV
      - readback
    * - Comparator trip error, 0.3 to 1.5 V, 20 samples a corner
      - 10 max
-     - 3.6
-     - 3.7 (slow)
+     - 3.3
+     - 3.5 (slow)
      - mV
      - cmptrip
    * - Wrong window decisions, 20 samples a corner
@@ -228,8 +228,8 @@ The figures come from the ``signoff run signoff/trimbuf.toml`` of one ``.ci/run`
      - supply
    * - Bias start-up after a 2 us or 200 us ramp
      - 50 max
-     - 1.37
-     - 1.74 (cold)
+     - 1.41
+     - 1.89 (cold)
      - us
      - startup
    * - Failed checks of the whole-macro transient
@@ -239,11 +239,11 @@ The figures come from the ``signoff run signoff/trimbuf.toml`` of one ``.ci/run`
      -
      - top
 
-The Verilog-A model (model/trimbuf.va) is fitted at each corner to block runs of the transistors, then trimmed and swept like them. It loses charge by fg_store's law and its TUN inputs add charge as fg_store's do. Its residual offset from -40 to 125 C lies within 0.2345 mV of the transistors' at tt, 0.3228 mV at slow and 0.2368 mV at fast (model bench, against the 0.5 mV limit), over both signs of a differential trim and a one-sided trim, fresh, and over the aged bench's four cases: 10 years at 125 C with the loss 10 % apart either way and a pass at 27 C, after which the model and the transistors differ by one or two pulses. The fresh cases alone give 0.1997, 0.2450 and 0.2368 mV.
+The Verilog-A model (model/trimbuf.va) is fitted at each corner to block runs of the transistors, then trimmed and swept like them. It loses charge by fg_store's law and its TUN inputs add charge as fg_store's do. Its residual offset from -40 to 125 C lies within 0.234 mV of the transistors' at tt, 0.3218 mV at slow and 0.239 mV at fast (model bench, against the 0.5 mV limit), over both signs of a differential trim and a one-sided trim, fresh, and over the aged bench's four cases: 10 years at 125 C with the loss 10 % apart either way and a pass at 27 C, after which the model and the transistors differ by one or two pulses. The fresh cases alone give 0.1994, 0.2445 and 0.239 mV.
 
 The loop rows take the worst of four trim states: both cells at V0, each cell at the top of its window, and a -15 mV trim aged by 10 years at 125 C and raised by 200 fC, the largest charge that a recalibration added in the aged bench (slow, pass at -40 C). In every loop run cal_switch is in the follower's loop and the recalibration comparator, switched off, hangs on OUT.
 
-Charge loss and its recalibration are judged by the project's own rows in the same run (transistors, trim_core extracted):
+Charge loss and its recalibration are judged by the project's own rows in the same run (transistors, drawn blocks extracted):
 
 .. list-table::
    :header-rows: 1
@@ -256,20 +256,20 @@ Charge loss and its recalibration are judged by the project's own rows in the sa
      - Bench
    * - Residual offset from -40 to 125 C after 10 years at 125 C and a recalibration at 27 C, ±15 mV, loss 10 % apart either way
      - 4 max
-     - 1.10
-     - 1.56 (slow)
+     - 1.08
+     - 1.55 (slow)
      - mV
      - aged
    * - Same, recalibration at -40 C
      - 4 max
-     - 1.62
-     - 2.71 (slow)
+     - 1.59
+     - 2.68 (slow)
      - mV
      - aged
    * - Same, recalibration at 125 C
      - 4 max
-     - 1.81
-     - 3.03 (slow)
+     - 1.79
+     - 3.02 (slow)
      - mV
      - aged
    * - Pulses of a second pass right after the first, at -40, 27 and 125 C
@@ -280,13 +280,13 @@ Charge loss and its recalibration are judged by the project's own rows in the sa
      - aged
    * - Residual offset from -40 to 125 C after eight passes alternating between 125 and -40 C, fresh part, ±15 mV
      - 4 max
-     - 0.78
-     - 1.81 (fast)
+     - 0.89
+     - 1.83 (fast)
      - mV
      - alternating
    * - Rise of the named cell above its trimmed voltage after the same eight passes
      - 30 max
-     - 9.65
+     - 11.0
      - 17.9 (fast)
      - mV
      - alternating
@@ -298,20 +298,20 @@ Charge loss and its recalibration are judged by the project's own rows in the sa
      - aged
    * - Follower offset after a recalibration pass
      - 0.2 max
-     - 0.038
-     - 0.046 (slow)
+     - 0.042
+     - 0.049 (slow)
      - mV
      - recal
    * - Same, with 0.5 and 1.5 times the charge per pulse
      - 0.2 max
-     - 0.038, 0.094
+     - 0.042, 0.098
      -
      - mV
      - recal
    * - Same, from a -15 mV mismatch
      - 0.2 max
-     - 0.038
-     - 0.045 (slow)
+     - 0.041
+     - 0.048 (slow)
      - mV
      - recal
    * - Failed checks of the pass, either sign
@@ -321,7 +321,7 @@ Charge loss and its recalibration are judged by the project's own rows in the sa
      -
      - recal
 
-A pass took 9 to 11 pulses at the four corners, 20 at half and 7 at one and a half times the charge per pulse, and 0.08 to 0.2 ms at 10 MHz with the benches' 4-cycle pulses, and every pulse went to the named cell. The transistor rows above (trim_core extracted) run the pass and its aged states at 4-cycle pulses. The section on recalibration below gives its interface and timing for the chip team.
+A pass took 9 to 11 pulses at the four corners, 20 at half and 7 at one and a half times the charge per pulse, and 0.08 to 0.2 ms at 10 MHz with the benches' 4-cycle pulses, and every pulse went to the named cell. The transistor rows above (drawn blocks extracted) run the pass and its aged states at 4-cycle pulses. The section on recalibration below gives its interface and timing for the chip team.
 
 The offset sigma and the supply current are specified at tt alone, and the unity-gain bandwidth at slow alone. The comparator trip error and the window decisions are the project's own rows, which carry the review's 10 mV trip budget.
 
@@ -358,15 +358,15 @@ The sequencer's figures come from the same run: its self-checking Icarus bench a
 Typical curves
 --------------
 
-Residual offset after trim against temperature, both injection signs, at tt, slow and fast (residual bench, extracted trim_core), with the model's curves dotted (model bench):
+Residual offset after trim against temperature, both injection signs, at tt, slow and fast (residual bench, drawn blocks extracted), with the model's curves dotted (model bench):
 
 .. image:: residual_offset.png
 
-Loop gain and phase of the follower into 2 pF with both cells at V0 (loop bench, extracted trim_core):
+Loop gain and phase of the follower into 2 pF with both cells at V0 (loop bench, drawn blocks extracted):
 
 .. image:: loop_gain.png
 
-Readback error at 0.3, 0.9 and 1.5 V for both cells over 20 mismatch samples at each corner (readback bench, schematic). The points of each corner are drawn slightly apart along the axis:
+Readback error at 0.3, 0.9 and 1.5 V for both cells over 20 mismatch samples at each corner (readback bench, drawn blocks extracted). The points of each corner are drawn slightly apart along the axis:
 
 .. image:: readback_error.png
 
@@ -447,7 +447,7 @@ PULSE_CYCLES is a parameter of the sequencer's RTL. The hardened sequencer has 5
 
 TUN_A and TUN_B are outputs at VDD level (3.3 V) for the tunnelling driver outside the macro, one for each cell; the benches load each with 1 pF. Only the named cell's pin pulses. It rises one clock cycle after a later decision's closed phase begins, stays high for PULSE_CYCLES cycles and falls 27 cycles before OPEN rises, and neither pin is high while OPEN is high or at a sample. The driver must tunnel while its pin is high and deliver about 2 fC a pulse (1.4 mV of FG, about 0.07 mV of offset at tt). The pass holds its 0.2 mV row with the charge per pulse from half to one and a half times nominal (recal bench at 4 cycles, transistors), and the lifetime record below ends every pass on a change of sign at those charges with the hardened 50,000 cycles (model). A pulse's charge is its length times the tunnelling rate, so the pass needs the clock at 10 MHz within 5 % for the PULSE_CYCLES that the flow hardened.
 
-During a pass, with test mode off, the macro draws on average from VDD, from CAL's rise to its fall and with the recalibration comparator, 56.8 uA at tt, 67.1 uA at slow (68.1 uA from a -15 mV mismatch), 52.5 uA at fast and 38.8 uA at cold (recal bench with 4-cycle pulses, CI run, transistors with trim_core extracted). The tunnelling driver's own current is outside the macro.
+During a pass, with test mode off, the macro draws on average from VDD, from CAL's rise to its fall and with the recalibration comparator, 56.8 uA at tt, 67.1 uA at slow (68.4 uA from a -15 mV mismatch), 52.3 uA at fast and 38.8 uA at cold (recal bench with 4-cycle pulses, CI run, transistors with the drawn blocks extracted). The tunnelling driver's own current is outside the macro.
 
 Run a pass on a schedule, no more than once a month and at least every six months. Every pass whose first decision has the sign that the named cell corrects ends one pulse past the null, so passes that come more often than the drift needs only add such steps: at 27 C, where a cell loses 0.57 fC in 10 years, 120 monthly passes added a single pulse in 10 years (lifetime record). A first decision of the other sign ends a pass with no pulse, which stops the walk. The loss is fastest at first, since it grows as the age to the power 0.55: at 125 C a cell loses 35 fC in the first six months, and the residual just before the first six-monthly pass reaches 1.55 mV. Without passes a part trimmed for 15 mV is over the 4 mV row by 3 or 4 years at 125 C.
 
@@ -461,21 +461,21 @@ A pass nulls the offset at the temperature it runs at. After 10 years at 125 C t
      - slow
      - fast
    * - -40 C
-     - 1.62
-     - 2.71
+     - 1.59
+     - 2.68
      - 0.68
    * - 27 C
-     - 1.10
-     - 1.56
-     - 0.58
+     - 1.08
+     - 1.55
+     - 0.55
    * - 125 C
-     - 1.81
-     - 3.03
-     - 0.47
+     - 1.79
+     - 3.02
+     - 0.45
 
-The figures are in mV, the worst of both signs and of a loss 10 % apart either way (aged bench, transistors with trim_core extracted, CI run). The pass nulls the offset at its own temperature and leaves the span of the aged curve at the other end, which the cells' lower common level makes steeper than the fresh one. At slow with the pass at 125 C that term sets the margin: the common loss alone gives 2.85 to 2.95 mV of the 3.03 mV.
+The figures are in mV, the worst of both signs and of a loss 10 % apart either way (aged bench, transistors with the drawn blocks extracted, CI run). The pass nulls the offset at its own temperature and leaves the span of the aged curve at the other end, which the cells' lower common level makes steeper than the fresh one. At slow with the pass at 125 C that term sets the margin: the common loss alone gave 2.85 to 2.95 mV of the 3.0 mV.
 
-Passes that alternate between hot and cold raise the named cell once and then settle. Eight passes alternating between 125 and -40 C on a freshly trimmed part raised the named cell by 14, 16 and 26 fC (9.7, 11.0 and 17.9 mV) at tt, slow and fast, all in the first pass with pulses, and left 0.78, 0.90 and 1.81 mV from -40 to 125 C (alternating bench, CI run). A pass free to raise either cell would have pumped both cells up, by 316 and 176 fC at fast after the same eight passes.
+Passes that alternate between hot and cold raise the named cell once and then settle. Eight passes alternating between 125 and -40 C on a freshly trimmed part raised the named cell by 16, 16 and 26 fC (11.0, 11.0 and 17.9 mV) at tt, slow and fast, all in the first pass with pulses, and left 0.89, 0.89 and 1.83 mV from -40 to 125 C (alternating bench, CI run). A pass free to raise either cell would have pumped both cells up, by 316 and 176 fC at fast after the same eight passes.
 
 Lifetime record
 ~~~~~~~~~~~~~~~
@@ -555,7 +555,43 @@ Residual against years at 125 C for the +15 mV part, with no pass and with passe
 Layout
 ------
 
-trim_core (input pair, mirror load, tail and both trim cells) is drawn in 64 x 100 um by layout/trim_core.tcl with the kit's PCells (``make layout``). The cell is mirrored about the input pair's axis. From top to bottom it holds these rows:
+Four blocks are drawn, each by its own Magic script in layout/ with the kit's PCells (``make layout`` writes build/layout/NAME.gds). The scripts share the helpers of layout/draw.tcl. In every block the PCells' terminals are on Metal2, each terminal drops a Metal4 stub to a Metal3 bus in the channel beside its row, and the buses of one net meet on a Metal4 trunk. Metal3 runs only horizontally and Metal4 only vertically, so stubs and buses cross without a router. Magic writes rppd without its EXTBlock layer, so each script adds it to the GDS after writing. Each block passes the kit's DRC and matches its schematic in its own configuration (``signoff run signoff/NAME.toml``), which also judges one row on its extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Area (um2)
+     - Wiring (fF)
+     - Own row on the extraction (CI run)
+   * - trim_core
+     - 64 x 100
+     - 6418
+     - 142
+     - follower unity-gain bandwidth at slow, 5.37 MHz (min 5)
+   * - amp_output
+     - 66.2 x 37.7
+     - 2496
+     - 84
+     - follower phase margin at fast, 66.2 deg (min 60)
+   * - bias_gen
+     - 69.7 x 36.6
+     - 2551
+     - 160
+     - start-up at cold over both ramps, 1.89 us (max 50)
+   * - readback_buf
+     - 91.4 x 49.9
+     - 4558
+     - 194
+     - readback follower phase margin at fast, 68.8 deg (min 60)
+
+window_cmp, level_up and cal_switch are not drawn yet, so they are simulated from their schematics with estimated wire loads, and the blocks are not yet assembled into one macro layout.
+
+trim_core
+~~~~~~~~~
+
+trim_core holds the input pair, the mirror load, the tail and both trim cells. The cell is mirrored about the input pair's axis. From top to bottom it holds these rows:
 
 .. list-table::
    :header-rows: 1
@@ -579,11 +615,32 @@ trim_core (input pair, mirror load, tail and both trim cells) is drawn in 64 x 1
      - the two 30 x 30 um cap_cmim plates side by side, top plate on the FG, bottom plate on CG
      -
 
-The PCells' terminals are on Metal2. Each terminal drops a Metal4 stub to a Metal3 bus in the channel beside its row, and the buses of one net meet on a Metal4 trunk beside the rings. Metal3 runs only horizontally and Metal4 only vertically, so stubs and buses cross without a router. No diffusion touches an FG net. The drawn core passes the kit's DRC and matches its schematic (``signoff run signoff/trim_core.toml``).
+The trunks stand beside the rings. No diffusion touches an FG net.
 
 .. image:: trim_core_layout.png
+
+amp_output
+~~~~~~~~~~
+
+The common-source stage Mcs (four 6 um fingers) sits in a substrate ring on VSS, with its current-source load Mload (six 12 um fingers) above it in an n-well ring on VDD. Rz is the middle bar of a three-bar rppd array beside them, with a dummy bar on VSS at each end, and the 36.5 um Miller plate lies beside Rz. zc reaches the top plate on a TopMetal1 strap of about 5 um, and OUT is on the bottom plate. VDD, vbp, out1 and VSS leave on Metal3 at the left edge, which faces trim_core, and OUT at the right edge.
+
+.. image:: amp_output_layout.png
+
+bias_gen
+~~~~~~~~
+
+The PMOS mirror is one row, D B A B B A B D (A the diode Mp1, B the wide side Mp2 at rs, D dummy), mirrored about its centre. Mp2's bodies are on rs, as in the schematic, so the row has five n-wells, rs, VDD, rs, VDD and rs, each with its ring. The NMOS pair is D A B B A D with dummies on VSS. Rref is ten 16.96 um bars in series joined on Metal3, with a dummy bar at each end in a substrate ring, beside the mirrors. The start-up and enable logic sits in two rows below the pair, apart from the mirrors, with Cy beside it. Every port leaves on Metal3 at the right edge.
+
+.. image:: bias_gen_layout.png
+
+readback_buf
+~~~~~~~~~~~~
+
+The read devices and the feedback device are one row of 4u/2u units, d rd_a fb rd_b d, between the PMOS drain switches, in the n-well on VDD that also holds the bias PMOS, the tail and Mout. The mirror load is D d o D below them, above a row with the NMOS bias, the clamps, the NMOS drain switches and Mcs, all in one substrate ring. Rz lies between two dummy bars in a ring of its own beside the second stage, and Cc is a 2 x 2 array of 15.8 um plates beyond it. fg_a and fg_b reach only gates and leave straight up on Metal4 to the top edge, where the assembly will bring them in from trim_core's plates, and nothing crosses them but the VDD bus. RB_OUT leaves on Metal4 at the bottom edge and the other ports on Metal3 at the left edge.
+
+.. image:: readback_buf_layout.png
 
 Not covered
 -----------
 
-The other blocks (bias_gen, amp_output, readback_buf, window_cmp, level_up, cal_switch) are not drawn, so their figures come from schematics with estimated wire loads. The trim sensitivity reaches 67 mV/V with fast devices and slow passives at -40 C, above the 60 mV/V design target, and stays on the project's pending list. In a part trimmed for more than about 10.5 mV, the cell that the trim lowered leaves its window after 4.6 to 9 years at 125 C (lifetime record, model); the level restore that would raise it back is not built.
+window_cmp, level_up and cal_switch are not drawn, so they are simulated from their schematics with estimated wire loads, and the macro is not assembled. The trim sensitivity reaches 67 mV/V with fast devices and slow passives at -40 C, above the 60 mV/V design target, and stays on the project's pending list. In a part trimmed for more than about 10.5 mV, the cell that the trim lowered leaves its window after 4.6 to 9 years at 125 C (lifetime record, model); the level restore that would raise it back is not built.

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note is a design failure met while building the macro, with its cause and the fix. Figures name the run that gave them. Up to the drawn core, they come from schematics with estimated wire loads. From then on, the benches of the macro simulate trim_core's extraction.
+Each note is a design failure met while building the macro, with its cause and the fix. Figures name the run that gave them. Up to the drawn core, they come from schematics with estimated wire loads. From then on, the benches of the macro simulate trim_core's extraction, and from the drawn second stage, reference and readback buffer on, the extractions of all four drawn blocks.
 
 Schematic netlisting stopped with status 10
 -------------------------------------------
@@ -374,3 +374,119 @@ Lifetime record: the lowered cell leaves its window at 125 C
 With a 15 mV trim the production trim lowers one cell by about 146 mV to 0.734 V, 104 mV above the bottom of its window (V0 - 0.25 V = 0.63 V). Ten years at 125 C take 124 mV from a cell, 137 mV from one that loses 10 % more. A pass raises only the named cell, the one that the trim raised (design review, row E5), and tunnelling cannot lower a cell, so nothing brings the lowered cell back. It leaves the window after 6.2 years when it is the cell that loses more (0.5975 V at 10 years, 32.5 mV below) and after 7.3 years when the named cell does (0.6101 V, 20 mV below), with passes every month or every six months at any charge per pulse (``make record-lifetime``, model at tt). At slow the same trim takes more charge, the lowered cell starts at 0.718 V and leaves after 4.6 and 5.4 years (0.5817 V at 10 years); at fast it leaves after 7.4 and 8.9 years. Both cells stay within their window at 27 C, and no profile lets a residual pass 2.3 mV or the named cell rise more than 3.5 mV above its trimmed voltage. The lowered cell's shunt then runs further into weak inversion. That costs nothing that the pass needs, since the pass moves the offset with the named cell only, but it is outside the range in which the trim window was designed.
 
 From the record's figures, both cells stay within the window for 10 years at 125 C up to a trim of about 10.5 mV at slow, 11.7 mV at tt and 12.7 mV at fast when the lowered cell loses 10 % more, and 11.7 mV at slow and 12.9 mV at tt when it does not. The offset sigma before trim is 1.77 mV (offset bench, CI run), so the least of these is 5.9 sigma. The level restore that the architecture plans (not built) raises each cell back to its production reading before the differential pass, and would hold both cells near their trimmed voltages. The record marks the rows, fails, and the figure stays on the pending list.
+
+Drawn second stage, reference and readback buffer
+-------------------------------------------------
+amp_output, bias_gen and readback_buf are drawn by their own scripts in layout/ (``make layout``), which share the helpers of layout/draw.tcl with trim_core.tcl, and their schematics have lost their estimated wire loads. Each has its own configuration, which checks DRC and LVS and one row on the block's extraction, and a planted layout fault that LVS catches. In signoff/trimbuf.toml every bench now simulates all four drawn blocks from their extractions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Area (um2)
+     - Wiring (fF)
+     - Row of its own configuration
+   * - amp_output
+     - 66.2 x 37.7
+     - 2496
+     - 84
+     - follower phase margin at fast, 66.2 deg (min 60), the other blocks as schematics
+   * - bias_gen
+     - 69.7 x 36.6
+     - 2551
+     - 160
+     - start-up at cold over both ramps, 1.89 us (max 50)
+   * - readback_buf
+     - 91.4 x 49.9
+     - 4558
+     - 194
+     - readback follower phase margin at fast, 68.8 deg (min 60)
+
+Each figure below is the worst trim state (loop) or the worst FG level (rbloop) that the bench prints in the ``signoff run signoff/trimbuf.toml`` of a ``.ci/run`` on a clean clone. "Wire loads" is the run before the three blocks were drawn, with every block but trim_core from its schematic and the estimated loads, and "extracted" the run with all four drawn blocks extracted. The rbloop figures at slow come from ``signoff sim signoff/trimbuf.toml rbloop --corner slow`` on the same netlists, after the repair of its operating point (below).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (wire loads / extracted)
+     - tt
+     - slow
+     - fast
+     - cold
+   * - loop: DC gain (dB)
+     - 93.04 / 93.04
+     - 91.61 / 91.6
+     - 93.51 / 93.51
+     - 94.35 / 94.35
+   * - loop: unity-gain bandwidth (MHz)
+     - 6.628 / 6.64
+     - 5.352 / 5.38
+     - 8.301 / 8.291
+     - 5.308 / 5.322
+   * - loop: phase margin (deg)
+     - 70.51 / 70.31
+     - 73.85 / 73.76
+     - 65.12 / 64.8
+     - 70.55 / 70.4
+   * - rbloop: DC gain (dB)
+     - 79.32 / 79.22
+     - 77.33 / 77.26
+     - 81.05 / 80.94
+     - 77.84 / 77.76
+   * - rbloop: unity-gain bandwidth (MHz)
+     - 0.922 / 0.911
+     - 0.754 / 0.749
+     - 1.125 / 1.108
+     - 0.761 / 0.754
+   * - rbloop: phase margin (deg)
+     - 72.1 / 71.72
+     - 74.15 / 73.82
+     - 69.22 / 68.78
+     - 72.74 / 72.38
+   * - readback: worst error, 20 samples (mV)
+     - 8.04 / 8.42
+     - 7.89 / 8.31
+     - 8.35 / 8.72
+     - 7.26 / 7.84
+   * - startup: settling (us)
+     - 1.37 / 1.413
+     - 1.624 / 1.716
+     - 1.172 / 1.306
+     - 1.744 / 1.891
+   * - startup: bias current (uA)
+     - 0.99276 / 0.99227
+     - 1.1695 / 1.1741
+     - 0.91785 / 0.91328
+     - 0.67975 / 0.67979
+
+The extracted second stage puts 19 fF on OUT against the 20 fF estimate, 10 fF on out1 and 6 fF on zc, so the loop moves by at most 0.33 deg and 0.03 MHz. The reference's wiring adds 159.6 fF, which lengthens the start-up by 0.04 to 0.15 us, and the ten-bar Rref moves the bias current by -0.05 % at tt. The readback buffer carries 38.9 fF on RB_OUT, 34.5 fF on pb and 26.1 fF on out1. Its phase margin falls by 0.3 to 0.4 deg. fg_a and fg_b carry 2.3 fF each inside the block, against the 5 fF estimate.
+
+The C-only extraction leaves each rppd body as a net of its own (3 fF a bar in amp_output, 7.5 fF in readback_buf), which signoff ties off. The kit's rppd model already holds the body's area and perimeter capacitance to its bulk terminal, so nothing is lost on the resistor's ends.
+
+The other rows of the same two runs moved by little. The residual offset reads 0.6509, 0.771 and 1.1779 mV at tt, slow and fast (0.6284, 0.7848 and 1.1551 mV before), the aged residual with the pass at 125 C 3.0232 mV at slow (3.0338 mV), the recalibration offset 0.042 to 0.049 mV (0.038 to 0.046 mV), the model agreement 0.234, 0.3218 and 0.239 mV, and the supply current 83.29 uA (83.34 uA). The alternating bench's plus side at tt took one pulse more, so the named cell rose 11.03 mV instead of 9.65 mV and the residual reads 0.8923 mV (0.7779 mV).
+
+The rows with mismatch samples moved more than the wiring explains: the worst trim reach up at cold from 20.1 to 18.0 mV, the offset sigma from 1.77 to 1.60 mV, the worst readback error by 0.4 to 0.6 mV and the comparator trip error from 3.7 to 3.5 mV, while the means over the 20 samples move by at most 0.41 mV. As when cal_switch entered the netlists, the fixed-seed draws now fall on other devices, because the extracted netlists hold the devices in another order and with new names, so each sample is a new part. The circuits of the pair, the load and the comparators did not change.
+
+rppd drawn as no device
+-----------------------
+The first extraction of amp_output left zc unmatched, because the resistor "has no EXTBlock, so it is no device", while DRC passed. Magic writes rppd without the EXTBlock layer (111/0) that the kit's deck and the extraction need, and its technology file has no layer that writes it. Each block script now adds the rectangles to its GDS after ``gds write`` (``gds_add_boxes`` in layout/draw.tcl), 0.18 um outside the resistors' poly as the kit's PCell draws it.
+
+Miller plates larger than the PCell
+-----------------------------------
+Magic's cap_cmim PCell stops at 30 um a side, and amp_output's Cc is 36.5 um and readback_buf's 31.6 um. amp_output raises the PCell's limits for its one plate, since the kit's rules allow a single MIM of up to 5625 um2. readback_buf draws Cc as four 15.8 um plates in a 2 x 2 array, the same area, and its schematic carries the four units, so their extra perimeter is simulated.
+
+Short devices below the metal minimums
+--------------------------------------
+The PCells of the 0.5 um hv devices in the start-up logic and the readback switches put Metal2 pads under the 0.144 um2 minimum area (40 errors in bias_gen), and 0.3 um stripes under Metal1's. A shared 0.3 um via patch at a 0.5 um gate pad also came within 0.19 um of the stripes. Both blocks draw the pads' Metal2 further out and put the via on the extension, and bias_gen uses thinner stacks on such stripes. At 0.3 um the kit's NMOS places its gate contact 0.177 um from the stripes' Metal1 (rule 0.18), so that one device (Minv_n) has its poly contact moved 0.03 um out. Metal3 spacing near two gate tracks and a 1.46 um TopMetal1 notch under readback_buf's plates (rule 1.64 um) were fixed by moving the rows and the strap.
+
+Start-up bench lost its probes on the extraction
+------------------------------------------------
+The startup deck judged the start-up circuit by the currents of Mkick and Msense (``@n.xfast.xmkick...[ids]``). An extraction renumbers the devices, so those measures failed, and with them the line that prints settle_us. The deck now reads the start-up nodes y and stg instead, both near 0 V once the kick is off (``startup_v``, 1.9 nV to 0.11 mV on the extraction), and its other figures are unchanged. No other deck of the macro probes a device inside a drawn block.
+
+Rref on the PCell's grid
+------------------------
+A straight 172 um bar makes bias_gen twice as tall as its mirrors, so Rref is now ten bars in series joined on Metal3, with a dummy bar at each end. The nine extra joints add their heads, so the bars were shortened to 169.6 squares in all. The PCell snaps a length to 10 nm, and the first bar length of 16.955 um was drawn as 16.96 um, so the schematic now gives 16.96 um too. The bias current at tt moved from 0.99276 to 0.99227 uA.
+
+Readback loop ended on a false operating point
+----------------------------------------------
+With all four blocks extracted, the rbloop deck at slow found no unity-gain crossing at fg_a = 0.9 V, and printed a DC gain of -48 dB. Its operating point had converged, after gmin stepping, to a state with out1 at 244 V and zc at 2e14 V, which ngspice reported as a solution. The extractions hold each resistor body as a net of its own tied off through 1e15 Ohm, and without those nets the same operating point converged to RB_OUT at 0.8998 V. The deck now gives ngspice a nodeset of RB_OUT at the FG level, the follower's own output, and every level at every corner converges to the expected point (pm_deg 71.72, 73.82, 68.78 and 72.38 deg at tt, slow, fast and cold). The readback_buf configuration's deck shares the fix.

@@ -22,32 +22,39 @@ The cells lose charge over the years, so the sequencer can also recalibrate the 
                                                                  +------------------+
 ```
 
-## Drawn core
+## Drawn blocks
 
-trim_core (input pair, mirror load, tail and both trim cells) is drawn by `layout/trim_core.tcl` with the kit's PCells, and `make layout` writes build/layout/trim_core.gds. Its own configuration, signoff/trim_core.toml, checks DRC and LVS and the follower's unity-gain bandwidth at slow on the extraction. In signoff/trimbuf.toml every bench simulates the extracted core.
+trim_core, amp_output, bias_gen and readback_buf are drawn, each by its own Magic script in layout/ with the kit's PCells, and `make layout` writes build/layout/NAME.gds. Each has its own configuration, signoff/NAME.toml, which checks DRC and LVS and one row on the block's extraction. In signoff/trimbuf.toml every bench simulates the four drawn blocks from their extractions. window_cmp, level_up and cal_switch are not drawn yet, and the macro is not assembled.
+
+| Block | Size (um) | Area (um2) | Own row on the extraction (CI run) |
+|---|---|---|---|
+| trim_core | 64 x 100 | 6418 | follower unity-gain bandwidth at slow, 5.37 MHz (min 5) |
+| amp_output | 66.2 x 37.7 | 2496 | follower phase margin at fast, 66.2 deg (min 60) |
+| bias_gen | 69.7 x 36.6 | 2551 | start-up at cold, both ramps, 1.89 us (max 50) |
+| readback_buf | 91.4 x 49.9 | 4558 | readback follower phase margin at fast, 68.8 deg (min 60) |
 
 ![trim_core as drawn](doc/trim_core_layout.png)
 
 ## Results
 
-The datasheet, doc/datasheet.rst, gives every row with its typical and worst figures and the main curves. The figures below come from the `signoff run signoff/trimbuf.toml` of one `.ci/run` on a clean clone, with trim_core simulated from its extracted layout and the other blocks from their schematics. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 125 C), fast (ff, 3.6 V, -40 C) and cold (ss, 3.0 V, -40 C).
+The datasheet, doc/datasheet.rst, gives every row with its typical and worst figures and the main curves. The figures below come from the `signoff run signoff/trimbuf.toml` of one `.ci/run` on a clean clone, with trim_core, amp_output, bias_gen and readback_buf simulated from their extracted layouts and the other blocks from their schematics. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 125 C), fast (ff, 3.6 V, -40 C) and cold (ss, 3.0 V, -40 C).
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
-| residual offset after trim, -40 to 125 C, both signs | 4 mV max | 0.63 (tt), 0.78 (slow), 1.16 (fast) | residual |
-| residual offset, stretch | 2 mV max | 1.16 worst (fast) | residual |
-| offset sigma before trim, 50 samples | 5 mV max | 1.77 | offset |
-| trim reach up, 20 samples, every corner | 15 mV min | 20.1 worst (cold), 23.3 (tt) | trim |
-| trim reach down, 20 samples, every corner | 15 mV min | 19.4 worst (cold), 22.5 (tt) | trim |
+| residual offset after trim, -40 to 125 C, both signs | 4 mV max | 0.65 (tt), 0.77 (slow), 1.18 (fast) | residual |
+| residual offset, stretch | 2 mV max | 1.18 worst (fast) | residual |
+| offset sigma before trim, 50 samples | 5 mV max | 1.60 | offset |
+| trim reach up, 20 samples, every corner | 15 mV min | 18.0 worst (cold), 21.0 (tt) | trim |
+| trim reach down, 20 samples, every corner | 15 mV min | 19.7 worst (cold), 23.0 (tt) | trim |
 | DC gain into 2 pF, worst trim state, aged state included | 70 dB min | 91.6 worst (slow), 93.0 (tt) | loop |
-| unity-gain bandwidth into 2 pF, slow | 5 MHz min | 5.35 (aged state) | loop |
-| phase margin, worst trim state | 60 deg min | 65.1 worst (fast), 70.5 (tt) | loop |
-| readback phase margin into 10 pF and 10 MOhm | 60 deg min | 69.2 worst (fast), 72.1 (tt) | rbloop |
-| readback error, 0.3 to 1.5 V, 20 samples, every corner | 15 mV max | 8.4 worst (fast), 8.0 (tt) | readback |
-| comparator trip error, 20 samples, every corner (project row) | 10 mV max | 3.7 worst (slow) | cmptrip |
+| unity-gain bandwidth into 2 pF, slow | 5 MHz min | 5.38 (aged state) | loop |
+| phase margin, worst trim state | 60 deg min | 64.8 worst (fast), 70.3 (tt) | loop |
+| readback phase margin into 10 pF and 10 MOhm | 60 deg min | 68.8 worst (fast), 71.7 (tt) | rbloop |
+| readback error, 0.3 to 1.5 V, 20 samples, every corner | 15 mV max | 8.7 worst (fast), 8.4 (tt) | readback |
+| comparator trip error, 20 samples, every corner (project row) | 10 mV max | 3.5 worst (slow) | cmptrip |
 | wrong window decisions, 20 samples, every corner (project row) | 0 | 0 | readback |
 | supply current, test mode on, trim at a window end | 110 uA max | 83.3 (tt) | supply |
-| start-up, 2 us and 200 us ramps | 50 us max | 1.74 worst (cold) | startup |
+| start-up, 2 us and 200 us ramps | 50 us max | 1.89 worst (cold) | startup |
 | whole-macro transient at typical | 0 failed checks | 0 | top |
 | whole-macro transient at every corner | 0 failed checks | 0 at tt, slow, fast and cold | top |
 | model less transistors on residual offset, both signs, fresh and after 10 years at 125 C and a pass | 0.5 mV max | 0.23 (tt), 0.32 (slow), 0.24 (fast) | model |
@@ -55,18 +62,18 @@ The datasheet, doc/datasheet.rst, gives every row with its typical and worst fig
 | unknown outputs after reset, RTL | 0 | 0 | logic |
 | slack at slow and fast, 5% derate | 0 ns min | 0.26 (slow), 0.11 (fast) | flow |
 | violations after detailed routing | 0 | 0 | flow |
-| residual after 10 years at 125 C and a recalibration at 27 C, both signs, loss 10 % apart (project row) | 4 mV max | 1.10 (tt), 1.56 (slow), 0.58 (fast) | aged |
-| same, recalibration at -40 C (project row) | 4 mV max | 1.62 (tt), 2.71 (slow), 0.68 (fast) | aged |
-| same, recalibration at 125 C (project row) | 4 mV max | 1.81 (tt), 3.03 (slow), 0.47 (fast) | aged |
+| residual after 10 years at 125 C and a recalibration at 27 C, both signs, loss 10 % apart (project row) | 4 mV max | 1.08 (tt), 1.55 (slow), 0.55 (fast) | aged |
+| same, recalibration at -40 C (project row) | 4 mV max | 1.59 (tt), 2.68 (slow), 0.68 (fast) | aged |
+| same, recalibration at 125 C (project row) | 4 mV max | 1.79 (tt), 3.02 (slow), 0.45 (fast) | aged |
 | pulses of a second pass right after the first, pass at -40, 27 and 125 C (project row) | 0 | 0 | aged |
-| residual after eight passes alternating between 125 and -40 C, fresh part, both signs (project row) | 4 mV max | 0.78 (tt), 0.90 (slow), 1.81 (fast) | alternating |
-| rise of the named cell above its trimmed voltage after those passes (project row) | 30 mV max | 9.65 (tt), 11.0 (slow), 17.9 (fast) | alternating |
-| follower offset after a recalibration pass, every corner (project row) | 0.2 mV max | 0.038 (tt), 0.046 (slow), 0.008 (fast), 0.039 (cold) | recal |
+| residual after eight passes alternating between 125 and -40 C, fresh part, both signs (project row) | 4 mV max | 0.89 (tt), 0.89 (slow), 1.83 (fast) | alternating |
+| rise of the named cell above its trimmed voltage after those passes (project row) | 30 mV max | 11.0 (tt), 11.0 (slow), 17.9 (fast) | alternating |
+| follower offset after a recalibration pass, every corner (project row) | 0.2 mV max | 0.042 (tt), 0.049 (slow), 0.011 (fast), 0.043 (cold) | recal |
 | failed checks of the recalibration pass, every corner (project row) | 0 | 0 | recal |
-| offset after a pass at 0.5 and 1.5 times the charge per pulse, tt (project row) | 0.2 mV max | 0.038, 0.094 | recal |
-| offset and failed checks after a pass from a -15 mV mismatch, tt and slow (project rows) | 0.2 mV max, 0 | 0.038 and 0.045, 0 | recal |
+| offset after a pass at 0.5 and 1.5 times the charge per pulse, tt (project row) | 0.2 mV max | 0.042, 0.098 | recal |
+| offset and failed checks after a pass from a -15 mV mismatch, tt and slow (project rows) | 0.2 mV max, 0 | 0.041 and 0.048, 0 | recal |
 
-Both configurations end in SIGNOFF PASS. signoff/trim_core.toml signs off the drawn core alone: DRC, LVS and the unity-gain bandwidth at slow on its extraction. The recalibration pass takes 9 to 11 pulses at the four corners (20 at half and 7 at one and a half times the charge per pulse), about 0.1 ms at 10 MHz with the benches' 4-cycle pulses and 50 ms for 10 pulses at the hardened 50,000 cycles. A pass at -40 or 125 C leaves more of the aged drift than one at 27 C, at most 3.03 mV at slow with the pass at 125 C. Without a pass, 10 years at 125 C leave 6.0 to 7.2 mV of offset at 27 C (aged bench). The project's own items that are not met or not built yet stand in `signoff/pending`, which CI prints: the trim sensitivity at the crossing of fast devices with slow passives, the cell that a 15 mV trim lowered, which leaves its window after 4.6 to 8.9 years at 125 C in the lifetime record, the blocks that are not drawn, and the buffer's own datasheet parameters.
+Every configuration ends in SIGNOFF PASS. The four block configurations sign off each drawn block alone on its extraction. The recalibration pass takes 9 to 11 pulses at the four corners (20 at half and 7 at one and a half times the charge per pulse), about 0.1 ms at 10 MHz with the benches' 4-cycle pulses and 50 ms for 10 pulses at the hardened 50,000 cycles. A pass at -40 or 125 C leaves more of the aged drift than one at 27 C, at most 3.02 mV at slow with the pass at 125 C. Without a pass, 10 years at 125 C leave 6.0 to 7.2 mV of offset at 27 C (aged bench). The project's own items that are not met or not built yet stand in `signoff/pending`, which CI prints: the trim sensitivity at the crossing of fast devices with slow passives, the cell that a 15 mV trim lowered, which leaves its window after 4.6 to 8.9 years at 125 C in the lifetime record, the three blocks that are not drawn and the macro's assembly, and the buffer's own datasheet parameters.
 
 The retention, injected-offset and lifetime records, too long for CI, run on the Verilog-A model with `make record-retention`, `make record-injection` and `make record-lifetime` and write doc/records. The lifetime record stores a trimmed part for 10 years at 125 C and at 27 C with no pass, a pass every six months and a pass every month, and with six-monthly passes alternating between 125 and -40 C, each pass run decision by decision at the hardened 50,000-cycle pulse. At 125 C the worst residual from -40 to 125 C stays within 2.29 mV with passes every six months and 2.16 mV with passes every month, against 6.84 mV with none (+15 mV trim, model at tt), and within 3.58 mV at slow; at 27 C a pass adds one pulse in 10 years. The record fails, and says so, because the cell that a 15 mV trim lowered leaves V0 - 0.25 V after 4.6 (slow) to 8.9 years (fast) at 125 C, which a pass can't restore.
 
@@ -80,7 +87,7 @@ The retention, injected-offset and lifetime records, too long for CI, run on the
 | model/ | the Verilog-A model of the trimmed amplifier, compiled by OpenVAF |
 | benches/ | ngspice testbenches, the residual trim search, the aged and recalibration benches, the model's fit bench and records, and the sequencer's Icarus bench |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| layout/ | the Magic script that draws trim_core, and its plot |
+| layout/ | the Magic script of each drawn block, their shared helpers, and the plot script |
 | flow/ | the sequencer's OpenROAD flow script, constraints and report parser |
 | doc/ | datasheet, design review and design notes, and the script that draws the curves |
 | tests/ | tests of the project's own measurement code |
@@ -89,7 +96,7 @@ The retention, injected-offset and lifetime records, too long for CI, run on the
 
 The project needs the `signoff` command, the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), ngspice 45, xschem, Magic, KLayout, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, and Python 3 with pytest. `make plots` also needs matplotlib and KLayout's Python module. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in `signoff/pending`.
 
-Build the netlists, the sequencer and the drawn core, and run the tests:
+Build the netlists, the sequencer and the drawn blocks, and run the tests:
 
     make test
 
