@@ -9,21 +9,6 @@ box 0 0 0 0
 source [file join [file dirname [info script]] draw.tcl]
 # Metal3 horizontal and Metal4 vertical as in draw.tcl; Metal5 and TopMetal1 only at the Miller plates
 
-# Place a kit PCell given by its parameters, centred at cx cy
-proc place {name type cx cy args} {
-    box 0 0 0 0
-    magic::gencell sg13g2::$type $name {*}$args
-    select cell $name
-    set bb [box values]
-    set dx [expr {$cx - ([lindex $bb 0] + [lindex $bb 2]) / 2.0}]
-    set dy [expr {$cy - ([lindex $bb 1] + [lindex $bb 3]) / 2.0}]
-    if {$dx >= 0} {move e ${dx}um} else {move w [expr {-$dx}]um}
-    if {$dy >= 0} {move n ${dy}um} else {move s [expr {-$dy}]um}
-    set bb [box values]
-    select clear
-    return $bb
-}
-
 # ---------------------------------------------------------------- devices
 # Second stage: Mcs 24u/2u as 4 fingers of 6u, Mload 72u/2u as 6 fingers of 12u above it
 set yN 0.0

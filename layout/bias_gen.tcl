@@ -181,15 +181,7 @@ sg13g2::subconn_guard_draw
 # ---------------------------------------------------------------- Cy
 set xC [expr {$c8 + 4.5}]
 set yC [expr {$yLP - 1.0}]
-box 0 0 0 0
-magic::gencell sg13g2::cap_cmim Cy w 6 l 6
-select cell Cy
-set bb [box values]
-set dx [expr {$xC - ([lindex $bb 0] + [lindex $bb 2]) / 2.0}]
-set dy [expr {$yC - ([lindex $bb 1] + [lindex $bb 3]) / 2.0}]
-if {$dx >= 0} {move e ${dx}um} else {move w [expr {-$dx}]um}
-if {$dy >= 0} {move n ${dy}um} else {move s [expr {-$dy}]um}
-select clear
+place Cy cap_cmim $xC $yC w 6 l 6
 
 # ---------------------------------------------------------------- channels
 set xE [expr {-$rN - 5.5}]            ;# port ends

@@ -41,20 +41,31 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-# Place a kit PCell centred at cx cy; flip = 1 mirrors it left to right.
-# Records its terminal geometry in the array D(name,...).
-proc dev {name type w l nf cx cy {flip 0}} {
-    global D
+# Place a kit PCell with the given parameters centred at cx cy, and return its box
+proc place {name type cx cy args} {
     box 0 0 0 0
-    magic::gencell sg13g2::$type $name w $w l $l nf $nf m 1 guard 0
+    magic::gencell sg13g2::$type $name {*}$args
     select cell $name
     set bb [box values]
     set dx [expr {$cx - ([lindex $bb 0] + [lindex $bb 2]) / 2.0}]
     set dy [expr {$cy - ([lindex $bb 1] + [lindex $bb 3]) / 2.0}]
     if {$dx >= 0} {move e ${dx}um} else {move w [expr {-$dx}]um}
     if {$dy >= 0} {move n ${dy}um} else {move s [expr {-$dy}]um}
-    if {$flip} {sideways}
+    set bb [box values]
     select clear
+    return $bb
+}
+
+# Place a kit FET centred at cx cy; flip = 1 mirrors it left to right.
+# Records its terminal geometry in the array D(name,...).
+proc dev {name type w l nf cx cy {flip 0}} {
+    global D
+    place $name $type $cx $cy w $w l $l nf $nf m 1 guard 0
+    if {$flip} {
+        select cell $name
+        sideways
+        select clear
+    }
     set D($name,cx) $cx
     set D($name,cy) $cy
     set D($name,w) $w

@@ -17,19 +17,6 @@ proc trunk {x args} {
     foreach y $ys {cut via3 m3 m4 $x $y}
 }
 
-# Place a kit PCell (resistor or capacitor) centred at cx cy
-proc passive {name type cx cy args} {
-    box 0 0 0 0
-    magic::gencell sg13g2::$type $name {*}$args
-    select cell $name
-    set bb [box values]
-    set dx [expr {$cx - ([lindex $bb 0] + [lindex $bb 2]) / 2.0}]
-    set dy [expr {$cy - ([lindex $bb 1] + [lindex $bb 3]) / 2.0}]
-    if {$dx >= 0} {move e ${dx}um} else {move w [expr {-$dx}]um}
-    if {$dy >= 0} {move n ${dy}um} else {move s [expr {-$dy}]um}
-    select clear
-}
-
 # A 0.5 um gate's pad is too small for a via2 patch beside the stripes, so its
 # Metal2 is drawn 0.24 um further out on both sides (which also
 # gives the unused pad its minimum area), and the via sits on that extension.
@@ -106,7 +93,7 @@ set xRz 27.0
 set xRd1 25.2
 set xRd2 28.8
 foreach {name x} [list Rdum_1 $xRd1 Rz $xRz Rdum_2 $xRd2] {
-    passive $name rppd $x $yR w 1 l 38 m 1 nx 1 bar 0 guard 0
+    place $name rppd $x $yR w 1 l 38 m 1 nx 1 bar 0 guard 0
 }
 set rEnd 19.24             ;# end contacts of a 38 um rppd, from its centre
 set xC1 40.0
@@ -117,7 +104,7 @@ set n 0
 foreach y [list $yC1 $yC2] {
     foreach x [list $xC1 $xC2] {
         incr n
-        passive Cc_$n cap_cmim $x $y w 15.8 l 15.8
+        place Cc_$n cap_cmim $x $y w 15.8 l 15.8
     }
 }
 

@@ -217,15 +217,7 @@ bus $yg [gx Mrep_b 0] [gx Mshunt_b 0]
 set yC [expr {$rNb - 3.0}]            ;# top edge of the plates' bottom metal
 set cx 16.6
 foreach {name x} [list Cfg_a [expr {-$cx}] Cfg_b $cx] {
-    box 0 0 0 0
-    magic::gencell sg13g2::cap_cmim $name w 30 l 30
-    select cell $name
-    set bb [box values]
-    set dx [expr {$x - ([lindex $bb 0] + [lindex $bb 2]) / 2.0}]
-    set dy [expr {$yC - 15.6 - ([lindex $bb 1] + [lindex $bb 3]) / 2.0}]
-    if {$dx >= 0} {move e ${dx}um} else {move w [expr {-$dx}]um}
-    if {$dy >= 0} {move n ${dy}um} else {move s [expr {-$dy}]um}
-    select clear
+    place $name cap_cmim $x [expr {$yC - 15.6}] w 30 l 30
 }
 # Each top plate leaves on Metal6 towards the shunt row, drops through TopVia1 to a
 # Metal5 island and via4 to Metal4, and rises to its cell's gate line.
