@@ -28,6 +28,12 @@ proc stub {x y1 y2} {
     rect m4 [expr {$x-0.15}] [expr {$lo-0.15}] [expr {$x+0.15}] [expr {$hi+0.15}]
     cut via3 m3 m4 $x $y2
 }
+# Vertical Metal4 trunk at x through every bus y given, with a via3 onto each
+proc trunk {x args} {
+    set ys [lsort -real $args]
+    stub $x [lindex $ys 0] [lindex $ys end]
+    foreach y $ys {cut via3 m3 m4 $x $y}
+}
 # Ring contact (Metal1, 0.16 um wide) up to Metal3 at x y
 proc ring13 {x y} {
     rect m1 [expr {$x-0.2}] [expr {$y-0.25}] [expr {$x+0.2}] [expr {$y+0.25}]
@@ -144,6 +150,9 @@ proc gds_add_boxes {file cell layer boxes} {
     while {$pos < [string length $data]} {
         binary scan $data @${pos}Su len
         binary scan $data @[expr {$pos+2}]Su kind
+
+        # Stop at zero padding, which would otherwise never advance
+        if {$len < 4} break
         if {$kind == 0x0305} {
             set um [expr {[gds_real [string range $data [expr {$pos+12}] [expr {$pos+19}]]] * 1e6}]
         }

@@ -10,13 +10,6 @@ source [file join [file dirname [info script]] draw.tcl]
 
 # Metal3 runs horizontal and Metal4 vertical; TopMetal1 and Metal5 only at the capacitor.
 
-# Vertical Metal4 trunk with a via3 onto every bus it meets
-proc trunk {x args} {
-    set ys [lsort -real $args]
-    stub $x [lindex $ys 0] [lindex $ys end]
-    foreach y $ys {cut via3 m3 m4 $x $y}
-}
-
 # A 0.5 um gate's pad is too small for a via2 patch beside the stripes, so its
 # Metal2 is drawn 0.24 um further out on both sides (which also
 # gives the unused pad its minimum area), and the via sits on that extension.

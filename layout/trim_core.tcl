@@ -199,12 +199,10 @@ sd2bus Mshunt_b 0 $lMir
 bus $lMir [sx Mshunt_b 0] $tMir
 
 # Trunks
-foreach {x ya yb} [list $tOut $gOut $lOut $tTail $gTail $cTail $tMir $gMir $lMir $tRep $gRep $lRep] {
-    stub $x $ya $yb
-    cut via3 m3 m4 $x $ya
-}
-cut via3 m3 m4 $tOut $cOut
-cut via3 m3 m4 $tMir $cMir
+trunk $tOut $gOut $cOut $lOut
+trunk $tTail $gTail $cTail
+trunk $tMir $gMir $cMir $lMir
+trunk $tRep $gRep $lRep
 
 # ---------------------------------------------------------------- FG cells
 # Gate pads of each cell's shunt and replica joined on one Metal3 line
