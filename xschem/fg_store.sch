@@ -7,7 +7,8 @@ E {}
 T {Stored charge of one floating gate, and its tunnelling junction (bench model).
 The hold acts in the operating point only, where it sets V(fg) = V(cg) + (q - q_lost) / cfg
 through 1 GOhm. A bench that ramps its supplies can hold on through 1 MOhm until
-time = release (1.4 us against the FG capacitance). Then the gate floats and keeps its charge.
+time = release (1.4 us against the FG capacitance), towards the stored voltage alone, since the
+servo's frozen output would carry any homotopy error into the transient. Then the gate floats.
 stored carries V(cg) + (q - q_lost) / cfg, which a bench compares with V(fg) after an operating point.
 q in fC, age in years spent at age_temp (C), release in seconds, tun_rate in fC/us.} -200 -360 0 0 0.25 0.25 {}
 T {Charge lost: q_lost = 180 fC x loss_ratio x (age x AF / 10)^0.55, AF = exp(-12765 K x (1/T - 1/398.15 K)).
@@ -24,7 +25,7 @@ C {devices/iopin.sym} -200 0 0 0 {name=p2 lab=cg}
 C {devices/iopin.sym} -200 40 0 0 {name=p3 lab=vss}
 C {devices/ipin.sym} -200 80 0 0 {name=p4 lab=tun}
 C {devices/bsource.sym} 0 40 0 0 {name=Bhold VAR=I
-FUNC="'(1e-9 + 1e-6 * (time > 0)) * (V(fg) - V(stored) - V(servo, vss)) * (time <= release)'"}
+FUNC="'1e-9 * (V(fg) - V(stored) - V(servo, vss)) * (time <= 0) + 1e-6 * (V(fg) - V(stored)) * (time > 0) * (time <= release)'"}
 C {devices/lab_pin.sym} 0 10 0 0 {name=l1 lab=fg}
 C {devices/lab_pin.sym} 0 70 0 0 {name=l2 lab=vss}
 C {devices/bsource.sym} 160 40 0 0 {name=Btun VAR=I
