@@ -19,6 +19,7 @@ LOSS_RATIO = 1.1
 PROBE_RAISE_FC = 20.0
 TARGET_PULSES = 9.5
 LEAST_PULSES_MORE = 4
+OTHER_SIGN_STEPS = 5
 
 CLOCK_START_S = 0.5e-6
 CLOCK_PERIOD_S = 100e-9
@@ -30,7 +31,7 @@ STEP_S = 6e-6
 
 FIGURES = ("pulses", "decisions", "other_pulses", "charge_a_uv", "charge_b_uv", "offset_mv", "offset_signed_uv",
            "job_errors", "pass_us", "pulse_ns", "settle_error_mv", "gate_error_mv", "step_error_mv", "overlap_time",
-           "late_pulses", "wrong_decisions", "idd_pass_ua")
+           "late_pulses", "wrong_decisions", "idd_pass_ua", "offset_change_uv")
 
 # Follower of the searches, with the pair's mismatch as a current into the first stage's output
 FOLLOWER = residual.FOLLOWER + """.param offset_current=0
@@ -48,6 +49,7 @@ def settings():
         **residual.settings(),
         "temperature": float(os.environ["SIGNOFF_TEMP"]),
         "tun_rate": float(os.environ.get("SIGNOFF_TUN_RATE", str(TUN_RATE_FC_PER_US))),
+        "other_sign": round(float(os.environ.get("SIGNOFF_OTHER_SIGN", "0"))),
     }
 
 
@@ -173,8 +175,31 @@ def prepare(follower, conditions):
     expected = math.ceil(abs(target) / step)
     print(f"aged {age:.4f} years at 125 C, {lost:.2f} fC lost, {(left * 1e3 + target):+.4f} mV before "
           f"the pass, about {expected} pulses", flush=True)
-    return {"dq": dq, "named": named, "offset_current": current, "age": age, "loss_ratio": loss_ratio,
-            "expected_pulses": expected, "lost_fc": lost, "unaged_mv": unaged, "step_uv": step * 1e3}
+    state = {"dq": dq, "named": named, "offset_current": current, "age": age, "loss_ratio": loss_ratio,
+             "expected_pulses": expected, "lost_fc": lost, "unaged_mv": unaged, "step_uv": step * 1e3}
+    if conditions["other_sign"]:
+        state.update(other_side(follower, conditions, state, sign, nominal_step))
+    return state
+
+
+def other_side(follower, conditions, state, sign, nominal_step):
+    """Move the aged offset about five steps to the side that the named cell can't correct.
+
+    The pair's mismatch current is searched again, as a loss mismatch on a part with a small
+    trim would leave it, so the pass must end at its first decision with no pulse.
+    """
+    temperature = conditions["temperature"]
+    target = -sign * OTHER_SIGN_STEPS * nominal_step
+    fixed = {name: state[name] for name in ("dq", "age", "loss_ratio")}
+
+    def offset(current):
+        return (follower.offset_mv(temperature, offset_current=current, **fixed) - target) * 1e-3
+
+    current, left = secant_search(offset, state["offset_current"], state["offset_current"] * 1.01,
+                                  0.2 * nominal_step * 1e-3)
+    print(f"mismatch current moved to {current * 1e6:.4f} uA, {(left * 1e3 + target):+.4f} mV before "
+          f"the pass, which cell {state['named']} can't correct", flush=True)
+    return {"offset_current": current, "expected_pulses": 0}
 
 
 def transient_body(conditions, state):
@@ -184,6 +209,7 @@ def transient_body(conditions, state):
         f".param vdd={conditions['vdd']} q0={conditions['q0']} dq={state['dq']}",
         f".param age={state['age']} loss_ratio={state['loss_ratio']} tun_rate={conditions['tun_rate']}",
         f".param offset_current={state['offset_current']} named_b={int(state['named'] == 'b')}",
+        f".param other_sign={conditions['other_sign']}",
         f".param clock_cycles={cycles} step_time={step_time} stop_time={stop_time}",
         f".include {ROOT / 'spice/trimbuf.spice'}",
         f".include {stdcells}",

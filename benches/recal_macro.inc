@@ -5,6 +5,7 @@
 rsetting_stop setting_stop 0 {stop_time}
 rsetting_step setting_step 0 {step_time}
 rsetting_named setting_named 0 {1 + named_b}
+rsetting_other setting_other 0 {1 + other_sign}
 
 * Supplies
 vsupply vdd 0 {vdd}
@@ -105,6 +106,7 @@ set num_threads=1
 let stop_at = @rsetting_stop[resistance]
 let step_at = @rsetting_step[resistance]
 let named_b = @rsetting_named[resistance] - 1
+let other_sign = @rsetting_other[resistance] - 1
 save vsupply#branch vdd vddd in_src inp out cal open pulse_a pulse_b cal_done cal_fail tun_a tun_b xmacro.open_hv xmacro.xamp.gate
 + xmacro.fg_a xmacro.fg_b xmacro.xamp.xstore_a.stored xmacro.xamp.xstore_b.stored
 tran 10n $&stop_at
@@ -125,6 +127,7 @@ meas tran fail_max max v(cal_fail) from=0 to=$&stop_at
 let job_errors = job_errors + (done_end lt half) + (fail_max gt half)
 
 * Count the pulses by their rising edges, and check that one cell alone is pulsed
+* A pass that starts on the side that the named cell can't correct must pulse neither cell.
 let high_a = v(pulse_a) gt half
 let high_b = v(pulse_b) gt half
 let points = length(high_a)
@@ -134,7 +137,7 @@ let pulses_a = floor(mean(rising_a) * length(rising_a) + 0.5)
 let pulses_b = floor(mean(rising_b) * length(rising_b) + 0.5)
 let pulses = pulses_a + pulses_b
 let other_pulses = named_b * pulses_a + (1 - named_b) * pulses_b
-let job_errors = job_errors + (other_pulses gt 0) + (pulses lt 1)
+let job_errors = job_errors + (other_pulses gt 0) + (1 - other_sign) * (pulses lt 1) + other_sign * (pulses gt 0)
 
 * Count the decisions by the edges that end the open phases, one more than the pulses
 let high_open = v(open) gt half
@@ -146,7 +149,7 @@ let job_errors = job_errors + (decisions ne pulses + 1)
 let tunnelling_1v5 = (v(tun_a) gt 1.5) + (v(tun_b) gt 1.5)
 meas tran time_high integ tunnelling_1v5 from=0 to=$&stop_at
 let pulse_ns = 1e9 * time_high / (pulses + (pulses lt 1))
-let job_errors = job_errors + (abs(pulse_ns / 400 - 1) gt 0.05)
+let job_errors = job_errors + (pulses ge 1) * (abs(pulse_ns / 400 - 1) gt 0.05)
 
 * Check that no pulse overlaps an open phase at VDD level
 let tunnelling = (v(tun_a) gt half_hv) + (v(tun_b) gt half_hv)
@@ -156,12 +159,13 @@ let job_errors = job_errors + (overlap_time gt 0)
 
 * Check each decision
 * No pulse may be high at a sample, the edge that ends each open phase. The settled offset before
-* each opening must show the start sign up to the last decision and the other sign there, so a
-* pass that ends a pulse early or late counts. An offset within 25 uV of zero may read either
-* way, which is the comparator's worst trip error of 6.6 mV over the open phase's gain of at
-* least 230.
+* each opening must show the sign that the named cell corrects up to the last decision and the
+* other sign there, so a pass that ends a pulse early or late counts. Cell b's pulses correct a
+* positive offset. An offset within 25 uV of zero may read either way, which is the comparator's
+* worst trip error of 6.6 mV over the open phase's gain of at least 230.
 let offset = v(out) - v(inp)
 let band_uv = 25
+let correctable = 2 * named_b - 1
 let sample = 1
 let late_pulses = 0
 let wrong_decisions = 0
@@ -184,9 +188,9 @@ while sample le pulses + 1
     let start_uv = settled_uv
   end
   if sample le pulses
-    let wrong_decisions = wrong_decisions + (((settled_uv * start_uv) le 0) and (abs(settled_uv) gt band_uv))
+    let wrong_decisions = wrong_decisions + (((settled_uv * correctable) le 0) and (abs(settled_uv) gt band_uv))
   else
-    let wrong_decisions = wrong_decisions + (((settled_uv * start_uv) ge 0) and (abs(settled_uv) gt band_uv))
+    let wrong_decisions = wrong_decisions + (((settled_uv * correctable) ge 0) and (abs(settled_uv) gt band_uv))
   end
   let sample = sample + 1
 end
@@ -203,6 +207,7 @@ let settle_error_mv = 1000 * abs(out_10us - out_settled)
 meas tran offset_after avg offset from=$&window_start to=$&window_end
 let offset_mv = 1000 * abs(offset_after)
 let offset_signed_uv = 1e6 * offset_after
+let offset_change_uv = abs(1e6 * offset_after - start_uv)
 let job_errors = job_errors + (settle_error_mv gt 1)
 
 * Check that INM closes the loop again, by a 50 mV input step
@@ -219,5 +224,5 @@ meas tran idd_pass avg i(vsupply) from=$&cal_rise to=$&cal_fall
 let idd_pass_ua = -1e6 * idd_pass
 print idd_pass_ua
 print charge_a_uv charge_b_uv pass_us pulse_ns settle_error_mv gate_error_mv step_error_mv overlap_time late_pulses wrong_decisions
-print pulses decisions other_pulses offset_signed_uv offset_mv job_errors
+print pulses decisions other_pulses offset_signed_uv offset_change_uv offset_mv job_errors
 .endc

@@ -10,8 +10,9 @@ vsupply vdd 0 pwl(0 0 2u {vdd})
 vlogic vddd 0 pwl(0 0 2u {vddd})
 
 * Tester pins on VDDD, 5 ns edges through 1 kOhm
-* The clock runs only for the reset release and the two passes, because each edge
-* costs the whole macro about a hundred time steps.
+* The clock runs only for the reset release and the two passes. It reaches only the
+* sequencer, so it enters the bridge without a logic cell, whose 50 ps edges cost the
+* whole macro about 150 time steps each and made this transient five times slower.
 vclk_reset clk_mid 0 pulse(0 {vddd} 2.1u 5n 5n 45n 100n 40)
 vclk_passes clk_src clk_mid pulse(0 {vddd} 55u 5n 5n 45n 100n 490)
 vrst rst_src 0 pwl(0 0 3u 0 3.005u {vddd})
@@ -50,7 +51,6 @@ ctun_a tun_a 0 1p
 ctun_b tun_b 0 1p
 
 * Input cells and bridges into the sequencer
-xin_clk clk_b clk vddd 0 sg13g2_buf_1
 xin_rst rst_b rst_n vddd 0 sg13g2_buf_1
 xin_test test_b test_en vddd 0 sg13g2_buf_1
 xin_start start_b start vddd 0 sg13g2_buf_1
@@ -61,7 +61,7 @@ xin_lo lo_b cmp_lo vddd 0 sg13g2_buf_1
 xin_cal_req cal_req_b cal_req vddd 0 sg13g2_buf_1
 xin_cmp_cal cmp_cal_b cmp_cal vddd 0 sg13g2_buf_1
 xin_test_int test_en_int test_en vddd 0 sg13g2_buf_1
-ain [clk_b rst_b test_b start_b req1_b req0_b hi_b lo_b cal_req_b cmp_cal_b]
+ain [clk rst_b test_b start_b req1_b req0_b hi_b lo_b cal_req_b cmp_cal_b]
 + [d_clk d_rst d_test d_start d_req1 d_req0 d_hi d_lo d_cal_req d_cmp_cal] to_logic
 * One threshold, since a band between in_low and in_high reaches the Verilog as x and clocks twice
 .model to_logic adc_bridge in_low={0.5*vddd} in_high={0.5*vddd}
@@ -98,7 +98,7 @@ ccal_fail cal_fail 0 1p
 
 .control
 set num_threads=1
-save vdd vddd in_src inp out rb_out cmp_hi cmp_lo sel_a sel_b done pass fail_a fail_b xmacro.fg_a xmacro.fg_b vsupply#branch cal open cal_done cal_fail
+save vddd in_src out rb_out cmp_hi cmp_lo sel_b done pass fail_a fail_b xmacro.fg_a xmacro.fg_b vsupply#branch cal open cal_done cal_fail
 tran 10n 135u
 let offset = v(out) - v(in_src)
 meas tran vddd_final find v(vddd) at=50u

@@ -35,9 +35,9 @@ class LinearFollower:
                 + self.drift * (temperature - 27.0))
 
 
-def conditions(temperature=27.0, tun_rate=5.0, inject_mv=15.0):
+def conditions(temperature=27.0, tun_rate=5.0, inject_mv=15.0, other_sign=0):
     return {"vdd": 3.3, "vcm": 1.0, "q0": 1276.0, "inject_mv": inject_mv,
-            "temperature": temperature, "tun_rate": tun_rate}
+            "temperature": temperature, "tun_rate": tun_rate, "other_sign": other_sign}
 
 
 def test_age_of_ten_years_and_of_one_month():
@@ -99,6 +99,30 @@ def test_prepare_ages_further_when_the_corner_starts_high():
     assert state["unaged_mv"] == pytest.approx(0.98, rel=1e-6)
     assert state["lost_fc"] == pytest.approx(0.4 / LOSS_MV_PER_FC, rel=0.01)
     assert state["expected_pulses"] == 14
+
+
+def test_other_sign_moves_a_positive_part_five_steps_negative():
+    follower = LinearFollower()
+    state = recal.prepare(follower, conditions(other_sign=1))
+
+    # Cell b corrects a positive offset, so the pass must start 0.5 mV negative and pulse nothing
+    assert state["named"] == "b"
+    assert state["expected_pulses"] == 0
+    fixed = {name: state[name] for name in ("dq", "age", "loss_ratio")}
+    offset = follower.offset_mv(offset_current=state["offset_current"], **fixed)
+    assert offset == pytest.approx(-0.5, abs=0.02)
+
+
+def test_other_sign_moves_a_negative_part_five_steps_positive():
+    follower = LinearFollower()
+    state = recal.prepare(follower, conditions(inject_mv=-15.0, other_sign=1))
+
+    # Cell a, 80 uV a pulse, corrects a negative offset, so the pass starts 0.4 mV positive
+    assert state["named"] == "a"
+    assert state["expected_pulses"] == 0
+    fixed = {name: state[name] for name in ("dq", "age", "loss_ratio")}
+    offset = follower.offset_mv(offset_current=state["offset_current"], **fixed)
+    assert offset == pytest.approx(0.4, abs=0.016)
 
 
 def test_transient_log_passes_figures_named_error():
