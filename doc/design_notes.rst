@@ -490,3 +490,7 @@ A straight 172 um bar makes bias_gen twice as tall as its mirrors, so Rref is no
 Readback loop ended on a false operating point
 ----------------------------------------------
 With all four blocks extracted, the rbloop deck at slow found no unity-gain crossing at fg_a = 0.9 V, and printed a DC gain of -48 dB. Its operating point had converged, after gmin stepping, to a state with out1 at 244 V and zc at 2e14 V, which ngspice reported as a solution. The extractions hold each resistor body as a net of its own tied off through 1e15 Ohm, and without those nets the same operating point converged to RB_OUT at 0.8998 V. The deck now gives ngspice a nodeset of RB_OUT at the FG level, the follower's own output, and every level at every corner converges to the expected point (pm_deg 71.72, 73.82, 68.78 and 72.38 deg at tt, slow, fast and cold). The readback_buf configuration's deck shares the fix.
+
+The top bench took 11 minutes a corner
+--------------------------------------
+With all four drawn blocks extracted, the top bench took 11 minutes at tt (``signoff sim signoff/trimbuf.toml top --corner tt``), about a third of the time of a whole CI run on 8 cores. Its 530 clock edges still entered the sequencer's bridge through a transistor-level sg13g2_buf_1, whose 50 ps edges each cost the whole macro about 150 time steps. The recal bench had already dropped that cell. The clock now drives the bridge through its 1 kOhm alone, as in the recal bench, and the same transient takes 2 min 14 s at tt with every figure unchanged to the printed digit (readback_mv 2.564, offset_before 25.88 mV, job_errors 0). A 50 ns step limit instead of 10 ns saved only a fifth of the unclocked part, so the step limit stays.
