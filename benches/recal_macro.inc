@@ -28,6 +28,7 @@ vrst rst_src 0 pwl(0 0 1u 0 1.005u {vddd})
 vcal_req cal_req_src 0 pwl(0 0 3u 0 3.005u {vddd})
 vtest test_src 0 0
 vstart start_src 0 0
+vlvl_req lvl_req_src 0 0
 * SEL_REQ names the cell that the pass may raise, 10 for cell b, and it moves after time zero
 * because d_cosim hands the logic an input only when it changes.
 vreq1 req1_src 0 pwl(0 0 1.5u 0 1.505u {named_b*vddd})
@@ -37,6 +38,7 @@ rrst rst_src rst_n 1k
 rcal_req cal_req_src cal_req 1k
 rtest test_src test_en 1k
 rstart start_src start 1k
+rlvl_req lvl_req_src lvl_req 1k
 rreq1 req1_src sel_req1 1k
 rreq0 req0_src sel_req0 1k
 
@@ -64,13 +66,14 @@ xin_hi hi_b cmp_hi vddd 0 sg13g2_buf_1
 xin_lo lo_b cmp_lo vddd 0 sg13g2_buf_1
 xin_cal_req cal_req_b cal_req vddd 0 sg13g2_buf_1
 xin_cmp_cal cmp_cal_b cmp_cal vddd 0 sg13g2_buf_1
+xin_lvl_req lvl_req_b lvl_req vddd 0 sg13g2_buf_1
 xin_test_int test_en_int test_en vddd 0 sg13g2_buf_1
-ain [clk rst_b test_b start_b req1_b req0_b hi_b lo_b cal_req_b cmp_cal_b]
-+ [d_clk d_rst d_test d_start d_req1 d_req0 d_hi d_lo d_cal_req d_cmp_cal] to_logic
+ain [clk rst_b test_b start_b req1_b req0_b hi_b lo_b cal_req_b cmp_cal_b lvl_req_b]
++ [d_clk d_rst d_test d_start d_req1 d_req0 d_hi d_lo d_cal_req d_cmp_cal d_lvl_req] to_logic
 .model to_logic adc_bridge in_low={0.5*vddd} in_high={0.5*vddd}
 
 * Sequencer RTL, first node to the top bit of each vector
-aseq [d_clk d_rst d_test d_start d_req1 d_req0 d_hi d_lo d_cal_req d_cmp_cal]
+aseq [d_clk d_rst d_test d_start d_req1 d_req0 d_hi d_lo d_cal_req d_cmp_cal d_lvl_req]
 + [q_sel_a q_sel_b q_done q_pass q_fail_a q_fail_b q_cal q_open q_tun_a q_tun_b q_cal_done q_cal_fail] sequencer
 
 * Bridges and output cells back to the analog

@@ -20,6 +20,7 @@ vstart start_src 0 pwl(0 0 1.5u 0 1.505u {vddd} 3.5u {vddd} 3.505u 0 25u 0 25.00
 vreq1 req1_src 0 pwl(0 0 0.2u 0 0.205u {vddd} 0.4u {vddd} 0.405u 0)
 vreq0 req0_src 0 pwl(0 0 0.3u 0 0.305u {vddd} 0.6u {vddd} 0.605u 0)
 vcalreq calreq_src 0 pwl(0 0 48.05u 0 48.055u {vddd} 49.05u {vddd} 49.055u 0)
+vlvlreq lvlreq_src 0 0
 rclk clk_src clk 1k
 rrst rst_src rst_n 1k
 rtest test_src test_en 1k
@@ -27,6 +28,7 @@ rstart start_src start 1k
 rreq1 req1_src sel_req1 1k
 rreq0 req0_src sel_req0 1k
 rcalreq calreq_src cal_req 1k
+rlvlreq lvlreq_src lvl_req 1k
 
 * Comparator enable, TEST_EN at vdd as level_up will give it
 ven en_src 0 pwl(0 0 0.5u 0 0.505u {vdd} 47u {vdd} 47.005u 0)
@@ -65,14 +67,15 @@ xin_hi hi_b cmp_hi vddd 0 sg13g2_buf_1
 xin_lo lo_b cmp_lo vddd 0 sg13g2_buf_1
 xin_calreq calreq_b cal_req vddd 0 sg13g2_buf_1
 xin_cmpcal cmpcal_b cmp_cal vddd 0 sg13g2_buf_1
-ain [clk_b rst_b test_b start_b req1_b req0_b hi_b lo_b calreq_b cmpcal_b]
-+ [d_clk d_rst d_test d_start d_req1 d_req0 d_hi d_lo d_calreq d_cmpcal] to_logic
+xin_lvlreq lvlreq_b lvl_req vddd 0 sg13g2_buf_1
+ain [clk_b rst_b test_b start_b req1_b req0_b hi_b lo_b calreq_b cmpcal_b lvlreq_b]
++ [d_clk d_rst d_test d_start d_req1 d_req0 d_hi d_lo d_calreq d_cmpcal d_lvlreq] to_logic
 * Give the bridge one threshold, because a band between in_low and in_high
 * hands the Verilog an x, and 0 to x to 1 clocks every flop twice.
 .model to_logic adc_bridge in_low={0.5*vddd} in_high={0.5*vddd}
 
 * Sequencer RTL, first node to the top bit of each vector
-aseq [d_clk d_rst d_test d_start d_req1 d_req0 d_hi d_lo d_calreq d_cmpcal]
+aseq [d_clk d_rst d_test d_start d_req1 d_req0 d_hi d_lo d_calreq d_cmpcal d_lvlreq]
 + [q_sel_a q_sel_b q_done q_pass q_fail_a q_fail_b q_cal q_open q_tun_a q_tun_b q_cal_done q_cal_fail] dut
 .model dut d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/fg_check_seq_cosim"]
 

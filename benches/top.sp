@@ -20,6 +20,7 @@ vstart start_src 0 pwl(0 0 57u 0 57.005u {vddd} 60u {vddd} 60.005u 0 80u 0 80.00
 vreq1 req1_src 0 0
 vreq0 req0_src 0 0
 vcal_req cal_req_src 0 0
+vlvl_req lvl_req_src 0 0
 rclk clk_src clk 1k
 rrst rst_src rst_n 1k
 rtest test_src test_en 1k
@@ -27,6 +28,7 @@ rstart start_src start 1k
 rreq1 req1_src sel_req1 1k
 rreq0 req0_src sel_req0 1k
 rcal_req cal_req_src cal_req 1k
+rlvl_req lvl_req_src lvl_req 1k
 
 * Tester thresholds, moved off cell b for the second pass
 vlo lo_src 0 pwl(0 {window_lo} 78u {window_lo} 78.1u {forced_lo})
@@ -60,14 +62,15 @@ xin_hi hi_b cmp_hi vddd 0 sg13g2_buf_1
 xin_lo lo_b cmp_lo vddd 0 sg13g2_buf_1
 xin_cal_req cal_req_b cal_req vddd 0 sg13g2_buf_1
 xin_cmp_cal cmp_cal_b cmp_cal vddd 0 sg13g2_buf_1
+xin_lvl_req lvl_req_b lvl_req vddd 0 sg13g2_buf_1
 xin_test_int test_en_int test_en vddd 0 sg13g2_buf_1
-ain [clk_b rst_b test_b start_b req1_b req0_b hi_b lo_b cal_req_b cmp_cal_b]
-+ [d_clk d_rst d_test d_start d_req1 d_req0 d_hi d_lo d_cal_req d_cmp_cal] to_logic
+ain [clk_b rst_b test_b start_b req1_b req0_b hi_b lo_b cal_req_b cmp_cal_b lvl_req_b]
++ [d_clk d_rst d_test d_start d_req1 d_req0 d_hi d_lo d_cal_req d_cmp_cal d_lvl_req] to_logic
 * One threshold, since a band between in_low and in_high reaches the Verilog as x and clocks twice
 .model to_logic adc_bridge in_low={0.5*vddd} in_high={0.5*vddd}
 
 * Sequencer RTL, first node to the top bit of each vector
-aseq [d_clk d_rst d_test d_start d_req1 d_req0 d_hi d_lo d_cal_req d_cmp_cal]
+aseq [d_clk d_rst d_test d_start d_req1 d_req0 d_hi d_lo d_cal_req d_cmp_cal d_lvl_req]
 + [q_sel_a q_sel_b q_done q_pass q_fail_a q_fail_b q_cal q_open q_tun_a q_tun_b q_cal_done q_cal_fail] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/fg_check_seq_cosim"]
 

@@ -3,7 +3,9 @@
 `timescale 1ns / 1ps
 
 module fg_check_seq #(
-    parameter int unsigned PULSE_CYCLES = 50_000
+    parameter int unsigned PULSE_CYCLES = 50_000,
+    parameter int unsigned SETTLE_A_CYCLES = 128,
+    parameter int unsigned SETTLE_B_CYCLES = 64
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -14,6 +16,7 @@ module fg_check_seq #(
     input  logic       cmp_lo,
     input  logic       cal_req,
     input  logic       cmp_cal,
+    input  logic       lvl_req,
     output logic       sel_a,
     output logic       sel_b,
     output logic       done,
@@ -28,30 +31,45 @@ module fg_check_seq #(
     output logic       cal_fail
 );
 
-  localparam int unsigned SETTLE_A_CYCLES = 128;
-  localparam int unsigned SETTLE_B_CYCLES = 64;
   localparam int unsigned FIRST_CLOSED_CYCLES = 32;
   localparam int unsigned SETTLE_CYCLES = 27;
   localparam int unsigned OPEN_CYCLES = 64;
   localparam int unsigned MAX_PULSES = 255;
 
-  // Size the phase counter for the longest pulse
+  // Size the counters for the longest pulse and dwell
   localparam int unsigned PULSE_LIMIT = 100_000;
+  localparam int unsigned SETTLE_LIMIT = 1024;
   localparam int unsigned PHASE_BITS = $clog2(PULSE_LIMIT + SETTLE_CYCLES + 1);
+  localparam int unsigned COUNT_BITS = $clog2(PULSE_LIMIT > SETTLE_LIMIT ? PULSE_LIMIT : SETTLE_LIMIT);
 
   localparam logic [PHASE_BITS-1:0] FIRST_CLOSED_END = PHASE_BITS'(FIRST_CLOSED_CYCLES - 1);
   localparam logic [PHASE_BITS-1:0] PULSE_END = PHASE_BITS'(PULSE_CYCLES);
   localparam logic [PHASE_BITS-1:0] CLOSED_END = PHASE_BITS'(PULSE_CYCLES + SETTLE_CYCLES);
   localparam logic [PHASE_BITS-1:0] OPEN_END = PHASE_BITS'(OPEN_CYCLES - 1);
 
+  localparam logic [COUNT_BITS-1:0] SETTLE_A_END = COUNT_BITS'(SETTLE_A_CYCLES - 1);
+  localparam logic [COUNT_BITS-1:0] SETTLE_B_END = COUNT_BITS'(SETTLE_B_CYCLES - 1);
+  localparam logic [COUNT_BITS-1:0] LEVEL_PULSE_END = COUNT_BITS'(PULSE_CYCLES - 1);
+
   if (PULSE_CYCLES < 1 || PULSE_CYCLES > PULSE_LIMIT) begin : pulse_range
     $error("PULSE_CYCLES must lie from 1 to 100,000");
   end
 
-  typedef enum logic [1:0] {
+  if (SETTLE_A_CYCLES < 1 || SETTLE_A_CYCLES > SETTLE_LIMIT) begin : settle_a_range
+    $error("SETTLE_A_CYCLES must lie from 1 to 1,024");
+  end
+
+  if (SETTLE_B_CYCLES < 1 || SETTLE_B_CYCLES > SETTLE_LIMIT) begin : settle_b_range
+    $error("SETTLE_B_CYCLES must lie from 1 to 1,024");
+  end
+
+  typedef enum logic [2:0] {
     IDLE,
     CHECK_A,
-    CHECK_B
+    CHECK_B,
+    LEVEL_SELECT,
+    LEVEL_SETTLE,
+    LEVEL_PULSE
   } state_t;
 
   typedef enum logic [1:0] {
@@ -125,6 +143,17 @@ module fg_check_seq #(
 
   wire cal_req_edge = cal_req_sync[1] & ~cal_req_sync[2];
 
+  // Detect the LVL_REQ edge
+  // The stages reset high as START's do, so an LVL_REQ held across a reset starts nothing.
+  logic [2:0] lvl_req_sync;
+
+  always_ff @(posedge clk or negedge areset_n) begin
+    if (!areset_n) lvl_req_sync <= '1;
+    else lvl_req_sync <= {lvl_req_sync[1:0], lvl_req};
+  end
+
+  wire lvl_req_edge = lvl_req_sync[1] & ~lvl_req_sync[2];
+
   // Decode SEL_REQ once both bits agree for two cycles
   // The bits can cross the synchroniser a cycle apart, and 00 to 11 would pass through 10.
   logic want_b_idle;
@@ -134,36 +163,57 @@ module fg_check_seq #(
     else if (req_sync == req_last) want_b_idle <= (req_sync == 2'b10);
   end
 
-  // Sequence one pass
-  // A START edge during a pass, during a recalibration pass, or while test
-  // mode is off, is dropped and not held for later.
-  cal_state_t  cal_state;
-  state_t      state;
-  logic [6:0]  count;
-  logic        a_on, b_on;
-  logic        a_ok;
-  logic        done_q, pass_q, fail_a_q, fail_b_q;
+  // Sequence one pass or one level restore
+  // A START or LVL_REQ edge during a pass, a restore or a recalibration pass,
+  // or while test mode is off, is dropped and not held for later.
+  cal_state_t            cal_state;
+  state_t                state;
+  logic [COUNT_BITS-1:0] count;
+  logic                  a_on, b_on;
+  logic                  a_ok;
+  logic                  done_q, pass_q, fail_a_q, fail_b_q;
+  logic                  level_b;
+  logic [7:0]            level_pulses;
+  logic                  level_tun_a_q, level_tun_b_q;
 
   wire settled_on_a = a_on & ~b_on;
   wire settled_on_b = b_on & ~a_on;
+  wire reached      = lo_sync[1];
+  wire plausible    = hi_sync[1];
+
+  // Accept a restore only on the cell that SEL_REQ asks for, selected alone
+  // The request must have stood two cycles past the synchroniser and reached
+  // the idle select, so an LVL_REQ raised with a SEL_REQ change, or a cycle
+  // either side of it, waits for the new cell instead of latching the old.
+  wire request_b      = req_sync == 2'b10;
+  wire request_steady = req_sync == req_last && want_b_idle == request_b;
+  wire request_alone  = request_b ? settled_on_b : settled_on_a;
 
   always_ff @(posedge clk or negedge areset_n) begin
     if (!areset_n) begin
-      state    <= IDLE;
-      count    <= '0;
-      a_ok     <= 1'b0;
-      done_q   <= 1'b0;
-      pass_q   <= 1'b0;
-      fail_a_q <= 1'b0;
-      fail_b_q <= 1'b0;
+      state         <= IDLE;
+      count         <= '0;
+      a_ok          <= 1'b0;
+      done_q        <= 1'b0;
+      pass_q        <= 1'b0;
+      fail_a_q      <= 1'b0;
+      fail_b_q      <= 1'b0;
+      level_b       <= 1'b0;
+      level_pulses  <= '0;
+      level_tun_a_q <= 1'b0;
+      level_tun_b_q <= 1'b0;
     end else if (!test_on) begin
-      state    <= IDLE;
-      count    <= '0;
-      a_ok     <= 1'b0;
-      done_q   <= 1'b0;
-      pass_q   <= 1'b0;
-      fail_a_q <= 1'b0;
-      fail_b_q <= 1'b0;
+      state         <= IDLE;
+      count         <= '0;
+      a_ok          <= 1'b0;
+      done_q        <= 1'b0;
+      pass_q        <= 1'b0;
+      fail_a_q      <= 1'b0;
+      fail_b_q      <= 1'b0;
+      level_b       <= 1'b0;
+      level_pulses  <= '0;
+      level_tun_a_q <= 1'b0;
+      level_tun_b_q <= 1'b0;
     end else begin
       case (state)
         IDLE: begin
@@ -174,25 +224,27 @@ module fg_check_seq #(
             pass_q   <= 1'b0;
             fail_a_q <= 1'b0;
             fail_b_q <= 1'b0;
+          end else if (lvl_req_edge && cal_state == CAL_IDLE) begin
+            state <= LEVEL_SELECT;
           end
         end
 
         // Count only once cell a alone is selected
         CHECK_A: begin
           if (settled_on_a) begin
-            if (count == 7'(SETTLE_A_CYCLES - 1)) begin
+            if (count == SETTLE_A_END) begin
               a_ok  <= in_window;
               count <= '0;
               state <= CHECK_B;
             end else begin
-              count <= count + 7'd1;
+              count <= count + 1'b1;
             end
           end
         end
 
         CHECK_B: begin
           if (settled_on_b) begin
-            if (count == 7'(SETTLE_B_CYCLES - 1)) begin
+            if (count == SETTLE_B_END) begin
               done_q   <= 1'b1;
               pass_q   <= a_ok & in_window;
               fail_a_q <= ~a_ok;
@@ -200,8 +252,60 @@ module fg_check_seq #(
               count    <= '0;
               state    <= IDLE;
             end else begin
-              count <= count + 7'd1;
+              count <= count + 1'b1;
             end
+          end
+        end
+
+        // Latch the requested cell and clear its results
+        LEVEL_SELECT: begin
+          if (request_steady && request_alone) begin
+            level_b      <= request_b;
+            level_pulses <= '0;
+            count        <= '0;
+            done_q       <= 1'b0;
+            pass_q       <= 1'b0;
+            if (request_b) fail_b_q <= 1'b0;
+            else fail_a_q <= 1'b0;
+            state <= LEVEL_SETTLE;
+          end
+        end
+
+        // Wait SETTLE_A_CYCLES before the first decision and SETTLE_B_CYCLES after a pulse
+        // A first decision below VTH_HI means a wrong target, a wrong cell or
+        // a grounded pin, and ends the restore with no pulse.
+        LEVEL_SETTLE: begin
+          if (count == (level_pulses == '0 ? SETTLE_A_END : SETTLE_B_END)) begin
+            count <= '0;
+            if (reached) begin
+              done_q <= 1'b1;
+              pass_q <= 1'b1;
+              state  <= IDLE;
+            end else if ((level_pulses == '0 && !plausible) || level_pulses == 8'(MAX_PULSES)) begin
+              done_q <= 1'b1;
+              if (level_b) fail_b_q <= 1'b1;
+              else fail_a_q <= 1'b1;
+              state <= IDLE;
+            end else begin
+              level_pulses  <= level_pulses + 8'd1;
+              level_tun_a_q <= ~level_b;
+              level_tun_b_q <= level_b;
+              state         <= LEVEL_PULSE;
+            end
+          end else begin
+            count <= count + 1'b1;
+          end
+        end
+
+        // Pulse the latched cell from the edge of the decision
+        LEVEL_PULSE: begin
+          if (count == LEVEL_PULSE_END) begin
+            count         <= '0;
+            level_tun_a_q <= 1'b0;
+            level_tun_b_q <= 1'b0;
+            state         <= LEVEL_SETTLE;
+          end else begin
+            count <= count + 1'b1;
           end
         end
 
@@ -324,6 +428,7 @@ module fg_check_seq #(
     case (state)
       CHECK_A: want_b = 1'b0;
       CHECK_B: want_b = 1'b1;
+      LEVEL_SETTLE, LEVEL_PULSE: want_b = level_b;
       default: want_b = want_b_idle;
     endcase
   end
@@ -362,9 +467,14 @@ module fg_check_seq #(
 
   assign cal      = cal_enable & cal_q;
   assign open     = cal_enable & open_q;
-  assign tun_a    = cal_enable & tun_a_q;
-  assign tun_b    = cal_enable & tun_b_q;
   assign cal_done = rst_n & cal_done_q;
   assign cal_fail = rst_n & cal_fail_q;
+
+  // Gate the pulses on the pins
+  // A restore pulses only in test mode and a recalibration pass only out of
+  // it, so TEST_EN low or a reset ends a restore's pulse at once, not after
+  // the synchroniser.
+  assign tun_a = rst_n & ((test_en & level_tun_a_q) | (~test_en & tun_a_q));
+  assign tun_b = rst_n & ((test_en & level_tun_b_q) | (~test_en & tun_b_q));
 
 endmodule

@@ -3,23 +3,30 @@
 `timescale 1ns / 1ps
 
 module fg_check_seq_cosim (
-    input  logic [9:0]  din,
+    input  logic [10:0] din,
     output logic [11:0] dout
 );
 
-  // Pulse for 4 cycles, so a pass fits a transistor-level transient
+  // Pulse for 4 cycles and shorten both dwells, so a pass fits a transistor-level transient
+  localparam int unsigned PULSE_CYCLES = 4;
+  localparam int unsigned SETTLE_A_CYCLES = 64;
+  localparam int unsigned SETTLE_B_CYCLES = 32;
+
   fg_check_seq #(
-      .PULSE_CYCLES(4)
+      .PULSE_CYCLES   (PULSE_CYCLES),
+      .SETTLE_A_CYCLES(SETTLE_A_CYCLES),
+      .SETTLE_B_CYCLES(SETTLE_B_CYCLES)
   ) sequencer (
-      .clk     (din[9]),
-      .rst_n   (din[8]),
-      .test_en (din[7]),
-      .start   (din[6]),
-      .sel_req (din[5:4]),
-      .cmp_hi  (din[3]),
-      .cmp_lo  (din[2]),
-      .cal_req (din[1]),
-      .cmp_cal (din[0]),
+      .clk     (din[10]),
+      .rst_n   (din[9]),
+      .test_en (din[8]),
+      .start   (din[7]),
+      .sel_req (din[6:5]),
+      .cmp_hi  (din[4]),
+      .cmp_lo  (din[3]),
+      .cal_req (din[2]),
+      .cmp_cal (din[1]),
+      .lvl_req (din[0]),
       .sel_a   (dout[11]),
       .sel_b   (dout[10]),
       .done    (dout[9]),
