@@ -6,11 +6,14 @@ module analog_model #(
     parameter real STEP_NS  = 10.0,
     parameter real PHASE_NS = 3.0,
     parameter real TAU_NS   = 1000.0,
-    parameter real RAIL_V   = 3.3
+    parameter real RAIL_V   = 3.3,
+    parameter real PULSE_NS = 400.0
 ) (
     input  logic test_en,
     input  logic sel_a,
     input  logic sel_b,
+    input  logic tun_a,
+    input  logic tun_b,
     input  real  fg_a,
     input  real  fg_b,
     input  real  vth_hi,
@@ -24,25 +27,44 @@ module analog_model #(
   real target;
   real weight;
 
+  // Raise a cell by pulse_step_v a whole pulse, 1.4 mV for 2 fC on 1.45 pF
+  real pulse_step_v = 1.4e-3;
+  real rise_a = 0.0;
+  real rise_b = 0.0;
+  real cell_a, cell_b;
+
+  task automatic clear_rises;
+    rise_a = 0.0;
+    rise_b = 0.0;
+  endtask
+
+  always @* begin
+    cell_a = fg_a + rise_a;
+    cell_b = fg_b + rise_b;
+  end
+
   // Pick the level that the readback pin heads for
   // With test mode off the buffer is unpowered and its pin load pulls RB_OUT
   // to ground. Powered with no read device selected, the loop is open and
   // the output rails, and with both selected the pin sits between the cells.
   always @* begin
     if (test_en !== 1'b1) target = 0.0;
-    else if (sel_a === 1'b1 && sel_b === 1'b1) target = 0.5 * (fg_a + fg_b);
-    else if (sel_a === 1'b1) target = fg_a;
-    else if (sel_b === 1'b1) target = fg_b;
+    else if (sel_a === 1'b1 && sel_b === 1'b1) target = 0.5 * (cell_a + cell_b);
+    else if (sel_a === 1'b1) target = cell_a;
+    else if (sel_b === 1'b1) target = cell_b;
     else target = RAIL_V;
   end
 
-  // Settle RB_OUT on a fixed step
+  // Tunnel and settle RB_OUT on a fixed step
   // The steps are offset from the clock edges by PHASE_NS, so the comparators
   // never change on the same instant as the sequencer's synchronisers sample.
+  // A pulse raises its cell in proportion to the time that TUN is high.
   initial begin
     weight = 1.0 - $exp(-STEP_NS / TAU_NS);
     #(PHASE_NS);
     forever begin
+      if (tun_a === 1'b1) rise_a = rise_a + pulse_step_v * STEP_NS / PULSE_NS;
+      if (tun_b === 1'b1) rise_b = rise_b + pulse_step_v * STEP_NS / PULSE_NS;
       level = level + (target - level) * weight;
       #(STEP_NS);
     end

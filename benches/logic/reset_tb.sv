@@ -8,6 +8,7 @@ module reset_tb;
   localparam int HELD_CYCLES = 6;
   localparam int RELEASED_CYCLES = 24;
   localparam int CAL_CYCLES = 240;
+  localparam int LEVEL_CYCLES = 240;
 
   // Every input and every flop of the sequencer starts unknown
   logic clk = 1'bx;
@@ -19,6 +20,7 @@ module reset_tb;
   logic cmp_lo = 1'bx;
   logic cal_req = 1'bx;
   logic cmp_cal = 1'bx;
+  logic lvl_req = 1'bx;
   logic sel_a, sel_b, done, pass, fail_a, fail_b;
   logic cal, open, tun_a, tun_b, cal_done, cal_fail;
 
@@ -32,6 +34,7 @@ module reset_tb;
       .cmp_lo (cmp_lo),
       .cal_req(cal_req),
       .cmp_cal(cmp_cal),
+      .lvl_req(lvl_req),
       .sel_a  (sel_a),
       .sel_b  (sel_b),
       .done   (done),
@@ -102,6 +105,7 @@ module reset_tb;
       start = $random(seed);
       sel_req = $random(seed);
       cal_req = $random(seed);
+      lvl_req = $random(seed);
       shuffle_comparators();
       @(posedge clk);
     end
@@ -112,6 +116,7 @@ module reset_tb;
     start = 1'b0;
     sel_req = $random(seed);
     cal_req = 1'b0;
+    lvl_req = 1'b0;
     shuffle_comparators();
     $display("inputs legal, SEL_REQ %b, test mode on", sel_req);
     check_cycles(HELD_CYCLES, "in reset");
@@ -122,6 +127,11 @@ module reset_tb;
     $display("reset released at %0t", $realtime);
     check_outputs("at release");
     check_cycles(RELEASED_CYCLES, "after release");
+
+    // Raise LVL_REQ, so a restore runs on the drawn comparator levels
+    lvl_req = 1'b1;
+    $display("LVL_REQ raised at %0t", $realtime);
+    check_cycles(LEVEL_CYCLES, "during a level restore");
 
     // Leave test mode and raise CAL_REQ, so the recalibration outputs are not gated off
     test_en = 1'b0;

@@ -10,23 +10,29 @@ BENCH = Path(__file__).resolve().parent
 ROOT = BENCH.parent.parent
 RTL = ROOT / "rtl" / "fg_check_seq.sv"
 
-# Testbench top, its own sources, the pulse setting and case list, and the figure that closes its output.
-# The bench runs at the transistor benches' 4 cycles with every case, and at the silicon setting with
-# the cases that a pulse's length bears on. The reset test takes the module's default.
+# Testbench top, its own sources, its settings and case list, and the figure that closes its output.
+# The bench runs at 4 cycles a pulse with the silicon dwells and every case, at the silicon setting
+# with the cases that a pulse's or a dwell's length bears on, and at the co-simulation wrapper's
+# setting with every case. The reset test takes the module's defaults.
 SEQUENCER_SOURCES = ("fg_check_seq_tb.sv", "analog_model.sv")
 TESTBENCHES = (
-    ("fg_check_seq_tb", SEQUENCER_SOURCES, {"PULSE_CYCLES": 4, "ALL_CASES": 1}, "failures"),
-    ("fg_check_seq_tb", SEQUENCER_SOURCES, {"PULSE_CYCLES": 50000, "ALL_CASES": 0}, "failures"),
+    ("fg_check_seq_tb", SEQUENCER_SOURCES,
+     {"PULSE_CYCLES": 4, "SETTLE_A_CYCLES": 128, "SETTLE_B_CYCLES": 64, "ALL_CASES": 1}, "failures"),
+    ("fg_check_seq_tb", SEQUENCER_SOURCES,
+     {"PULSE_CYCLES": 50000, "SETTLE_A_CYCLES": 128, "SETTLE_B_CYCLES": 64, "ALL_CASES": 0}, "failures"),
+    ("fg_check_seq_tb", SEQUENCER_SOURCES,
+     {"PULSE_CYCLES": 4, "SETTLE_A_CYCLES": 64, "SETTLE_B_CYCLES": 32, "ALL_CASES": 1}, "failures"),
     ("reset_tb", ("reset_tb.sv",), {}, "unknown_outputs"),
 )
+SETTINGS = ("PULSE_CYCLES", "SETTLE_A_CYCLES", "SETTLE_B_CYCLES", "ALL_CASES")
 
 # Phases whose lengths the sequencer bench reports
-PHASES = ("first_closed", "pulse", "settling", "open", "closed")
+PHASES = ("first_closed", "pulse", "settling", "open", "closed", "level_wait", "level_pulse", "level_settle")
 
 FINISH = re.compile(r"^\S+:\d+: \$finish called at \d+ \(\S+\)$")
 CASE = re.compile(r"^case (.+): (PASS|FAIL)$")
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=")
-SETTING = re.compile(r"^pulse setting (\d+) cycles, (all cases|short list)$")
+SETTING = re.compile(r"^pulse setting (\d+) cycles, dwells (\d+) and (\d+) cycles, (all cases|short list)$")
 MEASURED = re.compile(r"^measured (\w+): (\d+) times, (\d+) to (\d+) cycles$")
 
 
@@ -89,15 +95,31 @@ def parse(text, name):
     return count
 
 
-def pulse_setting(lines):
-    """The pulse length, in cycles, that the sequencer bench says it ran with."""
+def run_setting(lines):
+    """The pulse length and both dwells in cycles, and whether every case ran, as the sequencer bench reports them."""
     named = [line for line in lines if line.startswith("pulse setting")]
     if len(named) != 1:
         raise BenchError(f"{len(named)} pulse setting lines")
     match = SETTING.match(named[0])
     if not match:
         raise BenchError(f"garbled line: {named[0]!r}")
-    return int(match.group(1))
+    pulse, settle_a, settle_b = (int(match.group(index)) for index in (1, 2, 3))
+    return pulse, settle_a, settle_b, match.group(4) == "all cases"
+
+
+def expected_setting(parameters):
+    """The setting that a run compiled with these parameters must report."""
+    missing = [name for name in SETTINGS if name not in parameters]
+    if missing:
+        raise BenchError(f"no {', '.join(missing)} among the parameters")
+    return (parameters["PULSE_CYCLES"], parameters["SETTLE_A_CYCLES"], parameters["SETTLE_B_CYCLES"],
+            bool(parameters["ALL_CASES"]))
+
+
+def describe(setting):
+    pulse, settle_a, settle_b, all_cases = setting
+    cases = "all cases" if all_cases else "short list"
+    return f"{pulse} cycles a pulse, dwells {settle_a} and {settle_b}, {cases}"
 
 
 def phase_lengths(lines):
@@ -124,15 +146,15 @@ def phase_lengths(lines):
     return lengths
 
 
-def parse_sequencer(text, pulse_cycles):
+def parse_sequencer(text, setting):
     """Failed checks of one sequencer run, which must report its setting and its phase lengths.
 
     A phase never seen is a failed check of the testbench's own, so it must show in the count.
     """
     lines = testbench_lines(text)
-    setting = pulse_setting(lines)
-    if setting != pulse_cycles:
-        raise BenchError(f"the testbench ran at {setting} cycles a pulse, not {pulse_cycles}")
+    reported = run_setting(lines)
+    if reported != setting:
+        raise BenchError(f"the testbench ran at {describe(reported)}, not {describe(setting)}")
     unseen = [phase for phase, (count, _, _) in phase_lengths(lines).items() if count == 0]
     failures = parse(text, "failures")
     if unseen and failures == 0:
@@ -149,7 +171,7 @@ def add_figures(counts):
 
 
 def compile_testbench(top, sources, parameters, folder):
-    suffix = "".join(f"_{value}" for name, value in parameters.items() if name == "PULSE_CYCLES")
+    suffix = "".join(f"_{parameters[name]}" for name in SETTINGS[:3] if name in parameters)
     executable = folder / f"{top}{suffix}"
     command = ["iverilog", "-g2012", "-s", top, "-o", str(executable)]
     command += [f"-P{top}.{name}={value}" for name, value in parameters.items()]
@@ -189,7 +211,7 @@ def main():
             print(f"running {executable.name}", flush=True)
             text = run_testbench(executable, folder)
             if "PULSE_CYCLES" in parameters:
-                count = parse_sequencer(text, parameters["PULSE_CYCLES"])
+                count = parse_sequencer(text, expected_setting(parameters))
             else:
                 count = parse(text, name)
             print(f"{executable.name}: {name} {count}", flush=True)
