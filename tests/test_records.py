@@ -12,6 +12,73 @@ from test_lifetime import CAPACITANCE, ModelStandIn  # noqa: E402
 from trimsearch import SimulationError  # noqa: E402
 
 
+CONFIG_HEAD = """
+[library]
+cells = ["fg_store", "trim_core", "amp_output", "bias_gen", "readback_buf", "cal_switch"]
+schematic = "build/spice/{cell}.spice"
+"""
+
+DRAWN = """
+[[cell]]
+name = "amp_output"
+layout = "build/layout/amp_output.gds"
+
+[[cell]]
+name = "trim_core"
+layout = "build/layout/trim_core.gds"
+
+[[cell]]
+name = "bias_gen"
+"""
+
+RECORD_BENCH = """
+[[bench]]
+name = "record_lifetime"
+command = "python3 benches/records.py lifetime doc/records"
+cell = {cells}
+"""
+
+
+def write_config(tmp_path, cells, drawn=DRAWN):
+    path = tmp_path / "trimbuf.toml"
+    path.write_text(CONFIG_HEAD + drawn + RECORD_BENCH.format(cells=cells))
+    return path
+
+
+@pytest.mark.parametrize("cells, expected", [
+    ('["fg_store", "trim_core", "amp_output", "bias_gen", "cal_switch"]',
+     "trim_core and amp_output from their extracted layouts, bias_gen and cal_switch from their schematics "
+     "and fg_store as a bench model"),
+    ('["cal_switch", "bias_gen", "amp_output", "trim_core", "fg_store"]',
+     "amp_output and trim_core from their extracted layouts, cal_switch and bias_gen from their schematics "
+     "and fg_store as a bench model"),
+])
+def test_drawn_state_from_the_configuration(tmp_path, cells, expected):
+    assert records.drawn_state(write_config(tmp_path, cells), "record_lifetime") == expected
+
+
+def test_drawn_state_with_one_cell_of_each_kind(tmp_path):
+    drawn = '[[cell]]\nname = "trim_core"\nlayout = "build/layout/trim_core.gds"\n'
+    path = write_config(tmp_path, '["trim_core", "cal_switch"]', drawn)
+    assert records.drawn_state(path, "record_lifetime") == (
+        "trim_core from its extracted layout and cal_switch from its schematic")
+    # A drawn block that the bench does not list is left out
+    assert "readback_buf" not in records.drawn_state(path, "record_lifetime")
+
+
+def test_drawn_state_fails_on_a_bad_configuration(tmp_path):
+    with pytest.raises(OSError):
+        records.drawn_state(tmp_path / "missing.toml", "record_lifetime")
+    path = write_config(tmp_path, '["trim_core", "level_up"]')
+    with pytest.raises(ValueError, match="level_up"):
+        records.drawn_state(path, "record_lifetime")
+    with pytest.raises(ValueError, match="0 benches"):
+        records.drawn_state(write_config(tmp_path, '["trim_core"]'), "record_retention")
+    path.write_text("[library]\ncells = [")
+    with pytest.raises(records.tomllib.TOMLDecodeError):
+        records.drawn_state(path, "record_lifetime")
+
+
 def test_list_table():
     text = records.table(["a", "b"], [["1", "2"]])
     assert text == ".. list-table::\n   :header-rows: 1\n\n   * - a\n     - b\n   * - 1\n     - 2\n"
@@ -57,9 +124,18 @@ def run_main(monkeypatch, tmp_path, fit):
 
 
 def test_main_fails_with_a_record_over_its_limits(monkeypatch, tmp_path, one_life):
+    monkeypatch.setattr(records, "CONFIG", write_config(tmp_path, '["trim_core", "cal_switch"]'))
     code, text = run_main(monkeypatch, tmp_path, StandInFit)
     assert code == 1
+    assert "at the tt corner (trim_core from its extracted layout and cal_switch from its schematic)" in text
     assert "8.00 y: cell a at 0.6299 V" in text
+
+
+def test_main_fails_without_the_configuration(monkeypatch, tmp_path, one_life):
+    monkeypatch.setattr(records, "CONFIG", tmp_path / "missing.toml")
+    code, text = run_main(monkeypatch, tmp_path, StandInFit)
+    assert code == 1
+    assert "The record failed:" in text and "missing.toml" in text
 
 
 def test_main_writes_a_record_that_could_not_run(monkeypatch, tmp_path, one_life):
