@@ -67,17 +67,20 @@ signoff: all
 crossings: all
 	signoff run crossings/crossings.toml | tee build/crossings.log
 
-# Records too long for CI, on the model: results go to doc/records
+# Records too long for CI, on the model: results go to doc/records. Each run keeps its
+# logs in its own folder under build/records, so that two records can run at once.
+LIFETIME_CORNERS ?= tt slow fast
+
 record-retention: all
-	signoff sim signoff/trimbuf.toml record_retention --corner tt
+	signoff sim signoff/trimbuf.toml record_retention --corner tt --out build/records/retention_tt
 
 record-injection: all
-	signoff sim signoff/trimbuf.toml record_injection --corner tt
+	signoff sim signoff/trimbuf.toml record_injection --corner tt --out build/records/injection_tt
 
 # The lifetime record at the model bench's corners; a corner that fails does not stop the others
 record-lifetime: all
-	@status=0; for corner in tt slow fast; do \
-	  signoff sim signoff/trimbuf.toml record_lifetime --corner $$corner || status=1; \
+	@status=0; for corner in $(LIFETIME_CORNERS); do \
+	  signoff sim signoff/trimbuf.toml record_lifetime --corner $$corner --out build/records/lifetime_$$corner || status=1; \
 	done; exit $$status
 
 clean:
