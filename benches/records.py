@@ -208,7 +208,7 @@ def main():
     print(f"wrote {target}")
     print(f"simulations = {fitted.count}")
     if failures:
-        print(f"records: {len(failures)} rows over the record's limits, listed in {target}", file=sys.stderr)
+        print(f"records: {len(failures)} flags over the record's limits, listed in {target}", file=sys.stderr)
         sys.exit(1)
 
 

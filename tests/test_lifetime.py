@@ -88,6 +88,98 @@ def test_pass_rejects_a_wrong_pulse():
         lifetime.run_pass(decide, "b", 2.0)
 
 
+def synthetic_cell(level, step_v, step_fc=2.0, cell="a", added_fc=None, other_fc=0.0):
+    """read() and pulse() of a cell at level (V) that each pulse raises by step_v."""
+    state = {"level": level, "reads": 0, "pulses": 0}
+
+    def read():
+        state["reads"] += 1
+        return state["level"]
+
+    def pulse():
+        state["pulses"] += 1
+        state["level"] += step_v
+        other = "b" if cell == "a" else "a"
+        return {cell: step_fc if added_fc is None else added_fc, other: other_fc}
+
+    return read, pulse, state
+
+
+TARGET = 1.0
+
+
+def test_restore_counts_pulses_to_its_reading_less_the_trip_error():
+    # 27 mV low at 1.25 mV a pulse: within 10 mV of the reading after 14 pulses
+    read, pulse, state = synthetic_cell(TARGET - 27e-3, 1.25e-3)
+    result = lifetime.run_restore(read, pulse, "a", TARGET, 2.0)
+    assert (result.pulses, result.outcome, result.charge_fc) == (14, "PASS", pytest.approx(28.0))
+    assert (state["pulses"], state["reads"]) == (14, 15)
+    assert result.start == pytest.approx(TARGET - 27e-3)
+
+    # Cell b, 10.1 mV low, takes one pulse
+    read, pulse, _ = synthetic_cell(TARGET - 10.1e-3, 1.25e-3, cell="b")
+    assert lifetime.run_restore(read, pulse, "b", TARGET, 2.0).pulses == 1
+
+
+@pytest.mark.parametrize("offset", [5e-3, 0.0, -9.9e-3])
+def test_restore_gives_no_pulse_to_a_cell_that_reads_at_its_reading(offset):
+    read, pulse, state = synthetic_cell(TARGET + offset, 1.25e-3)
+    result = lifetime.run_restore(read, pulse, "a", TARGET, 2.0)
+    assert (result.pulses, result.outcome, result.charge_fc) == (0, "PASS", 0.0)
+    assert (state["pulses"], state["reads"]) == (0, 1)
+
+
+def test_trip_error_leaves_the_cell_low():
+    assert lifetime.reads_at_target(TARGET - 9.99e-3, TARGET)
+    assert not lifetime.reads_at_target(TARGET - 10.01e-3, TARGET)
+    assert not lifetime.reads_below_bound(TARGET - 149.99e-3, TARGET)
+    assert lifetime.reads_below_bound(TARGET - 150.01e-3, TARGET)
+
+
+@pytest.mark.parametrize("deficit", [151e-3, 170e-3, 0.5])
+def test_restore_fails_below_the_bound_with_no_pulse(deficit):
+    read, pulse, state = synthetic_cell(TARGET - deficit, 1.25e-3, cell="b")
+    result = lifetime.run_restore(read, pulse, "b", TARGET, 2.0)
+    assert (result.pulses, result.outcome, result.charge_fc) == (0, "FAIL", 0.0)
+    assert state["pulses"] == 0
+    assert "below its reading at the first decision" in result.cause
+
+
+def test_restore_just_inside_the_bound_pulses():
+    # 149 mV low: 139 mV to go at 1.25 mV a pulse is 112 pulses
+    read, pulse, _ = synthetic_cell(TARGET - 149e-3, 1.25e-3)
+    result = lifetime.run_restore(read, pulse, "a", TARGET, 2.0)
+    assert (result.pulses, result.outcome) == (112, "PASS")
+
+
+def test_restore_fails_after_the_last_pulse():
+    read, pulse, state = synthetic_cell(TARGET - 140e-3, 0.1e-3)
+    result = lifetime.run_restore(read, pulse, "a", TARGET, 2.0)
+    assert (result.pulses, result.outcome, result.cause) == (255, "FAIL", "255 pulses")
+    assert (state["pulses"], state["reads"]) == (255, 256)
+
+    # A cell that the 255th pulse brings to its reading passes
+    read, pulse, _ = synthetic_cell(TARGET - 137.25e-3 + 1e-6, 0.5e-3)
+    result = lifetime.run_restore(read, pulse, "a", TARGET, 2.0)
+    assert (result.pulses, result.outcome) == (255, "PASS")
+
+
+def test_restore_rejects_a_wrong_pulse():
+    read, pulse, _ = synthetic_cell(TARGET - 30e-3, 1.25e-3, added_fc=1.9)
+    with pytest.raises(SimulationError):
+        lifetime.run_restore(read, pulse, "a", TARGET, 2.0)
+    read, pulse, _ = synthetic_cell(TARGET - 30e-3, 1.25e-3, other_fc=0.05)
+    with pytest.raises(SimulationError):
+        lifetime.run_restore(read, pulse, "a", TARGET, 2.0)
+
+
+def test_restore_timing_at_the_hardened_pulse():
+    timing = lifetime.restore_timing()
+    assert timing.pulse_off - timing.pulse_on == pytest.approx(5e-3)
+    assert timing.sample_at == pytest.approx((1 + 50_000 + 64) * 100e-9)
+    assert timing.open_at > timing.sample_at
+
+
 def test_read_decision_and_garbled_output():
     text = "decision 0.25 0 0.00137931\n"
     decision = lifetime.read_decision(text, CAPACITANCE)
@@ -117,6 +209,37 @@ def test_checks_flag_each_limit():
     assert lifetime.check(row(0, outcome="CAL_FAIL"), trimmed, "b", 0.88) == ["CAL_FAIL"]
 
 
+def restored(cell, start, pulses=0, outcome="PASS"):
+    result = lifetime.RestoreResult(cell, 0.80 if cell == "a" else 0.95, start, pulses, 2.0 * pulses, outcome)
+    result.cause = "" if outcome == "PASS" else "255 pulses"
+    return result
+
+
+def test_checks_flag_the_restore():
+    trimmed = (0.80, 0.95)
+    good = row(0)
+    good.restores = [restored("a", 0.78, 10), restored("b", 0.93, 9)]
+    assert lifetime.check(good, trimmed, "b", 0.88) == []
+
+    # A restore's FAIL, on either cell
+    for cell in "ab":
+        failed = row(0)
+        failed.restores = [restored("a", 0.78), restored("b", 0.93)]
+        failed.restores["ab".index(cell)] = restored(cell, 0.70, 255, "FAIL")
+        flags = lifetime.check(failed, trimmed, "b", 0.88)
+        assert flags == [f"restore of cell {cell} FAIL, 255 pulses"]
+        assert lifetime.flag_codes(flags) == "L"
+
+    # A cell below its window before the restore, though restored after it
+    low = row(0)
+    low.restores = [restored("a", 0.6299, 60), restored("b", 0.93)]
+    flags = lifetime.check(low, trimmed, "b", 0.88)
+    assert flags == ["cell a at 0.6299 V before the restore, outside V0 +/- 0.25 V"]
+    assert lifetime.flag_codes(flags) == "W"
+    low.restores[0] = restored("a", 0.6301, 60)
+    assert lifetime.check(low, trimmed, "b", 0.88) == []
+
+
 def life(rows, interval=0.5):
     part = lifetime.PARTS[0]
     profile = lifetime.Profile("test", 125.0, interval, (125.0,) if interval else ())
@@ -133,6 +256,18 @@ def test_summary_picks_the_worst_in_either_order(order):
     assert figures["rise"] == pytest.approx(0.04)
     assert figures["lowest"] == pytest.approx(0.70) and figures["highest"] == pytest.approx(0.99)
     assert figures["pulses"] == 2
+    assert (figures["restore_pulses"], figures["restore_largest"]) == (0, 0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_of_the_restores_in_either_order(order):
+    first, second = row(0), row(0)
+    first.restores = [restored("a", 0.76, 14), restored("b", 0.93, 3)]
+    second.restores = [restored("a", 0.79, 2), restored("b", 0.91, 17)]
+    figures = life([first, second][::order]).summary()
+    assert (figures["restore_pulses"], figures["restore_largest"]) == (36, 17)
+    # The lowest cell is the one read before its restore
+    assert figures["lowest"] == pytest.approx(0.76)
 
 
 @pytest.mark.parametrize("before, after", [(1e-3, -3.6e-3), (-3.6e-3, 1e-3)])
@@ -155,16 +290,17 @@ def test_only_lives_with_passes_fail_the_record():
 
 
 class ModelStandIn:
-    """Stands in for ngspice on the model follower and on the pass deck.
+    """Stands in for ngspice on the model follower and on the pass and restore decks.
 
     offset = inject + gain x fade x (charge of a - charge of b) + drift x (T - 27), each cell
-    losing by the record's law at age and age_temp, cell a loss_ratio times as much, the fade
-    1 - FADE x the mean loss. A decision samples 200 x the offset and adds tun_rate x the
-    pulse's length to the pulsed cell.
+    losing by the record's law at age and age_temp, cell a loss_ratio times as much, and both
+    raised by raise_a and raise_b. The fade is 1 - FADE x the cells' mean charge below their
+    trimmed level, so that a restore undoes it as it does on the model. A transient samples
+    200 x the offset and adds tun_rate x the pulse's length to the pulsed cell.
     """
 
     def __init__(self):
-        self.decisions = []
+        self.transients = []
 
     def run(self, name, body, control):
         values = {"age": 0.0, "age_temp": 125.0, "loss_ratio": 1.0, "raise_a": 0.0, "raise_b": 0.0}
@@ -176,8 +312,7 @@ class ModelStandIn:
         cell_a, cell_b = (1276 + charge_a) / 1450, (1276 + charge_b) / 1450
 
         def offset(temperature):
-            fade = 1 - FADE * (lost_a + lost_b) / 2
-            return values["inject"] + GAIN * fade * (charge_a - charge_b) + DRIFT * (temperature - 27)
+            return stand_in_offset(values["inject"], charge_a, charge_b, temperature)
 
         temperatures = [float(value) for value in re.findall(r"option temp = (\S+)", control)]
         if "tran" in control:
@@ -186,7 +321,8 @@ class ModelStandIn:
             charge_a += added * (values["pulse_a"] > 1.5)
             charge_b += added * (values["pulse_b"] > 1.5)
             moved_a, moved_b = (1276 + charge_a) / 1450 - cell_a, (1276 + charge_b) / 1450 - cell_b
-            self.decisions.append((temperatures[0], values["pulse_a"], values["pulse_b"]))
+            kind = name.rsplit("_", 1)[0]
+            self.transients.append((kind, temperatures[0], values["pulse_a"], values["pulse_b"]))
             return f"decision {OPEN_GAIN * offset(temperatures[0]):.9e} {moved_a:.9e} {moved_b:.9e}\n"
         lines = []
         for temperature in temperatures:
@@ -196,15 +332,25 @@ class ModelStandIn:
         return "\n".join(lines)
 
 
-def expected_pulses(inject, ratio, years, temperature, raised):
-    """Pulses on cell b of a pass on the stand-in, from the trim that nulls it fresh at 27 C."""
-    lost = aged.loss_fc(years, 125.0)
-    fade = 1 - FADE * lost * (1 + ratio) / 2
-    difference = -inject / GAIN - lost * (ratio - 1) - raised
-    start = inject + GAIN * fade * difference + DRIFT * (temperature - 27)
-    if start < 0:
+def stand_in_offset(inject, charge_a, charge_b, temperature):
+    """The stand-in's offset for the cells' charges (fC from q0, the trim's included)."""
+    fade = 1 + FADE * (charge_a + charge_b) / 2
+    return inject + GAIN * fade * (charge_a - charge_b) + DRIFT * (temperature - 27)
+
+
+def expected_restore(deficit_fc, step_fc=2.0):
+    """Pulses that bring a cell deficit_fc below its reading to within the 10 mV trip error."""
+    return max(math.ceil((deficit_fc - 14.5) / step_fc), 0)
+
+
+def expected_pass(inject, charge_a, charge_b, temperature, step_fc=2.0):
+    """Pulses on cell b of a pass on the stand-in, stepped one by one."""
+    if stand_in_offset(inject, charge_a, charge_b, temperature) < 0:
         return 0
-    return math.floor(start / (GAIN * fade * 2.0)) + 1
+    pulses = 1
+    while stand_in_offset(inject, charge_a, charge_b + pulses * step_fc, temperature) > 0:
+        pulses += 1
+    return pulses
 
 
 def test_a_life_on_the_stand_in():
@@ -214,14 +360,36 @@ def test_a_life_on_the_stand_in():
     profile = lifetime.Profile("test", 125.0, 0.5, (125.0, -40.0))
     result = lifetime.live(engine, part, profile, 1.0, log=lambda line: None)
 
-    # A +15 mV trim raises cell b; the first pass at 125 C, the second at -40 C
+    # A +15 mV trim raises cell b: the cells sit 187.5 fC either side of q0, the restore's targets
     assert result.cell == "b" and len(result.rows) == 21
+    assert result.trimmed == pytest.approx((1088.5 / 1450, 1463.5 / 1450), abs=1e-6)
+
+    # Half a year at 125 C takes 38.11 fC from cell a and 34.65 from cell b: 12 and 11 pulses
+    lost = 180 * 0.05 ** 0.55
     first = result.rows[1]
-    assert first.pass_temp == 125.0 and first.pulses == expected_pulses(15e-3, 1.1, 0.5, 125.0, 0.0)
-    assert first.pulses > 5
-    second = result.rows[2]
-    assert second.pass_temp == -40.0
-    assert second.pulses == expected_pulses(15e-3, 1.1, 1.0, -40.0, 2.0 * first.pulses)
-    assert all(pulse_a == 0 for _, pulse_a, _ in spice.decisions)
-    assert result.rows[1].cell_b == pytest.approx((1276 + 187.5 - 180 * 0.05 ** 0.55 + 2.0 * first.pulses)
-                                                  / 1450, rel=1e-3)
+    assert first.pass_temp == 125.0
+    assert [restore.pulses for restore in first.restores] == [12, 11]
+    assert [restore.pulses for restore in first.restores] == [expected_restore(1.1 * lost), expected_restore(lost)]
+    assert first.restore("a").start == pytest.approx((1088.5 - 1.1 * lost) / 1450, abs=1e-6)
+    assert first.restore("b").charge_fc == pytest.approx(22.0)
+    charge_a, charge_b = -187.5 - 1.1 * lost + 24.0, 187.5 - lost + 22.0
+    assert first.pulses == expected_pass(15e-3, charge_a, charge_b, 125.0)
+    assert first.pulses > 3
+    assert first.cell_b == pytest.approx((1276 + charge_b + 2.0 * first.pulses) / 1450, abs=1e-6)
+
+    # The transients: restores of a then b, then the pass's decisions on b alone
+    kinds = [(kind, pulse_a > 0, pulse_b > 0) for kind, _, pulse_a, pulse_b in spice.transients]
+    first_pass = kinds[:23 + 1 + first.pulses]
+    assert first_pass[:12] == [("restore", True, False)] * 12
+    assert first_pass[12:23] == [("restore", False, True)] * 11
+    assert first_pass[23:] == [("decision", False, False)] + [("decision", False, True)] * first.pulses
+    assert not any(kind == "decision" and pulse_a for kind, pulse_a, _ in kinds)
+
+    # Every restore and pass of the life ends, and both cells stay near their readings
+    assert all(restore.outcome == "PASS" for row in result.rows for restore in row.restores)
+    assert all(row.outcome == "CAL_DONE" for row in result.rows[1:])
+    figures = result.summary()
+    assert figures["lowest"] > result.trimmed[0] - 0.030
+    assert figures["restore_largest"] == 12
+    assert figures["restore_pulses"] == sum(restore.pulses for row in result.rows for restore in row.restores)
+    assert result.failures == []

@@ -103,14 +103,32 @@ def one_life(monkeypatch):
     monkeypatch.setattr(lifetime, "CHARGE_SCALES", (1.0,))
 
 
-def test_lifetime_record_flags_the_cell_that_leaves_its_window(one_life):
-    # Cell a sits at 1276 - 187.5 fC and loses 1.1 x 180 (t / 10)^0.55: below V0 - 0.25 V from 7.99 years
+@pytest.fixture
+def with_reference(monkeypatch):
+    monkeypatch.setattr(lifetime, "PARTS", (lifetime.Part("+15 mV trim, test", 15.0, 1.1),))
+    monkeypatch.setattr(lifetime, "PROFILES", (lifetime.Profile("125 C, no pass", 125.0),
+                                               lifetime.Profile("125 C, six-monthly", 125.0, 0.5, (125.0,))))
+    monkeypatch.setattr(lifetime, "CHARGE_SCALES", (1.0,))
+
+
+@pytest.fixture
+def past_the_bound(monkeypatch):
+    # Cell a loses 1.25 x 180 fC in ten years, 155.2 mV, before its only restore
+    monkeypatch.setattr(lifetime, "PARTS", (lifetime.Part("+2 mV trim, test", 2.0, 1.25),))
+    monkeypatch.setattr(lifetime, "PROFILES", (lifetime.Profile("125 C, one pass", 125.0, 10.0, (125.0,)),))
+    monkeypatch.setattr(lifetime, "CHARGE_SCALES", (1.0,))
+
+
+def test_lifetime_record_keeps_both_cells_in_their_window(with_reference):
+    # Cell a sits at 1276 - 187.5 fC and loses 1.1 x 180 (t / 10)^0.55: below V0 - 0.25 V from
+    # 7.99 years with no pass, and restored to its reading before every pass
     text, failures = records.lifetime_record(StandInFit("unused"))
-    assert failures and all("cell a at" in failure for failure in failures)
-    assert failures[0].endswith("8.00 y: cell a at 0.6299 V, outside V0 +/- 0.25 V")
-    assert len(failures) == 5
-    assert "+15 mV trim, test; 125 C, six-monthly; charge x1: 8.00 y: cell a at 0.6299 V" in text
-    assert "(5 rows)" in text
+    assert failures == []
+    assert "Every profile with passes meets the record's limits." in text
+    reference = text.split("125 C, no pass; charge x1\n")[1].split("\n\n")[2]
+    flagged = [line.split()[0] for line in reference.splitlines() if "W" in line.split()[-1]]
+    assert flagged == ["8.000", "8.500", "9.000", "9.500", "10.000"]
+    assert "no pass: reference" in text
 
 
 def run_main(monkeypatch, tmp_path, fit):
@@ -118,17 +136,28 @@ def run_main(monkeypatch, tmp_path, fit):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "runs"))
     monkeypatch.setattr(records.model, "FittedModel", fit)
     monkeypatch.setattr(sys, "argv", ["records.py", "lifetime", str(tmp_path / "doc")])
-    with pytest.raises(SystemExit) as stop:
+    try:
         records.main()
-    return stop.value.code, (tmp_path / "doc" / "lifetime_tt.rst").read_text()
+        code = 0
+    except SystemExit as stop:
+        code = stop.code
+    return code, (tmp_path / "doc" / "lifetime_tt.rst").read_text()
 
 
-def test_main_fails_with_a_record_over_its_limits(monkeypatch, tmp_path, one_life):
+def test_main_passes_a_record_within_its_limits(monkeypatch, tmp_path, one_life):
     monkeypatch.setattr(records, "CONFIG", write_config(tmp_path, '["trim_core", "cal_switch"]'))
     code, text = run_main(monkeypatch, tmp_path, StandInFit)
-    assert code == 1
+    assert code == 0
     assert "at the tt corner (trim_core from its extracted layout and cal_switch from its schematic)" in text
-    assert "8.00 y: cell a at 0.6299 V" in text
+    assert "Every profile with passes meets the record's limits." in text
+
+
+def test_main_fails_on_a_restore_below_the_bound(monkeypatch, tmp_path, past_the_bound):
+    _, failures = records.lifetime_record(StandInFit("unused"))
+    assert failures[-1].endswith("10.00 y: restore of cell a FAIL, 155.2 mV below its reading at the first decision")
+    code, text = run_main(monkeypatch, tmp_path, StandInFit)
+    assert code == 1
+    assert "10.000  125          0.7076             0.7731             0 FAIL" in text
 
 
 def test_main_fails_without_the_configuration(monkeypatch, tmp_path, one_life):
