@@ -172,27 +172,50 @@ def record_sections(text):
     return sections
 
 
+def lifetime_points(rows, columns):
+    """Years and values of a life's table, taking each named column of a row in turn."""
+    years, values = [], []
+    for row in rows:
+        for column in columns:
+            if row.get(column, "-") != "-":
+                years.append(float(row["years"]))
+                values.append(float(row[column]))
+    return years, values
+
+
 def plot_lifetime(records, outdir):
-    """Residual against years at 125 C for the +15 mV part, with and without passes."""
-    sections = record_sections((records / "lifetime_tt.rst").read_text())
-    fig, axis = plt.subplots(figsize=FIGSIZE)
-    profiles = (("125 C, no pass", "no pass"), ("125 C, a pass every six months", "a pass every six months"),
-                ("125 C, a pass every month", "a pass every month"))
-    for profile, label in profiles:
+    """Residual and cell voltages against years at 125 C for the +15 mV part, with and without passes."""
+    text = (records / "lifetime_tt.rst").read_text()
+    sections = record_sections(text)
+    baseline = re.search(r"V0 (\d+\.\d+) V\.", text)
+    if baseline is None:
+        raise MissingRun("no V0 in the lifetime record")
+    v0 = float(baseline.group(1))
+    fig, (residual, cells) = plt.subplots(2, 1, figsize=(5.6, 5.6), sharex=True)
+    profiles = (("125 C, no pass", "no pass"), ("125 C, a pass every six months", "restore and pass every six months"),
+                ("125 C, a pass every month", "restore and pass every month"))
+    for index, (profile, label) in enumerate(profiles):
         heading = next((name for name in sections if name.startswith("+15 mV")
                         and f"; {profile}; charge x1" in name), None)
         if heading is None:
             raise MissingRun(f"no +15 mV section for {profile} in the lifetime record")
-        years, residuals = [], []
-        for row in sections[heading]:
-            for column in ("residual before (mV)", "residual after (mV)"):
-                if row[column] != "-":
-                    years.append(float(row["years"]))
-                    residuals.append(float(row[column]))
-        axis.plot(years, residuals, label=label, linewidth=1)
-    axis.axhline(4, color="k", linewidth=0.8)
-    axis.axhline(-4, color="k", linewidth=0.8)
-    finish(fig, [axis], "years at 125 C", ["worst residual, -40 to 125 C (mV)"], outdir / "lifetime.png")
+        rows = sections[heading]
+        residual.plot(*lifetime_points(rows, ("residual before (mV)", "residual after (mV)")), label=label,
+                      linewidth=1, color=f"C{index}")
+
+        # Plot each cell before its restore and after the pass
+        if profile == "125 C, a pass every month":
+            continue
+        for cell, style in (("a", "-"), ("b", "--")):
+            years, volts = lifetime_points(rows, (f"cell {cell} before (V)", f"cell {cell} (V)"))
+            cells.plot(years, volts, style, color=f"C{index}", linewidth=1, label=f"cell {cell}, {label}")
+    for limit in (4, -4):
+        residual.axhline(limit, color="k", linewidth=0.8)
+    for limit in (v0 - 0.25, v0 + 0.25):
+        cells.axhline(limit, color="k", linewidth=0.8)
+    cells.legend(fontsize=7)
+    finish(fig, [residual, cells], "years at 125 C", ["worst residual, -40 to 125 C (mV)", "cell voltage (V)"],
+           outdir / "lifetime.png")
 
 
 def main(runs, outdir, records="doc/records"):
