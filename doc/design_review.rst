@@ -187,7 +187,7 @@ The retention basis of fg_store was checked against the AFG dissertation (sectio
      - high
      - Every pass adds at least one pulse, so a pass at every power-up walks a cell out of its trim window within a year or two at 27 C.
      - The host runs a pass on a schedule, once a month at most and every six months at least. The loop rows hold in the aged, recalibrated state.
-     - loop bench (aged state); a lifetime record on the model (pending)
+     - loop bench (aged state); lifetime record on the model (make record-lifetime)
    * - C3
      - medium
      - The signed-off sequencer forced idle and cleared every result while TEST_EN was low, so a recalibration pass, which runs with TEST_EN low, would last one cycle.
@@ -241,13 +241,13 @@ Building the pass changed the plan in six places: each pulse occupies closed cyc
    * - D5
      - medium
      - At 1.5 times the charge per pulse, monthly passes at 27 C, where the loss is only about 0.6 fC in 10 years, add a pulse each and could walk a cell out of its trim window within the 10 years.
-     - Not built yet: the lifetime record on the model at 0.5 and 1.5 times the charge per pulse checks each cell against its window, and the datasheet will give the schedule.
-     - lifetime record (pending lifetime_record)
+     - The lifetime record on the model at 0.5 and 1.5 times the charge per pulse checks each cell against its window, and the datasheet gives the schedule.
+     - lifetime record on the model (make record-lifetime)
    * - D6
      - low
      - A dead comparator reads CMP_CAL low and gives 255 TUN_B pulses, 0.35 to 0.53 V on one cell, beyond its window.
      - None in the logic. 255 pulses stays the limit, because the first pass after long storage needs up to 85 pulses (aged bench, 10 years at 125 C, slow), and a pass that ends with CAL_FAIL tells the host to stop and read both cells on RB_OUT before it tries again.
-     - logic bench (the 255-pulse cases); datasheet (host action on CAL_FAIL, pending lifetime_record)
+     - logic bench (the 255-pulse cases); datasheet (host action on CAL_FAIL); lifetime record on the model (make record-lifetime)
 
 Review of the landed recalibration pass
 ---------------------------------------
@@ -287,4 +287,89 @@ The landed pass was read as built (the sequencer's RTL, cal_switch, fg_store and
      - high
      - Each pass raised whichever cell its first decision pointed to, so passes alternating between 125 and -40 C pumped both cells up. On a fresh part trimmed for +15 mV, eight such passes raised cell a by 316 fC and cell b by 176 fC at fast, moved the common level by 170 mV and left 3.21 mV from -40 to 125 C, growing with every pair (alternating_either bench).
      - The pass raises only the cell that the host names with SEL_REQ at the CAL_REQ edge (10 names cell b, the other codes cell a), the one that the production trim raised. A first decision that this cell can't correct ends the pass with CAL_DONE and no pulse. Alternating passes then settle after the first pass with pulses. The loss mismatch on a part with a small trim, which the named cell can't correct, is left to the lifetime record on the model.
-     - logic bench (a pass of the other sign for each named cell); aged bench (aged_repeat_pass, a second pass right after the first ends with no pulse); alternating bench at tt, slow and fast (alternating_residual, alternating_raise); recal bench (no pulse on the cell that is not named); lifetime record (pending lifetime_record)
+     - logic bench (a pass of the other sign for each named cell); aged bench (aged_repeat_pass, a second pass right after the first ends with no pulse); alternating bench at tt, slow and fast (alternating_residual, alternating_raise); recal bench (no pulse on the cell that is not named); lifetime record on the model (make record-lifetime)
+
+Level restore
+-------------
+
+A pass restores the difference between the cells, not their level, and tunnelling only raises a cell. After years at 125 C both cells sit well below their programmed voltages, so the cell that the trim lowered leaves its window and the drift over temperature is no longer the fresh part's. The plan answered this with a level restore: the host raises each cell back to the reading that the production test stored, through the readback path and the window comparator, and then runs the one-cell pass. The restore mode was read by one reviewer, who had no part in it and saw the specification, the plan, the earlier reviews and the built netlists and RTL, and worked the cases by hand from the measured figures (LR1 to LR4). The plan was fixed after each, and the restore was built as the plan states it. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 16
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - LR1
+     - high
+     - A restore followed by a pass free to raise either cell ratchets both cells up when passes alternate between hot and cold, and the restore can't lower them. At fast a summer pass at 125 C raises cell b by about 21 fC and a winter pass at -40 C then cell a by about 85 fC, about 35 mV of common level a pair.
+     - The pass raises only the host's named cell (E5), and the restore stops at each cell's own reading.
+     - lifetime record on the model with the restore before every pass and passes alternating between 125 and -40 C (make record-lifetime); alternating bench
+   * - LR2
+     - high
+     - A SEL_REQ change reaches the select on the 5th clock edge, but an LVL_REQ edge detector like START's accepts on the 3rd. A host that raises LVL_REQ with SEL_REQ restores the old cell against the other cell's reading: at tt cell a, aged to 0.60 V, never trips a VTH_LO of 1.02 V, and 255 pulses raise it by 352 mV. A grounded RB_OUT does the same to both cells.
+     - LVL_REQ is accepted only once SEL_REQ has stood two cycles, its decode agrees and that cell is selected alone, and the cell is latched for the restore, so SEL_REQ needs no setup time before LVL_REQ. VTH_HI sits 160 mV below the reading as a plausibility bound: cmp_hi low at the first decision ends the restore with DONE, the cell's FAIL flag and no pulse.
+     - logic bench (LVL_REQ one cycle before, with, one cycle after and skewed across a SEL_REQ change; a first decision below the bound; 255 pulses); planted fault seq_restore_no_bound
+   * - LR3
+     - low
+     - Gating the restore's pulses by the sequencer's own state would leave TUN high for up to 300 ns after TEST_EN falls, through the two-flop synchroniser, with the readback already powered down (about 1.5 fC in the benches).
+     - The pulses are gated on the pins: TUN = RST_N and ((TEST_EN and a restore pulse) or (not TEST_EN and a recalibration pulse)).
+     - logic bench (TEST_EN falling and a reset during a restore's pulse)
+   * - LR4
+     - low
+     - A whole-macro restore from 15 mV low at every corner, about 950 cycles with the readback and two comparators active, would add about 7 minutes to CI.
+     - The whole-macro restore starts 5 mV below the reading (4 or 5 pulses), and the long cases run in the logic bench.
+     - restore bench at every corner (restore_function, restore_end_level); CI time in the design notes
+
+Review of the repairs, the lifetime record and three drawn blocks
+-----------------------------------------------------------------
+
+The recalibration repairs, the model's loss law with its lifetime record, and the drawn amp_output, bias_gen and readback_buf were read as landed, and a clean clone was run through ``.ci/run``. The recal bench was also rerun outside CI at three crossings with mismatch, from a large aged offset and with the offset set on the side that the named cell can't correct. The faults below were fixed and built as stated. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 16
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - high
+     - CI took 29.7 minutes on a clean clone on 8 cores, at its 30-minute aim, 22 of them in the sign-off of trimbuf.toml, where the whole-macro top bench took about 11 minutes a corner. The restore bench and more rows would push it over.
+     - The top bench's clock drives the sequencer's bridge without a logic cell, whose edges each cost the whole macro about 150 time steps. The same transient takes 2 min 14 s at tt with the same figures. The new whole-macro transients stay short.
+     - CI time and its longest benches in the design notes
+   * - F2
+     - high
+     - The lifetime record failed at every corner: in a 15 mV trim stored at 125 C the cell that the trim lowered left V0 - 0.25 V after 4.6 years at slow, 6.2 at tt and 7.4 at fast. The common loss also left 3.02 mV at slow after a pass at 125 C (0.98 mV of margin).
+     - The level restore raises each cell back to its production reading before the pass.
+     - lifetime record with the restore before every pass (make record-lifetime, model at tt, slow and fast); aged bench with a restore (aged_restore_residual)
+   * - F3
+     - medium
+     - No transistor run showed a pass whose first decision has the sign that the named cell can't correct, the case that a loss mismatch leaves on a part with a small trim.
+     - A whole-macro case at tt and slow: the offset set about five steps to that side after the aging, one decision, CAL_DONE, no pulse, offset unchanged.
+     - recal bench with other_sign (recal_other_sign_function, recal_other_sign_offset)
+   * - F4
+     - medium
+     - At slow, one mismatch seed of the recal bench failed the follower's operating point at 27 C in Newton, gmin and source stepping, and ngspice's transient fallback left both FGs 2.4 and 2.6 mV off their stored voltages, so the 10 uV check rightly stopped the bench. No CI row ran the searches with mismatch.
+     - The searches' operating points run with gmin at 1e-10, set back to the default after each op so that no transient or AC analysis sees it, and the 10 uV check stays on every FG. A bench runs the follower's operating points over 20 mismatch samples at every corner and counts transient fallbacks.
+     - oppoints bench (search_fallbacks, 20 samples, every corner); oppoints_bare, the same without the aid, by hand
+   * - F5
+     - low
+     - fg_store's release hold pulled the gate to the stored voltage plus the integrator's frozen output. After a homotopy that leaves picoamperes on the gate that output would be millivolts, and the release phase would hold the gate that far off.
+     - The release term pulls the gate to the stored voltage alone.
+     - top bench at every corner (function)
+   * - F6
+     - low
+     - The committed lifetime, retention and injection records predated the drawn amp_output, bias_gen and readback_buf, and their text said that only trim_core was extracted, because the record script wrote that sentence as a constant.
+     - The records take the drawn state from the sign-off configuration, and every record was regenerated on the build with all four drawn blocks.
+     - make record-retention, record-injection and record-lifetime; tests/test_records.py
+   * - F7
+     - high
+     - The datasheet's PSRR would come from an untrimmed follower, but every part ships trimmed, and a trimmed part's offset follows the supply through the tail current (68 dB at tt by operating points against 115 dB untrimmed).
+     - Not built yet: PSRR rows on trimmed parts at both ends of the trim range, and the residual with the trim at 3.3 V and the sweep at 3.0 and 3.6 V.
+     - pending buffer_datasheet_rows
