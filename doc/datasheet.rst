@@ -73,7 +73,7 @@ Pins
    * - TEST_EN
      - input
      - VDDD
-     - powers the readback buffer and the comparators; low ends a test pass, high aborts a recalibration pass
+     - powers the readback buffer and the comparators; low ends a test pass or a level restore, high aborts a recalibration pass
    * - START
      - input
      - VDDD
@@ -81,11 +81,15 @@ Pins
    * - SEL_REQ[1:0]
      - input
      - VDDD
-     - selects the cell on RB_OUT while the sequencer is idle, and names the cell that a recalibration pass may raise
+     - selects the cell on RB_OUT while the sequencer is idle, names the cell that a level restore raises, and names the cell that a recalibration pass may raise
+   * - LVL_REQ
+     - input
+     - VDDD
+     - a rising edge in test mode while idle runs a level restore of the selected cell
    * - DONE, PASS, FAIL_A, FAIL_B
      - output
      - VDDD
-     - results of the last test pass
+     - results of the last test pass or level restore
    * - CAL_REQ
      - input
      - VDDD
@@ -97,7 +101,7 @@ Pins
    * - TUN_A, TUN_B
      - output
      - VDD
-     - tunnelling pulses for the driver outside the macro, PULSE_CYCLES clock cycles each, on the named cell
+     - tunnelling pulses for the driver outside the macro, PULSE_CYCLES clock cycles each, on the named cell in a recalibration pass and on the selected cell in a level restore
 
 Operating conditions
 --------------------
@@ -425,7 +429,7 @@ Each decision closes the follower, so that OUT settles at INP plus the present o
 
 If the first decision shows an offset that the named cell can't correct, the pass ends with CAL_DONE and no pulse. Otherwise each later decision follows a pulse on the named cell, and the pass ends with CAL_DONE at the first decision of the other sign, or with CAL_FAIL after 255 pulses. TEST_EN high aborts a pass with CAL_FAIL, and a reset clears it. CAL_DONE and CAL_FAIL clear only on the next accepted CAL_REQ edge or a reset.
 
-CAL_FAIL after a pass that TEST_EN did not abort means that 255 pulses did not change the sign. A pass whose driver works took at most 31 pulses in the lifetime record below (the first pass after six months at 125 C, at half the charge per pulse), so CAL_FAIL points at the driver or the pulse: no tunnelling voltage, a clock far from 10 MHz, or a PULSE_CYCLES that the driver can't use. Tunnelling only adds charge, so the host should not repeat the pass blindly. It should read both cells on RB_OUT in test mode (SEL_REQ), compare them with the production readings, and repair the driver if the named cell has not moved. 255 pulses of 1 fC, half the nominal charge, raise a cell by 0.18 V: a named cell that rose by that much shows a working driver and an offset beyond the pass's reach, and the part should be flagged. A CAL_FAIL from a TEST_EN abort needs only a new pass.
+CAL_FAIL after a pass that TEST_EN did not abort means that 255 pulses did not change the sign. A pass whose driver works took at most 30 pulses in the lifetime record below (the first monthly pass at 125 C at fast, at half the charge per pulse), so CAL_FAIL points at the driver or the pulse: no tunnelling voltage, a clock far from 10 MHz, or a PULSE_CYCLES that the driver can't use. Tunnelling only adds charge, so the host should not repeat the pass blindly. It should read both cells on RB_OUT in test mode (SEL_REQ), compare them with the production readings, and repair the driver if the named cell has not moved. 255 pulses of 1 fC, half the nominal charge, raise a cell by 0.18 V: a named cell that rose by that much shows a working driver and an offset beyond the pass's reach, and the part should be flagged. A CAL_FAIL from a TEST_EN abort needs only a new pass.
 
 PULSE_CYCLES is a parameter of the sequencer's RTL. The hardened sequencer has 50,000 cycles, 5 ms at 10 MHz, for a tunnelling driver that needs pulses as long as the AFG dissertation's silicon (sections 3.4 and 3.5). The transistor benches run the RTL with 4 cycles, so that a pass fits a transient. A pass of n pulses keeps CAL high for 96 + n (PULSE_CYCLES + 92) cycles:
 
@@ -477,10 +481,81 @@ The figures are in mV, the worst of both signs and of a loss 10 % apart either w
 
 Passes that alternate between hot and cold raise the named cell once and then settle. Eight passes alternating between 125 and -40 C on a freshly trimmed part raised the named cell by 16, 16 and 26 fC (11.0, 11.0 and 17.9 mV) at tt, slow and fast, all in the first pass with pulses, and left 0.89, 0.89 and 1.83 mV from -40 to 125 C (alternating bench, CI run). A pass free to raise either cell would have pumped both cells up, by 316 and 176 fC at fast after the same eight passes.
 
+Level restore
+-------------
+
+A pass corrects the difference between the cells but not their level. The loss lowers both cells, tunnelling can only raise a cell, and a pass raises only the named one, so after some years at 125 C the cell that the trim lowered would leave its window and the drift over temperature would no longer be the fresh part's. The level restore raises each cell back to the voltage that your production test read on RB_OUT. Run it for cell a and for cell b before every recalibration pass.
+
+Store both readings with the trim. Your production test reads each trimmed cell on RB_OUT with the tester's meter (TEST_EN high, SEL_REQ selecting the cell), and your host keeps the two readings in its own non-volatile memory, since the macro stores nothing. The readback buffer's offset and the drain switch's coupling into the FG are the same at the production reading and in the field, so they cancel.
+
+To restore one cell:
+
+1. Raise TEST_EN, which powers the readback buffer and both comparators.
+2. Select the cell with SEL_REQ (10 for cell b, 00, 01 or 11 for cell a). SEL_REQ may change as late as the clock cycle in which LVL_REQ rises, because the sequencer accepts LVL_REQ only once SEL_REQ has stood for two cycles and that cell alone is selected, and then latches the cell.
+3. Drive VTH_LO to the cell's stored reading (the target) and VTH_HI to 160 mV below it (the plausibility bound).
+4. Raise LVL_REQ. The accepting edge clears DONE, PASS and that cell's FAIL flag, about 4 cycles after LVL_REQ rises.
+5. Wait for DONE, then read PASS and the cell's FAIL flag.
+
+The sequencer waits 128 cycles for the readback to settle and then decides on the comparators. RB_OUT above VTH_LO ends the restore with DONE and PASS. At the first decision only, RB_OUT below VTH_HI ends it with DONE and the cell's FAIL flag and no pulse. Otherwise the selected cell's TUN pin pulses for PULSE_CYCLES, the readback settles for 64 cycles, and the next decision follows. 255 pulses with RB_OUT still below VTH_LO end the restore with DONE and the FAIL flag. START, CAL_REQ and changes of SEL_REQ are ignored during a restore, and TEST_EN low or a reset ends it at once, TUN included, and clears the results. The other cell's FAIL flag is left as it was.
+
+.. list-table::
+   :header-rows: 1
+
+   * - PULSE_CYCLES
+     - DONE after acceptance, n pulses
+     - 4 pulses
+     - 255 pulses
+   * - 50,000 (hardened)
+     - 128 + 50,064 n cycles
+     - 20.0 ms
+     - 1.28 s
+   * - 4 (benches)
+     - 128 + 68 n cycles
+     - 40.0 us
+     - 1.75 ms
+
+The times are at 10 MHz. A cell above its reading at the first decision takes no pulse, since tunnelling can't lower it, and the recalibration pass that follows corrects the difference. Each pulse raises the cell by about 1.4 mV at the nominal 2 fC, so a restore ends within one step above the target plus the comparator's trip error (within 10 mV, 3.5 mV worst in the cmptrip bench). In the lifetime record below a restore before a six-monthly pass at 125 C took at most 12 pulses (24 at half the charge per pulse), about 60 ms at the hardened setting.
+
+DONE with the FAIL flag after about 130 cycles means that the first decision found RB_OUT more than 160 mV below the target: a wrong target, the wrong cell, a grounded or loaded RB_OUT, or a cell that has lost far more than the 10-year loss at 125 C (about 125 mV). No charge was added. Check the thresholds, SEL_REQ and the pin's load, read the cell on RB_OUT and compare it with the stored reading before you try again. DONE with the FAIL flag after 255 pulses (1.28 s at the hardened setting) means that the driver did not move the cell, and the host should act as on a CAL_FAIL of the recalibration pass: read the cell, repair the driver, and do not repeat the restore blindly.
+
+Keep RB_OUT free of loads beyond 10 pF and 10 MOhm in the field, the load at which the readback's phase margin and error are specified, because the restore compares RB_OUT with the reading that your tester took. During a restore the macro draws the test-mode current, 82.3 uA at tt, 97.4 uA at slow, 76.3 uA at fast and 55.7 uA at cold (restore bench, transistors with the drawn blocks extracted).
+
+The restore bench runs the whole macro with the sequencer at every corner, with the readback buffer and the comparators as transistors and cell b 5 mV below the reading that the tester takes on RB_OUT:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pulses
+     - RB_OUT less VTH_LO at the end (mV)
+     - Failed checks
+   * - tt
+     - 4
+     - 0.64
+     - 0
+   * - slow
+     - 5
+     - 1.39
+     - 0
+   * - fast
+     - 4
+     - 1.26
+     - 0
+   * - cold
+     - 4
+     - 0.12
+     - 0
+
+Each restore ended with DONE and PASS, pulsed only cell b, with no pulse while TEST_EN was low and none within the 128 and 64 cycles before a decision, and each pulse lasted 400 ns at the junction.
+
+After 10 years at 125 C, a restore of both cells followed by a pass leaves the residual from -40 to 125 C below, in mV, the worst of both signs and of a loss 10 % apart either way (aged bench with the restore, transistors with the drawn blocks extracted). Each restore reads its cell with the comparator 10 mV early, which leaves the cell up to 10 mV low:
+
+RESTORE_TABLE
+
 Lifetime record
 ~~~~~~~~~~~~~~~
 
-``make record-lifetime`` stores a trimmed part for 10 years on the Verilog-A model, fitted at tt, and runs each pass as the sequencer does, decision by decision, at the hardened 50,000-cycle pulse and 2 fC a pulse (doc/records). Each row gives the worst residual from -40 to 125 C, taken just before each pass and just after it, over the 10 years, and the pulses of all passes. In every part cell a loses 10 % more than cell b. Passes run at the record's temperature, or alternate between 125 and -40 C with the part stored at 125 C:
+``make record-lifetime`` stores a trimmed part for 10 years on the Verilog-A model and runs, before every pass, the level restore of cell a and then cell b, and then the pass, each as the sequencer does, decision by decision, at the hardened 50,000-cycle pulse and 2 fC a pulse (doc/records). The restore takes the comparator's trip error as 10 mV on the side that leaves the cell low. Each row gives the worst residual from -40 to 125 C, taken just before each restore and just after each pass, over the 10 years, the pulses of all passes and of all restores, and the lowest cell. In every part cell a loses 10 % more than cell b. Passes run at the record's temperature, or alternate between 125 and -40 C with the part stored at 125 C. The model is fitted at tt:
 
 .. list-table::
    :header-rows: 1
@@ -490,37 +565,29 @@ Lifetime record
      - -15 mV trim, cell a named
      - +2 mV trim
    * - 125 C, no pass
-     - 6.84 mV (over 4 mV from 4 years)
-     - 7.55 mV (over 4 mV from 3 years)
+     - 6.83 mV, lowest cell 0.598 V
+     - 7.54 mV, lowest cell 0.610 V
      - 0.67 mV
    * - 125 C, a pass every six months
-     - 2.29 mV, 56 pulses
-     - 2.15 mV, 67 pulses
-     - 0.50 mV, 4 pulses
+     - 1.54 mV, 81 + 103 pulses, lowest cell 0.708 V
+     - 1.75 mV, 89 + 95 pulses, lowest cell 0.710 V
+     - 0.12 mV, 35 + 142 pulses
    * - 125 C, a pass every month
-     - 2.16 mV, 56 pulses
-     - 1.97 mV, 67 pulses
-     - 0.50 mV, 4 pulses
+     - 0.77 mV, 92 + 92 pulses, lowest cell 0.720 V
+     - 0.86 mV, 101 + 83 pulses, lowest cell 0.721 V
+     - 0.13 mV, 82 + 95 pulses
    * - 125 C, six-monthly passes alternately at 125 and -40 C
-     - 1.91 mV, 78 pulses
-     - 1.79 mV, 88 pulses
-     - 0.62 mV, 15 pulses
-   * - 27 C, no pass
-     - 0.44 mV
-     - 0.44 mV
-     - 0.055 mV
-   * - 27 C, a pass every six months
-     - 0.43 mV, 1 pulse
-     - 0.42 mV, 1 pulse
-     - 0.055 mV, 0 pulses
-   * - 27 C, a pass every month
-     - 0.43 mV, 1 pulse
-     - 0.42 mV, 1 pulse
-     - 0.055 mV, 0 pulses
+     - 1.54 mV, 81 + 103 pulses
+     - 1.75 mV, 89 + 95 pulses
+     - 0.12 mV, 35 + 142 pulses
+   * - 27 C, a pass every six months or every month
+     - 0.45 mV, 1 pulse
+     - 0.45 mV, 1 pulse
+     - 0.058 mV, 0 pulses
 
-At half and one and a half times the charge per pulse the passes take about twice and two thirds the pulses, and the worst residual moves by at most 0.07 mV. The named cell never rises more than 3.5 mV above its trimmed voltage at tt.
+The pulses are those of the passes plus those of the restores. At 27 C no restore takes a pulse. At half and one and a half times the charge per pulse the passes and restores take about twice and two thirds the pulses, and the worst residual is unchanged to 0.01 mV. The named cell rises at most 4.8 mV above its trimmed voltage at tt.
 
-The record also runs on the model fitted at slow and at fast. The worst residual over the 10 years, at nominal charge, with the worst of the three charges per pulse where it differs:
+The record also runs on the model fitted at slow and at fast. The worst residual over the 10 years and the charges per pulse, and the lowest cell:
 
 .. list-table::
    :header-rows: 1
@@ -529,26 +596,24 @@ The record also runs on the model fitted at slow and at fast. The worst residual
      - slow, +15 mV / -15 mV
      - fast, +15 mV / -15 mV
    * - 125 C, no pass
-     - 7.92 / 8.55 mV
-     - 5.63 / 6.47 mV
+     - 7.91 / 8.54 mV, 0.582 V
+     - 5.62 / 6.46 mV, 0.610 V
    * - 125 C, a pass every six months
-     - 3.58 / 3.41 (3.46) mV
-     - 1.55 / 1.77 mV
+     - 2.23 / 2.42 mV, 0.692 V
+     - 1.57 / 1.80 mV, 0.720 V
    * - 125 C, a pass every month
-     - 3.42 / 3.28 mV
-     - 1.29 / 1.29 mV
+     - 1.49 / 1.50 mV, 0.704 V
+     - 1.45 / 1.44 mV, 0.732 V
    * - 125 C, six-monthly passes alternately at 125 and -40 C
-     - 3.07 (3.16) / 2.93 (3.02) mV
-     - 1.55 / 1.77 mV
+     - 2.23 / 2.42 mV, 0.692 V
+     - 1.57 / 1.80 mV, 0.720 V
    * - 27 C, a pass every six months or every month
-     - 0.83 / 0.84 mV
-     - 0.99 / 0.98 mV
+     - 0.82 / 0.82 mV
+     - 1.01 / 1.01 mV
 
-At slow, the corner with the least margin, the worst residual is 3.58 mV against the 4 mV row, and the model lies within 0.32 mV of the transistors there after 10 years and a pass (model bench). The named cell rises at most 7.0 mV at slow (alternating passes) and 10.9 mV at fast (monthly passes at 125 C). The +2 mV part stays within 1.11 mV at slow and 0.40 mV at fast. In the +2 mV part cell a, which is not named, loses 10 % more, so the loss mismatch moves the offset the way that the named cell can't correct; the residual stays within 0.67 mV.
+Every life with passes keeps both cells within V0 ± 0.25 V (0.63 to 1.13 V) for 10 years at every corner, the lowest at 0.692 V at slow, and the record meets every row. Without a restore the cell that a 15 mV trim lowered left its window after 4.6 years at slow, 6.2 at tt and 7.4 at fast. The comparator's trip error leaves that cell about 10 mV below its reading for the whole life, and the pass then holds the named cell above its trimmed voltage by at most 4.8 mV at tt, 13.0 mV at fast and 11.6 mV at slow (alternating passes), within the 30 mV row. The +2 mV part, whose loss mismatch moves the offset the way that the named cell can't correct, stays within 0.26 mV at every corner.
 
-The record fails on one count. The cell that a 15 mV trim lowered sits 104 mV above the bottom of its window, and at 125 C it loses 124 to 137 mV in 10 years, which no pass can restore, since a pass raises only the named cell and tunnelling can't lower one. It leaves V0 - 0.25 V after 6.2 years at tt when it loses 10 % more (0.5975 V after 10 years) and after 7.3 years otherwise (0.6101 V), on every schedule. At slow, where the same trim takes more charge, it leaves after 4.6 and 5.4 years (0.5817 V after 10 years), and at fast after 7.4 and 8.9 years. Both cells stay within the window at 27 C, and at 125 C for trims up to about 10.5 mV at slow, 11.7 mV at tt and 12.7 mV at fast. The figure stays on the project's list of open items.
-
-Residual against years at 125 C for the +15 mV part, with no pass and with passes every six months and every month (model, ``make record-lifetime``):
+Residual against years at 125 C for the +15 mV part, with no pass and with a restore and a pass every six months and every month, and the cells before each restore and after each pass (model at tt, ``make record-lifetime``):
 
 .. image:: lifetime.png
 
@@ -643,4 +708,4 @@ The read devices and the feedback device are one row of 4u/2u units, d rd_a fb r
 Not covered
 -----------
 
-window_cmp, level_up and cal_switch are not drawn, so they are simulated from their schematics with estimated wire loads, and the macro is not assembled. The trim sensitivity reaches 67 mV/V with fast devices and slow passives at -40 C, above the 60 mV/V design target, and stays on the project's pending list. In a part trimmed for more than about 10.5 mV, the cell that the trim lowered leaves its window after 4.6 to 9 years at 125 C (lifetime record, model); the level restore that would raise it back is not built.
+window_cmp, level_up and cal_switch are not drawn, so they are simulated from their schematics with estimated wire loads, and the macro is not assembled. The trim sensitivity reaches 67 mV/V with fast devices and slow passives at -40 C, above the 60 mV/V design target, and stays on the project's pending list.
