@@ -4,6 +4,8 @@ A 3.3 V precision buffer amplifier for IHP SG13G2, built from sg13_hv devices, w
 
 The cells lose charge over the years, so the sequencer can also recalibrate the buffer in the field. On a CAL_REQ edge cal_switch opens the follower by moving the inverting gate to INP, a third comparator compares OUT with INP, and TUN_A or TUN_B pulses a tunnelling driver outside the macro until the comparator changes state. Only the cell that the production trim raised is pulsed, and the host names it on SEL_REQ at the CAL_REQ edge. Each decision first closes the follower and then opens it for 64 cycles, so the amplifier's gain over the open phase turns the present offset into a swing that the comparator resolves. The pulse lasts PULSE_CYCLES clock cycles, a parameter of the sequencer: 50,000 (5 ms at 10 MHz) in the hardened sequencer and 4 in the transistor benches.
 
+A pass restores the difference between the cells but not their level, so before each pass the host runs a level restore of each cell. In test mode it selects the cell with SEL_REQ, sets VTH_LO to the reading that the production test stored and VTH_HI 160 mV below it, and raises LVL_REQ. The sequencer then pulses that cell until RB_OUT rises above VTH_LO, and ends with DONE and PASS, or with the cell's FAIL flag when the first decision finds RB_OUT below VTH_HI or 255 pulses don't reach the target.
+
 ```
             VDD 3.0-3.6 V                                       VDDD 1.08-1.32 V
   +----------+   vbp        +-------------------------------+      +---------------+
@@ -73,9 +75,9 @@ The datasheet, doc/datasheet.rst, gives every row with its typical and worst fig
 | offset after a pass at 0.5 and 1.5 times the charge per pulse, tt (project row) | 0.2 mV max | 0.042, 0.098 | recal |
 | offset and failed checks after a pass from a -15 mV mismatch, tt and slow (project rows) | 0.2 mV max, 0 | 0.041 and 0.048, 0 | recal |
 
-Every configuration ends in SIGNOFF PASS. The four block configurations sign off each drawn block alone on its extraction. The recalibration pass takes 9 to 11 pulses at the four corners (20 at half and 7 at one and a half times the charge per pulse), about 0.1 ms at 10 MHz with the benches' 4-cycle pulses and 50 ms for 10 pulses at the hardened 50,000 cycles. A pass at -40 or 125 C leaves more of the aged drift than one at 27 C, at most 3.02 mV at slow with the pass at 125 C. Without a pass, 10 years at 125 C leave 6.0 to 7.2 mV of offset at 27 C (aged bench). The project's own items that are not met or not built yet stand in `signoff/pending`, which CI prints: the trim sensitivity at the crossing of fast devices with slow passives, the cell that a 15 mV trim lowered, which leaves its window after 4.6 to 8.9 years at 125 C in the lifetime record, the three blocks that are not drawn and the macro's assembly, and the buffer's own datasheet parameters.
+Every configuration ends in SIGNOFF PASS. The four block configurations sign off each drawn block alone on its extraction. The recalibration pass takes 9 to 11 pulses at the four corners (20 at half and 7 at one and a half times the charge per pulse), about 0.1 ms at 10 MHz with the benches' 4-cycle pulses and 50 ms for 10 pulses at the hardened 50,000 cycles. A pass at -40 or 125 C leaves more of the aged drift than one at 27 C, at most 3.02 mV at slow with the pass at 125 C. Without a pass, 10 years at 125 C leave 6.0 to 7.2 mV of offset at 27 C (aged bench). The project's own items that are not met or not built yet stand in `signoff/pending`, which CI prints: the trim sensitivity at the crossing of fast devices with slow passives, the three blocks that are not drawn and the macro's assembly, and the buffer's own datasheet parameters.
 
-The retention, injected-offset and lifetime records, too long for CI, run on the Verilog-A model with `make record-retention`, `make record-injection` and `make record-lifetime` and write doc/records. The lifetime record stores a trimmed part for 10 years at 125 C and at 27 C with no pass, a pass every six months and a pass every month, and with six-monthly passes alternating between 125 and -40 C, each pass run decision by decision at the hardened 50,000-cycle pulse. At 125 C the worst residual from -40 to 125 C stays within 2.29 mV with passes every six months and 2.16 mV with passes every month, against 6.84 mV with none (+15 mV trim, model at tt), and within 3.58 mV at slow; at 27 C a pass adds one pulse in 10 years. The record fails, and says so, because the cell that a 15 mV trim lowered leaves V0 - 0.25 V after 4.6 (slow) to 8.9 years (fast) at 125 C, which a pass can't restore.
+The retention, injected-offset and lifetime records, too long for CI, run on the Verilog-A model with `make record-retention`, `make record-injection` and `make record-lifetime` and write doc/records. The lifetime record stores a trimmed part for 10 years at 125 C and at 27 C with no pass, a pass every six months and a pass every month, and with six-monthly passes alternating between 125 and -40 C. Before each pass it restores the level of both cells, and it runs each restore and each pass decision by decision at the hardened 50,000-cycle pulse. At 125 C the worst residual from -40 to 125 C stays within 1.75 mV with a restore and a pass every six months and 0.86 mV every month, against 7.54 mV with none (model at tt), and within 2.42 mV at slow and 1.80 mV at fast. Every life with passes keeps both cells within V0 ± 0.25 V, the lowest at 0.692 V at slow, where without the restore the cell that a 15 mV trim lowered left its window after 4.6 years.
 
 ## Layout of the repository
 
