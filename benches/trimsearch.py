@@ -1,5 +1,6 @@
 """Trim search and temperature sweep of the follower."""
 
+import math
 import os
 import subprocess
 from pathlib import Path
@@ -9,6 +10,11 @@ OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 # Floating gates of the follower decks, each with the fg_store node that carries its stored voltage
 FLOATING_GATES = (("fg_a", "xamp.xstore_a.stored"), ("fg_b", "xamp.xstore_b.stored"))
 CHARGE_TOLERANCE_V = 10e-6
+
+# Junction conductance during the searches' operating points, and ngspice's default, which
+# no deck of the project overrides, for every other analysis
+OP_GMIN = 1e-10
+DEFAULT_GMIN = 1e-12
 
 
 class SimulationError(RuntimeError):
@@ -33,17 +39,56 @@ def read_points(text, tag):
     return points
 
 
+def check_errors(text):
+    """Fail on an ngspice error."""
+    if "error" in text.lower():
+        raise SimulationError("ngspice reported an error")
+
+
+def fell_back(text):
+    """Whether an operating point was found only by ngspice's transient fallback."""
+    return "transient op started" in text.lower()
+
+
 def check_log(text):
     """Fail on an ngspice error, or on an operating point found only by the transient fallback.
 
     fg_store holds its charge only while time is not above zero, so a transient operating
     point lets the floating gates drift and gives a wrong offset without any error.
     """
-    lowered = text.lower()
-    if "error" in lowered:
-        raise SimulationError("ngspice reported an error")
-    if "transient op started" in lowered:
+    check_errors(text)
+    if fell_back(text):
         raise SimulationError("operating point found only by the transient fallback")
+
+
+def judge_point(stdout, log, points, gates):
+    """Whether one operating point fell back to a transient, and its worst floating-gate error.
+
+    Only a point that did not fall back must meet the charge tolerance. An ngspice error,
+    a deck with other than one op, or a missing or garbled charge line fails.
+    """
+    if points != 1:
+        raise SimulationError(f"{points} operating points in one deck, one expected")
+    check_errors(log)
+    fallback = fell_back(log)
+    return fallback, check_charge(stdout, points, gates, math.inf if fallback else CHARGE_TOLERANCE_V)
+
+
+def convergence_aid(control, gmin=OP_GMIN):
+    """Control lines that raise gmin for each op alone and set ngspice's default back after it.
+
+    The floating gates carry only MOS gates, so the junction conductance does not load them,
+    and the charge check after each op still bounds them. A transient or AC analysis after
+    the op must run as written. A reset reloads
+    the deck's options, so the aid is set again before every op.
+    """
+    lines = []
+    for line in control.splitlines():
+        if line.strip() == "op":
+            lines += [f"option gmin={gmin:g}", line, f"option gmin={DEFAULT_GMIN:g}"]
+        else:
+            lines.append(line)
+    return "\n".join(lines)
 
 
 def charge_checks(control, gates):
@@ -116,12 +161,14 @@ def secant_search(function, first, second, tolerance, limit=20, first_value=None
 class Ngspice:
     """Runs batch decks in one folder with the kit's OSDI models loaded.
 
-    After every op of a run the floating gates are checked against their stored voltages.
+    Every op runs with the convergence aid unless op_gmin is None, and after every op of
+    a run the floating gates are checked against their stored voltages.
     """
 
-    def __init__(self, folder, header, netlist, includes=(), floating_gates=FLOATING_GATES):
+    def __init__(self, folder, header, netlist, includes=(), floating_gates=FLOATING_GATES, op_gmin=OP_GMIN):
         self.folder = Path(folder)
         self.floating_gates = tuple(floating_gates)
+        self.op_gmin = op_gmin
         self.charge_error = 0.0
         self.folder.mkdir(parents=True, exist_ok=True)
         self.header = header
@@ -133,11 +180,13 @@ class Ngspice:
         lines += [f"osdi {osdi / name}" for name in OSDI_MODELS]
         (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
-    def run(self, name, body, control, check=check_log, floating_gates=None):
+    def simulate(self, name, body, control, gates):
+        """Write and run one deck, failing on a non-zero exit. Returns stdout, the whole log and the op count."""
         self.count += 1
-        gates = self.floating_gates if floating_gates is None else tuple(floating_gates)
         points = sum(line.strip() == "op" for line in control.splitlines())
         control = charge_checks(control, gates)
+        if self.op_gmin is not None:
+            control = convergence_aid(control, self.op_gmin)
         deck = self.folder / f"{name}.sp"
         includes = [self.header, self.netlist, *self.includes]
         text = [f"* {name}"]
@@ -150,10 +199,30 @@ class Ngspice:
         (self.folder / f"{name}.log").write_text(log)
         if result.returncode != 0:
             raise SimulationError(f"ngspice exited with {result.returncode} on {deck}, see {name}.log")
+        return result.stdout, log, points
+
+    def run(self, name, body, control, check=check_log, floating_gates=None):
+        gates = self.floating_gates if floating_gates is None else tuple(floating_gates)
+        stdout, log, points = self.simulate(name, body, control, gates)
         try:
             check(log)
-            error = check_charge(result.stdout, points, gates)
+            error = check_charge(stdout, points, gates)
         except SimulationError as error:
-            raise SimulationError(f"{error} on {deck}, see {name}.log") from None
+            raise SimulationError(f"{error} on {self.folder / name}.sp, see {name}.log") from None
         self.charge_error = max(self.charge_error, abs(error))
-        return result.stdout
+        return stdout
+
+    def run_point(self, name, body, control):
+        """One operating point that may take the transient fallback.
+
+        Returns stdout, whether the point fell back, and its worst floating-gate error,
+        which must meet the charge tolerance only at a point that did not fall back.
+        """
+        stdout, log, points = self.simulate(name, body, control, self.floating_gates)
+        try:
+            fallback, error = judge_point(stdout, log, points, self.floating_gates)
+        except SimulationError as error:
+            raise SimulationError(f"{error} on {self.folder / name}.sp, see {name}.log") from None
+        if not fallback:
+            self.charge_error = max(self.charge_error, abs(error))
+        return stdout, fallback, error

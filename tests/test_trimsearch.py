@@ -8,7 +8,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import residual  # noqa: E402
-from trimsearch import (SimulationError, charge_checks, check_charge, check_log, read_points,  # noqa: E402
+from trimsearch import (DEFAULT_GMIN, OP_GMIN, Ngspice, SimulationError, charge_checks,  # noqa: E402
+                        check_charge, check_log, convergence_aid, fell_back, judge_point, read_points,
                         secant_search, worst_abs)
 
 
@@ -163,3 +164,90 @@ def test_not_a_number_fails_the_charge_check():
 
 def test_decks_without_gates_pass_with_no_lines():
     assert check_charge("offset 27 0.001", 3, ()) == 0.0
+
+
+# Convergence aid of the operating points
+
+def test_aid_wraps_each_op_alone():
+    control = "alterparam dq=1\nreset\noption temp = 27\nop\nlet x = v(out)\noption temp = 125\n op \ntran 1n 1u"
+    lines = convergence_aid(control).splitlines()
+    assert lines == ["alterparam dq=1", "reset", "option temp = 27", "option gmin=1e-10", "op", "option gmin=1e-12",
+                     "let x = v(out)", "option temp = 125", "option gmin=1e-10", " op ", "option gmin=1e-12",
+                     "tran 1n 1u"]
+    assert OP_GMIN == 1e-10 and DEFAULT_GMIN == 1e-12
+
+
+def test_aid_leaves_a_deck_without_op_alone():
+    control = "tran 1n 1u\nmeas tran x find v(out) at=1u\nac dec 10 1 1e6"
+    assert convergence_aid(control) == control
+    assert convergence_aid("") == ""
+
+
+LEAK_DECK = """v1 a 0 -1
+d1 a 0 leaky
+.model leaky d is=1e-16
+"""
+
+LEAK_CONTROL = """op
+let leak = i(v1)
+echo leak 0 $&leak
+tran 1n 10n
+let leak = i(v1)
+let last = leak[length(leak) - 1]
+echo leak 1 $&last"""
+
+
+@pytest.mark.parametrize("op_gmin, expected", [(OP_GMIN, 1e-10), (None, 1e-12)])
+def test_aid_acts_in_the_op_and_not_in_the_transient(tmp_path, op_gmin, expected):
+    # A diode reversed by 1 V draws gmin x 1 V beside its 0.1 fA of saturation current
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n")
+    spice = Ngspice(tmp_path / "run", header, header, floating_gates=(), op_gmin=op_gmin)
+    points = dict(read_points(spice.run("leak", LEAK_DECK, LEAK_CONTROL), "leak"))
+    print(f"leak in the op {points[0]:.4g} A, in the transient {points[1]:.4g} A")
+    assert points[0] == pytest.approx(expected, rel=0.01)
+    assert points[1] == pytest.approx(1e-12, rel=0.01)
+
+
+# One operating point that may fall back to a transient
+
+FALLBACK_LOG = """Warning: Dynamic gmin stepping failed
+Warning: source stepping failed
+Note: Transient op started
+Note: Transient op finished successfully
+"""
+CLEAN_LOG = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+DRIFTED = "charge fg_a -2.4e-03\ncharge fg_b 2.6e-03\noffset 27 2.03e-3\n"
+HELD = "charge fg_a 3.0e-09\ncharge fg_b -5.0e-09\noffset 27 2.03e-3\n"
+
+
+def test_fallback_is_read_from_the_log():
+    assert fell_back(FALLBACK_LOG)
+    assert not fell_back(CLEAN_LOG)
+    assert not fell_back("")
+
+
+def test_a_point_that_fell_back_keeps_its_drift():
+    fallback, error = judge_point(DRIFTED, FALLBACK_LOG + DRIFTED, 1, GATES)
+    assert fallback and error == pytest.approx(2.6e-3)
+    fallback, error = judge_point(HELD, FALLBACK_LOG + HELD, 1, GATES)
+    assert fallback and error == pytest.approx(-5.0e-9)
+
+
+def test_a_clean_point_must_hold_its_charge():
+    fallback, error = judge_point(HELD, CLEAN_LOG + HELD, 1, GATES)
+    assert not fallback and error == pytest.approx(-5.0e-9)
+    with pytest.raises(SimulationError, match="from its stored voltage"):
+        judge_point(DRIFTED, CLEAN_LOG + DRIFTED, 1, GATES)
+
+
+@pytest.mark.parametrize("log", [FALLBACK_LOG, CLEAN_LOG])
+def test_a_point_fails_on_an_error_garbled_or_missing_lines(log):
+    with pytest.raises(SimulationError, match="error"):
+        judge_point(HELD, log + "Error: no such vector fg_c\n" + HELD, 1, GATES)
+    with pytest.raises(SimulationError):
+        judge_point("charge fg_a 1e-9\ncharge fg_b x\n", log, 1, GATES)
+    with pytest.raises(SimulationError, match="floating-gate checks"):
+        judge_point("charge fg_a 1e-9\n", log, 1, GATES)
+    with pytest.raises(SimulationError, match="one expected"):
+        judge_point(HELD + HELD, log, 2, GATES)
