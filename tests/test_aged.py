@@ -285,3 +285,191 @@ def test_bench_exits_non_zero_without_its_settings():
     result = subprocess.run([sys.executable, str(bench)], env=environment, capture_output=True, text=True)
     assert result.returncode != 0
     assert "aged:" in result.stderr
+
+
+# Level restore before the pass
+
+CELL_V_PER_FC = 1 / 1450
+
+
+def linear_cells(start_a, start_b, calls, rate=CELL_V_PER_FC, cell="a"):
+    """Offset and both cells with charge added to one cell at rate volts a fC."""
+    def measure(charge):
+        calls.append(charge)
+        raised_a = start_a + rate * charge if cell == "a" else start_a
+        raised_b = start_b + rate * charge if cell == "b" else start_b
+        return 1e-3, raised_a, raised_b
+    return measure
+
+
+def test_restore_stops_at_the_reading_less_the_trip_error():
+    # 100 mV low against a 990 mV threshold: 90 mV is 130.5 fC, so 66 pulses of 2 fC
+    calls = []
+    result = aged.restore_cell(linear_cells(0.9, 0.5, calls), 1.0, "a")
+    assert (result.cell, result.pulses) == ("a", 66)
+    assert result.raise_fc == pytest.approx(132.0)
+    assert result.final == pytest.approx(0.9 + 132 / 1450, abs=1e-9)
+    assert result.left == pytest.approx(-8.966e-3, abs=1e-6)
+    assert result.start == pytest.approx(0.9) and result.start_offset == pytest.approx(1e-3)
+    assert 65 * 2.0 in calls and 66 * 2.0 in calls
+
+
+def test_restore_reads_the_cell_it_raises():
+    # Cell b 49 mV low: 39 mV is 56.55 fC, 29 pulses; cell a is far below and must not be read
+    calls = []
+    result = aged.restore_cell(linear_cells(0.2, 0.751, calls, cell="b"), 0.8, "b")
+    assert (result.cell, result.pulses) == ("b", 29)
+    assert result.final == pytest.approx(0.751 + 58 / 1450, abs=1e-9)
+
+
+def test_restore_with_the_threshold_on_a_step():
+    # 40 mV below the threshold is 58 fC, exactly 29 pulses: the count is the first that reaches it
+    calls = []
+    result = aged.restore_cell(linear_cells(0.2, 0.75, calls, cell="b"), 0.8, "b")
+    assert result.pulses in (29, 30)
+    assert 0.75 + (result.pulses - 1) * 2 / 1450 < 0.79 <= result.final
+
+
+def test_restore_of_a_cell_at_or_above_its_threshold_gives_no_pulse():
+    for start in (0.99, 1.02):
+        calls = []
+        result = aged.restore_cell(linear_cells(start, 0.5, calls), 1.0, "a")
+        assert (result.pulses, result.final) == (0, start)
+        assert calls == [0.0]
+
+
+def test_restore_of_a_cell_just_below_its_threshold_gives_one_pulse():
+    result = aged.restore_cell(linear_cells(0.9895, 0.5, []), 1.0, "a")
+    assert result.pulses == 1
+
+
+def test_restore_fails_beyond_the_plausibility_bound():
+    # The bound is 160 mV less the trip error: 155 mV low fails, 145 mV low takes 98 pulses
+    calls = []
+    with pytest.raises(SimulationError, match="plausibility"):
+        aged.restore_cell(linear_cells(0.845, 0.5, calls), 1.0, "a")
+    assert calls == [0.0]
+    assert aged.restore_cell(linear_cells(0.855, 0.5, []), 1.0, "a").pulses == 98
+
+
+def test_restore_fails_after_255_pulses():
+    # At a quarter of the charge's effect, 90 mV needs 261 pulses
+    with pytest.raises(SimulationError, match="255"):
+        aged.restore_cell(linear_cells(0.9, 0.5, [], rate=CELL_V_PER_FC / 4), 1.0, "a")
+
+
+def test_restore_fails_when_the_steps_do_not_straddle():
+    # The continuous raise crosses at 130.5 fC, but whole pulses leave the cell where it was
+    def stuck(charge):
+        return 0.0, 0.9 + (0.0 if charge % 2.0 == 0 else CELL_V_PER_FC * charge), 0.5
+
+    with pytest.raises(SimulationError, match="straddle"):
+        aged.restore_cell(stuck, 1.0, "a")
+
+
+def by_restore(cases):
+    return {case.tag: {restore.cell: restore for restore in case.restores} for case in cases}
+
+
+def test_restore_then_pass_on_a_linear_follower():
+    # Each cell stops 14.5 fC short of its 10-year loss, rounded up to a pulse: 180 x 1.1 - 14.5 fC
+    # is 92 pulses, 180 x 0.9 - 14.5 is 74, and 180 - 14.5 is 83. Both cells then sit 14 fC low, so
+    # the pass starts from the faded trim alone: 15 mV x 0.315 at ratio 1.1 crosses at 172.4 fC
+    # (87 pulses) and 15 mV x 0.285 at ratio 0.9 at 149.5 fC (75 pulses).
+    follower = AgedFollower()
+    cases = aged.run(follower, "", 15.0, restore=True)
+    restores = by_restore(cases)
+    answers = {"plus_ratio110": (92, 83, 87), "plus_ratio90": (74, 83, 75),
+               "minus_ratio110": (92, 83, 87), "minus_ratio90": (74, 83, 75)}
+    for case in cases:
+        pulses_a, pulses_b, pulses = answers[case.tag]
+        assert (restores[case.tag]["a"].pulses, restores[case.tag]["b"].pulses, case.pulses) == \
+            (pulses_a, pulses_b, pulses), case.tag
+        assert case.repeat_pulses == 0
+    assert by_tag(cases)["plus_ratio110"].pass_start == pytest.approx(15e-3 * 0.315, rel=2e-3)
+    assert by_tag(cases)["minus_ratio90"].pass_start == pytest.approx(-15e-3 * 0.285, rel=2e-3)
+    assert by_tag(cases)["plus_ratio110"].uncompensated == pytest.approx(4.2318e-3, rel=1e-4)
+    assert "alterparam raise_a=184.0" in follower.controls["sweep_plus_ratio110"]
+    assert "alterparam raise_b=340.0" in follower.controls["sweep_plus_ratio110"]
+    assert "alterparam raise_a=358.0" in follower.controls["sweep_minus_ratio110"]
+
+
+def test_restore_targets_are_read_fresh_at_27_c():
+    follower = AgedFollower()
+    aged.run(follower, "", 15.0, 125.0, restore=True)
+    for sign in ("plus", "minus"):
+        reading = follower.controls[f"reading_{sign}"]
+        assert "option temp = 27.0" in reading and "alterparam age" not in reading
+    restores = [control for name, control in follower.controls.items() if name.startswith("restore_")]
+    assert restores and all("option temp = 125.0" in control and "alterparam age=10" in control
+                            for control in restores)
+    assert any(name.startswith("restore_b_plus_ratio90") for name in follower.controls)
+
+
+def test_restore_targets_follow_the_trim():
+    cases = aged.run(AgedFollower(), "", 15.0, restore=True)
+    restores = by_restore(cases)["plus_ratio90"]
+    dq = -15e-3 / GAIN
+    assert restores["a"].target == pytest.approx((1276 + dq / 2) / 1450, abs=2e-5)
+    assert restores["b"].target == pytest.approx((1276 - dq / 2) / 1450, abs=2e-5)
+
+
+def test_no_restore_without_the_setting():
+    follower = AgedFollower()
+    cases = aged.run(follower, "", 15.0)
+    assert all(case.restores == [] for case in cases)
+    assert not any(name.startswith(("reading_", "restore_")) for name in follower.controls)
+    assert "restore_pulses" not in aged.figures(cases)
+
+
+def restored_case(tag, pulses_a, left_a, pulses_b, left_b):
+    restores = [aged.Restore("a", 1.0, 0.9, 1.0 + left_a, pulses_a, 1e-3),
+                aged.Restore("b", 0.7, 0.6, 0.7 + left_b, pulses_b, 1e-3)]
+    return aged.Recalibration(tag, "b", 6e-3, 5, 0, [(-40.0, 0.2e-3), (125.0, 0.5e-3)], restores, 0.4e-3)
+
+
+def test_restore_figures_pick_the_worst_in_both_orders():
+    cases = [restored_case("one", 70, -9.0e-3, 80, -9.5e-3), restored_case("two", 92, -8.0e-3, 60, -9.9e-3)]
+    for order in (cases, cases[::-1]):
+        result = aged.figures(order)
+        assert result["restore_pulses"] == 92
+        assert result["restore_left_mv"] == pytest.approx(-9.9)
+        assert result["restore_pulses_b_one"] == 80 and result["restore_pulses_a_two"] == 92
+        assert result["restore_left_a_one_mv"] == pytest.approx(-9.0)
+        assert result["pass_start_two_mv"] == pytest.approx(0.4)
+
+
+def test_restore_setting(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    monkeypatch.delenv("SIGNOFF_RESTORE", raising=False)
+    assert aged.settings()["restore"] is False
+    for value, expected in (("1", True), ("1.0", True), ("0", False)):
+        monkeypatch.setenv("SIGNOFF_RESTORE", value)
+        assert aged.settings()["restore"] is expected
+    for value in ("2", "yes", ""):
+        monkeypatch.setenv("SIGNOFF_RESTORE", value)
+        with pytest.raises(ValueError):
+            aged.settings()
+
+
+def altered_readings(follower, prefix, change):
+    """The follower with the output of each run whose name starts with prefix passed through change."""
+    honest = follower.run
+
+    def run(name, body, control):
+        text = honest(name, body, control)
+        return change(text) if name.startswith(prefix) else text
+
+    follower.run = run
+    return follower
+
+
+@pytest.mark.parametrize("prefix", ["reading_", "restore_a_", "restore_b_"])
+@pytest.mark.parametrize("change", [lambda text: text.replace("cell_a 27.0 ", "cell_a 27.0 x"),
+                                    lambda text: re.sub(r"(cell_b \S+ \S+)", r"\1 0", text),
+                                    lambda text: "\n".join(line for line in text.splitlines()
+                                                           if not line.startswith("cell_b")),
+                                    lambda text: ""])
+def test_garbled_or_missing_cell_readings_fail_the_restore(prefix, change):
+    with pytest.raises(SimulationError):
+        aged.run(altered_readings(AgedFollower(), prefix, change), "", 15.0, 27.0, restore=True)
