@@ -85,7 +85,7 @@ def main():
     corner_temp = float(os.environ["SIGNOFF_TEMP"])
     spice = residual.simulator("oppoints")
     if arguments.bare:
-        spice.op_gmin = None
+        spice.op_rshunt = None
     census = Census(spice)
     temperatures = " and ".join(f"{value:g}" for value in sorted({residual.TRIM_TEMP, corner_temp}))
     print(f"operating points at {temperatures} C, {'without' if arguments.bare else 'with'} the aid", flush=True)

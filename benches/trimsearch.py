@@ -11,10 +11,9 @@ OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 FLOATING_GATES = (("fg_a", "xamp.xstore_a.stored"), ("fg_b", "xamp.xstore_b.stored"))
 CHARGE_TOLERANCE_V = 10e-6
 
-# Junction conductance during the searches' operating points, and ngspice's default, which
-# no deck of the project overrides, for every other analysis
-OP_GMIN = 1e-10
-DEFAULT_GMIN = 1e-12
+# Resistance from every node to ground during the searches' operating points
+OP_RSHUNT = 1e12
+ANALYSES = ("tran", "ac", "dc", "noise", "pz", "sens", "tf", "disto", "pss", "sp")
 
 
 class SimulationError(RuntimeError):
@@ -74,21 +73,23 @@ def judge_point(stdout, log, points, gates):
     return fallback, check_charge(stdout, points, gates, math.inf if fallback else CHARGE_TOLERANCE_V)
 
 
-def convergence_aid(control, gmin=OP_GMIN):
-    """Control lines that raise gmin for each op alone and set ngspice's default back after it.
+def convergence_aid(control, rshunt=OP_RSHUNT):
+    """Control lines that put rshunt on every node for each op, in a deck of operating points only.
 
-    The floating gates carry only MOS gates, so the junction conductance does not load them,
-    and the charge check after each op still bounds them. A transient or AC analysis after
-    the op must run as written. A reset reloads
-    the deck's options, so the aid is set again before every op.
+    The shunt would drain a floating gate in a transient, and once set it stays in the
+    circuit (rshunt=0 does not remove it), so a deck with any other analysis runs as written. In an op fg_store's servo
+    holds each gate, so 1 pA from the shunt moves it by about 1 nV. A reset reloads the
+    deck's options, so the aid is set again before every op.
     """
-    lines = []
+    commands = {line.split()[0].lower() for line in control.splitlines() if line.strip()}
+    if commands & set(ANALYSES):
+        return control
+    aided = []
     for line in control.splitlines():
         if line.strip() == "op":
-            lines += [f"option gmin={gmin:g}", line, f"option gmin={DEFAULT_GMIN:g}"]
-        else:
-            lines.append(line)
-    return "\n".join(lines)
+            aided.append(f"option rshunt={rshunt:g}")
+        aided.append(line)
+    return "\n".join(aided)
 
 
 def charge_checks(control, gates):
@@ -161,14 +162,14 @@ def secant_search(function, first, second, tolerance, limit=20, first_value=None
 class Ngspice:
     """Runs batch decks in one folder with the kit's OSDI models loaded.
 
-    Every op runs with the convergence aid unless op_gmin is None, and after every op of
-    a run the floating gates are checked against their stored voltages.
+    A deck of operating points only runs with the convergence aid unless op_rshunt is None,
+    and after every op of a run the floating gates are checked against their stored voltages.
     """
 
-    def __init__(self, folder, header, netlist, includes=(), floating_gates=FLOATING_GATES, op_gmin=OP_GMIN):
+    def __init__(self, folder, header, netlist, includes=(), floating_gates=FLOATING_GATES, op_rshunt=OP_RSHUNT):
         self.folder = Path(folder)
         self.floating_gates = tuple(floating_gates)
-        self.op_gmin = op_gmin
+        self.op_rshunt = op_rshunt
         self.charge_error = 0.0
         self.folder.mkdir(parents=True, exist_ok=True)
         self.header = header
@@ -185,8 +186,8 @@ class Ngspice:
         self.count += 1
         points = sum(line.strip() == "op" for line in control.splitlines())
         control = charge_checks(control, gates)
-        if self.op_gmin is not None:
-            control = convergence_aid(control, self.op_gmin)
+        if self.op_rshunt is not None:
+            control = convergence_aid(control, self.op_rshunt)
         deck = self.folder / f"{name}.sp"
         includes = [self.header, self.netlist, *self.includes]
         text = [f"* {name}"]

@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import residual  # noqa: E402
-from trimsearch import (DEFAULT_GMIN, OP_GMIN, Ngspice, SimulationError, charge_checks,  # noqa: E402
+from trimsearch import (OP_RSHUNT, Ngspice, SimulationError, charge_checks,  # noqa: E402
                         check_charge, check_log, convergence_aid, fell_back, judge_point, read_points,
                         secant_search, worst_abs)
 
@@ -168,45 +168,49 @@ def test_decks_without_gates_pass_with_no_lines():
 
 # Convergence aid of the operating points
 
-def test_aid_wraps_each_op_alone():
-    control = "alterparam dq=1\nreset\noption temp = 27\nop\nlet x = v(out)\noption temp = 125\n op \ntran 1n 1u"
+def test_aid_goes_before_each_op():
+    control = "alterparam dq=1\nreset\noption temp = 27\nop\nlet x = v(out)\nreset\noption temp = 125\n op \necho x"
     lines = convergence_aid(control).splitlines()
-    assert lines == ["alterparam dq=1", "reset", "option temp = 27", "option gmin=1e-10", "op", "option gmin=1e-12",
-                     "let x = v(out)", "option temp = 125", "option gmin=1e-10", " op ", "option gmin=1e-12",
-                     "tran 1n 1u"]
-    assert OP_GMIN == 1e-10 and DEFAULT_GMIN == 1e-12
+    assert lines == ["alterparam dq=1", "reset", "option temp = 27", "option rshunt=1e+12", "op", "let x = v(out)",
+                     "reset", "option temp = 125", "option rshunt=1e+12", " op ", "echo x"]
+    assert OP_RSHUNT == 1e12
 
 
-def test_aid_leaves_a_deck_without_op_alone():
-    control = "tran 1n 1u\nmeas tran x find v(out) at=1u\nac dec 10 1 1e6"
+@pytest.mark.parametrize("analysis", ["tran 1n 1u", "ac dec 10 1 1e6", "dc vin 0 1 0.1", "noise v(out) vin dec 10 1 1e3",
+                                      "TRAN 1n 1u"])
+def test_aid_leaves_a_deck_with_another_analysis_alone(analysis):
+    control = f"option temp = 27\nop\nlet x = v(out)\n{analysis}\nmeas tran y find v(out) at=1u"
     assert convergence_aid(control) == control
     assert convergence_aid("") == ""
 
 
-LEAK_DECK = """v1 a 0 -1
-d1 a 0 leaky
-.model leaky d is=1e-16
+SHUNT_DECK = """v1 a 0 1
+r1 a b 1e12
+cb b 0 1p
 """
 
-LEAK_CONTROL = """op
-let leak = i(v1)
-echo leak 0 $&leak
-tran 1n 10n
-let leak = i(v1)
-let last = leak[length(leak) - 1]
-echo leak 1 $&last"""
 
-
-@pytest.mark.parametrize("op_gmin, expected", [(OP_GMIN, 1e-10), (None, 1e-12)])
-def test_aid_acts_in_the_op_and_not_in_the_transient(tmp_path, op_gmin, expected):
-    # A diode reversed by 1 V draws gmin x 1 V beside its 0.1 fA of saturation current
+@pytest.mark.parametrize("op_rshunt, expected", [(OP_RSHUNT, 0.5), (None, 1.0)])
+def test_aid_acts_in_an_op(tmp_path, op_rshunt, expected):
+    # b hangs on 1 TOhm from a at 1 V, so the shunt of 1 TOhm halves it
     header = tmp_path / "header.spice"
     header.write_text("* no models\n")
-    spice = Ngspice(tmp_path / "run", header, header, floating_gates=(), op_gmin=op_gmin)
-    points = dict(read_points(spice.run("leak", LEAK_DECK, LEAK_CONTROL), "leak"))
-    print(f"leak in the op {points[0]:.4g} A, in the transient {points[1]:.4g} A")
-    assert points[0] == pytest.approx(expected, rel=0.01)
-    assert points[1] == pytest.approx(1e-12, rel=0.01)
+    spice = Ngspice(tmp_path / "run", header, header, floating_gates=(), op_rshunt=op_rshunt)
+    control = "op\nlet held = v(b)\necho node 0 $&held\nreset\nop\nlet held = v(b)\necho node 1 $&held"
+    points = read_points(spice.run("shunt", SHUNT_DECK, control), "node")
+    print(f"b at {points[0][1]:.4f} and {points[1][1]:.4f} V")
+    assert [value for _, value in points] == pytest.approx([expected, expected], abs=1e-4)
+
+
+def test_aid_stays_out_of_a_transient(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n")
+    spice = Ngspice(tmp_path / "run", header, header, floating_gates=())
+    control = "op\nlet held = v(b)\necho node 0 $&held\ntran 1n 10n\nlet last = v(b)[length(v(b)) - 1]\necho node 1 $&last"
+    points = read_points(spice.run("shunt", SHUNT_DECK, control), "node")
+    print(f"b at {points[0][1]:.4f} V in the op and {points[1][1]:.4f} V in the transient")
+    assert [value for _, value in points] == pytest.approx([1.0, 1.0], abs=1e-4)
+    assert "rshunt" not in (tmp_path / "run/shunt.sp").read_text()
 
 
 # One operating point that may fall back to a transient
