@@ -8,7 +8,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import residual  # noqa: E402
-from trimsearch import (SimulationError, charge_checks, check_charge, check_log, read_points,  # noqa: E402
+from trimsearch import (OP_RSHUNT, Ngspice, SimulationError, charge_checks,  # noqa: E402
+                        check_charge, check_log, convergence_aid, fell_back, judge_point, read_points,
                         secant_search, worst_abs)
 
 
@@ -163,3 +164,94 @@ def test_not_a_number_fails_the_charge_check():
 
 def test_decks_without_gates_pass_with_no_lines():
     assert check_charge("offset 27 0.001", 3, ()) == 0.0
+
+
+# Convergence aid of the operating points
+
+def test_aid_goes_before_each_op():
+    control = "alterparam dq=1\nreset\noption temp = 27\nop\nlet x = v(out)\nreset\noption temp = 125\n op \necho x"
+    lines = convergence_aid(control).splitlines()
+    assert lines == ["alterparam dq=1", "reset", "option temp = 27", "option rshunt=1e+12", "op", "let x = v(out)",
+                     "reset", "option temp = 125", "option rshunt=1e+12", " op ", "echo x"]
+    assert OP_RSHUNT == 1e12
+
+
+@pytest.mark.parametrize("analysis", ["tran 1n 1u", "ac dec 10 1 1e6", "dc vin 0 1 0.1", "noise v(out) vin dec 10 1 1e3",
+                                      "TRAN 1n 1u"])
+def test_aid_leaves_a_deck_with_another_analysis_alone(analysis):
+    control = f"option temp = 27\nop\nlet x = v(out)\n{analysis}\nmeas tran y find v(out) at=1u"
+    assert convergence_aid(control) == control
+    assert convergence_aid("") == ""
+
+
+SHUNT_DECK = """v1 a 0 1
+r1 a b 1e12
+cb b 0 1p
+"""
+
+
+@pytest.mark.parametrize("op_rshunt, expected", [(OP_RSHUNT, 0.5), (None, 1.0)])
+def test_aid_acts_in_an_op(tmp_path, op_rshunt, expected):
+    # b hangs on 1 TOhm from a at 1 V, so the shunt of 1 TOhm halves it
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n")
+    spice = Ngspice(tmp_path / "run", header, header, floating_gates=(), op_rshunt=op_rshunt)
+    control = "op\nlet held = v(b)\necho node 0 $&held\nreset\nop\nlet held = v(b)\necho node 1 $&held"
+    points = read_points(spice.run("shunt", SHUNT_DECK, control), "node")
+    print(f"b at {points[0][1]:.4f} and {points[1][1]:.4f} V")
+    assert [value for _, value in points] == pytest.approx([expected, expected], abs=1e-4)
+
+
+def test_aid_stays_out_of_a_transient(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n")
+    spice = Ngspice(tmp_path / "run", header, header, floating_gates=())
+    control = "op\nlet held = v(b)\necho node 0 $&held\ntran 1n 10n\nlet last = v(b)[length(v(b)) - 1]\necho node 1 $&last"
+    points = read_points(spice.run("shunt", SHUNT_DECK, control), "node")
+    print(f"b at {points[0][1]:.4f} V in the op and {points[1][1]:.4f} V in the transient")
+    assert [value for _, value in points] == pytest.approx([1.0, 1.0], abs=1e-4)
+    assert "rshunt" not in (tmp_path / "run/shunt.sp").read_text()
+
+
+# One operating point that may fall back to a transient
+
+FALLBACK_LOG = """Warning: Dynamic gmin stepping failed
+Warning: source stepping failed
+Note: Transient op started
+Note: Transient op finished successfully
+"""
+CLEAN_LOG = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+DRIFTED = "charge fg_a -2.4e-03\ncharge fg_b 2.6e-03\noffset 27 2.03e-3\n"
+HELD = "charge fg_a 3.0e-09\ncharge fg_b -5.0e-09\noffset 27 2.03e-3\n"
+
+
+def test_fallback_is_read_from_the_log():
+    assert fell_back(FALLBACK_LOG)
+    assert not fell_back(CLEAN_LOG)
+    assert not fell_back("")
+
+
+def test_a_point_that_fell_back_keeps_its_drift():
+    fallback, error = judge_point(DRIFTED, FALLBACK_LOG + DRIFTED, 1, GATES)
+    assert fallback and error == pytest.approx(2.6e-3)
+    fallback, error = judge_point(HELD, FALLBACK_LOG + HELD, 1, GATES)
+    assert fallback and error == pytest.approx(-5.0e-9)
+
+
+def test_a_clean_point_must_hold_its_charge():
+    fallback, error = judge_point(HELD, CLEAN_LOG + HELD, 1, GATES)
+    assert not fallback and error == pytest.approx(-5.0e-9)
+    with pytest.raises(SimulationError, match="from its stored voltage"):
+        judge_point(DRIFTED, CLEAN_LOG + DRIFTED, 1, GATES)
+
+
+@pytest.mark.parametrize("log", [FALLBACK_LOG, CLEAN_LOG])
+def test_a_point_fails_on_an_error_garbled_or_missing_lines(log):
+    with pytest.raises(SimulationError, match="error"):
+        judge_point(HELD, log + "Error: no such vector fg_c\n" + HELD, 1, GATES)
+    with pytest.raises(SimulationError):
+        judge_point("charge fg_a 1e-9\ncharge fg_b x\n", log, 1, GATES)
+    with pytest.raises(SimulationError, match="floating-gate checks"):
+        judge_point("charge fg_a 1e-9\n", log, 1, GATES)
+    with pytest.raises(SimulationError, match="one expected"):
+        judge_point(HELD + HELD, log, 2, GATES)
