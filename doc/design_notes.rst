@@ -494,3 +494,19 @@ With all four blocks extracted, the rbloop deck at slow found no unity-gain cros
 The top bench took 11 minutes a corner
 --------------------------------------
 With all four drawn blocks extracted, the top bench took 11 minutes at tt (``signoff sim signoff/trimbuf.toml top --corner tt``), about a third of the time of a whole CI run on 8 cores. Its 530 clock edges still entered the sequencer's bridge through a transistor-level sg13g2_buf_1, whose 50 ps edges each cost the whole macro about 150 time steps. The recal bench had already dropped that cell. The clock now drives the bridge through its 1 kOhm alone, as in the recal bench, and the same transient takes 2 min 14 s at tt with every figure unchanged to the printed digit (readback_mv 2.564, offset_before 25.88 mV, job_errors 0). A 50 ns step limit instead of 10 ns saved only a fifth of the unclocked part, so the step limit stays.
+
+Searches fell back to a transient operating point over mismatch
+---------------------------------------------------------------
+The fixed-seed draw of CI (seeds 1 to 20) gave no transient fallback in the follower's operating points at any corner, but two other draws at slow (``signoff sim signoff/trimbuf.toml oppoints_bare --corner slow --samples 20 --seed 2``, and ``--seed 3``) each had one sample, 20008 and 30003, whose six operating points at 27 C all failed Newton, gmin and source stepping. The transient fallback left the floating gates 2.6 to 3.5 mV off their stored voltages, and the trim search landed 210 to 225 uV off at 125 C. Raising gmin to 1e-10 for each op left the same six fallbacks with the gates still 0.8 mV off. A 1e12 Ohm shunt on every node (``option rshunt``) lets the same points converge directly with the gates within 3.5 nV. The shunt can't be taken off again once set, and in a transient it drains a floating gate by 46 uV in 20 us, so trimsearch sets it only in decks whose control holds no other analysis than op. The oppoints bench counts fallbacks over 20 samples at every corner, 0 with the aid, and moves the nominal follower's offset by at most 0.05 uV at V0 and 0.18 uV trimmed (the trim search landing within its tolerance). Note that the CI draw passes with or without the aid, so the row guards a change of the searches rather than this draw.
+
+A SEL_REQ race the logic bench first missed
+-------------------------------------------
+The first restore cases of the logic bench raised LVL_REQ one cycle before, with and one cycle after a SEL_REQ change. A sequencer that accepted LVL_REQ without waiting for SEL_REQ to stand for two cycles passed all three, because the wrong cell is accepted only when a passing code for cell a sits in the synchroniser on the first cycle that could accept. The bench now also moves SEL_REQ from 01 to 10 through 11 over the two cycles after LVL_REQ, which fails that sequencer.
+
+Restores walked the named cell up in the lifetime record's test model
+---------------------------------------------------------------------
+The stand-in model of the lifetime record's tests tied its loss of trim gain to the age alone, so with a restore before every pass its named cell climbed 123 mV and left its window, which the fitted model does not do. Its fade now follows each cell's net charge below its trimmed level, as the model's shunts do.
+
+Restore margin at fast with the pass at 125 C
+---------------------------------------------
+With a restore of both cells and then a pass at 125 C, the aged bench at fast leaves 1.65 mV from -40 to 125 C against the 2 mV row, where the same pass without the restore leaves 0.45 mV. The restore brings back the fresh part's drift (1.18 mV at fast after the 27 C trim), and a pass at 125 C nulls the offset at the hot end, so the cold end keeps the whole span of the fresh curve. Each restore also reads its cell with the comparator 10 mV early, so the cells stop 9.65 mV below their readings. The precision revision, which flattens the fresh curve, is the lever for this margin.
