@@ -324,8 +324,44 @@ Charge loss and its recalibration are judged by the project's own rows in the sa
      - 0 (every corner)
      -
      - recal
+   * - Offset moved by a pass that starts about five steps on the side that the named cell can't correct (one decision, no pulse)
+     - 20 max
+     - 0.016
+     - 0.039 (slow)
+     - uV
+     - recal
+   * - Failed checks of that pass, tt and slow
+     - 0
+     - 0
+     - 0
+     -
+     - recal
+   * - Residual offset from -40 to 125 C after 10 years at 125 C, a level restore of both cells and a recalibration at -40, 27 and 125 C
+     - 2 max
+     - 0.70
+     - 1.65 (fast, pass at 125 C)
+     - mV
+     - aged
+   * - Failed checks of a level restore of cell b from 5 mV below its reading
+     - 0
+     - 0
+     - 0 (every corner)
+     -
+     - restore
+   * - RB_OUT less VTH_LO at the end of that restore
+     - 0 to 5
+     - 0.64
+     - 0.12 to 1.39 (cold, slow)
+     - mV
+     - restore
+   * - Operating points of the searches found only by the transient fallback, 20 mismatch samples
+     - 0
+     - 0
+     - 0 (every corner)
+     -
+     - oppoints
 
-A pass took 9 to 11 pulses at the four corners, 20 at half and 7 at one and a half times the charge per pulse, and 0.08 to 0.2 ms at 10 MHz with the benches' 4-cycle pulses, and every pulse went to the named cell. The transistor rows above (drawn blocks extracted) run the pass and its aged states at 4-cycle pulses. The section on recalibration below gives its interface and timing for the chip team.
+A pass took 9 to 11 pulses at the four corners, 20 at half and 7 at one and a half times the charge per pulse, and 0.08 to 0.2 ms at 10 MHz with the benches' 4-cycle pulses, and every pulse went to the named cell. The transistor rows above (drawn blocks extracted) run the pass and its aged states at 4-cycle pulses. The section on recalibration below gives its interface and timing for the chip team. A level restore took 4 pulses at tt, fast and cold and 5 at slow (restore bench, 4-cycle pulses), and the section on the level restore gives its interface.
 
 The offset sigma and the supply current are specified at tt alone, and the unity-gain bandwidth at slow alone. The comparator trip error and the window decisions are the project's own rows, which carry the review's 10 mV trip budget.
 
@@ -518,7 +554,7 @@ The times are at 10 MHz. A cell above its reading at the first decision takes no
 
 DONE with the FAIL flag after about 130 cycles means that the first decision found RB_OUT more than 160 mV below the target: a wrong target, the wrong cell, a grounded or loaded RB_OUT, or a cell that has lost far more than the 10-year loss at 125 C (about 125 mV). No charge was added. Check the thresholds, SEL_REQ and the pin's load, read the cell on RB_OUT and compare it with the stored reading before you try again. DONE with the FAIL flag after 255 pulses (1.28 s at the hardened setting) means that the driver did not move the cell, and the host should act as on a CAL_FAIL of the recalibration pass: read the cell, repair the driver, and do not repeat the restore blindly.
 
-Keep RB_OUT free of loads beyond 10 pF and 10 MOhm in the field, the load at which the readback's phase margin and error are specified, because the restore compares RB_OUT with the reading that your tester took. During a restore the macro draws the test-mode current, 82.3 uA at tt, 97.4 uA at slow, 76.3 uA at fast and 55.7 uA at cold (restore bench, transistors with the drawn blocks extracted).
+Keep RB_OUT free of loads beyond 10 pF and 10 MOhm in the field, the load at which the readback's phase margin and error are specified, because the restore compares RB_OUT with the reading that your tester took. During a restore the macro draws the test-mode current, 82.3 uA at tt, 97.4 uA at slow, 76.3 uA at fast and 55.7 uA at cold (restore bench, CI run, transistors with the drawn blocks extracted).
 
 The restore bench runs the whole macro with the sequencer at every corner, with the readback buffer and the comparators as transistors and cell b 5 mV below the reading that the tester takes on RB_OUT:
 
@@ -550,7 +586,27 @@ Each restore ended with DONE and PASS, pulsed only cell b, with no pulse while T
 
 After 10 years at 125 C, a restore of both cells followed by a pass leaves the residual from -40 to 125 C below, in mV, the worst of both signs and of a loss 10 % apart either way (aged bench with the restore, transistors with the drawn blocks extracted). Each restore reads its cell with the comparator 10 mV early, which leaves the cell up to 10 mV low:
 
-RESTORE_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Pass at
+     - tt
+     - slow
+     - fast
+   * - -40 C
+     - 0.34
+     - 1.01
+     - 1.28
+   * - 27 C
+     - 0.53
+     - 0.76
+     - 1.10
+   * - 125 C
+     - 0.70
+     - 0.87
+     - 1.65
+
+Against the pass alone (Recalibration above) the restore cuts the worst case from 3.02 to 0.87 mV at slow, where the cells' lower common level had steepened the drift. At fast a pass at 125 C leaves more after a restore (1.65 against 0.45 mV), because the restore brings back the fresh part's curve, which spans 1.18 mV at fast, and a pass at 125 C nulls its hot end. Each restore took 74 to 92 pulses on its cell after the 10 years, and the pass after it 2 to 16. The figures are from the CI run of ``signoff run signoff/trimbuf.toml`` (aged bench with ``restore = 1``, project row at most 2 mV).
 
 Lifetime record
 ~~~~~~~~~~~~~~~

@@ -510,3 +510,7 @@ The stand-in model of the lifetime record's tests tied its loss of trim gain to 
 Restore margin at fast with the pass at 125 C
 ---------------------------------------------
 With a restore of both cells and then a pass at 125 C, the aged bench at fast leaves 1.65 mV from -40 to 125 C against the 2 mV row, where the same pass without the restore leaves 0.45 mV. The restore brings back the fresh part's drift (1.18 mV at fast after the 27 C trim), and a pass at 125 C nulls the offset at the hot end, so the cold end keeps the whole span of the fresh curve. Each restore also reads its cell with the comparator 10 mV early, so the cells stop 9.65 mV below their readings. The precision revision, which flattens the fresh curve, is the lever for this margin.
+
+CI time with the level restore
+------------------------------
+A ``.ci/run`` on a clean clone with an empty HOME took 22 min 18 s on 8 cores with the restore, recal other-sign, aged restore and oppoints rows added, against 26.9 min for the landed build before them and 29.7 min in the review's run. The sign-off of trimbuf.toml took 19.4 min for its rows and 2.3 min for its planted faults. The longest single runs were the recal bench at half the charge per pulse (6.6 min, tt), the recal bench at cold, fast, slow and tt (5.0, 4.7, 4.1 and 4.1 min), the top bench (2.0 to 2.5 min a corner, from 11 min at tt before its clock left the logic cell) and the restore bench (1.6 to 1.9 min a corner). Summed over corners and samples, recal and readback take about 38 core-minutes each, cmptrip 18, aged 15.5, top 8.7, oppoints 8.1 and restore 6.9.

@@ -74,6 +74,11 @@ The datasheet, doc/datasheet.rst, gives every row with its typical and worst fig
 | failed checks of the recalibration pass, every corner (project row) | 0 | 0 | recal |
 | offset after a pass at 0.5 and 1.5 times the charge per pulse, tt (project row) | 0.2 mV max | 0.042, 0.098 | recal |
 | offset and failed checks after a pass from a -15 mV mismatch, tt and slow (project rows) | 0.2 mV max, 0 | 0.041 and 0.048, 0 | recal |
+| offset moved and failed checks of a pass whose first decision the named cell can't correct, tt and slow (project rows) | 20 uV max, 0 | 0.016 and 0.039, 0 | recal |
+| residual after 10 years at 125 C, a level restore of both cells and a pass at -40, 27 and 125 C (project row) | 2 mV max | 0.70 (tt), 1.01 (slow), 1.65 (fast) | aged |
+| failed checks of a level restore from 5 mV below the reading, every corner (project row) | 0 | 0 | restore |
+| RB_OUT less VTH_LO at the end of that restore, every corner (project row) | 0 to 5 mV | 0.64 (tt), 1.39 (slow), 1.26 (fast), 0.12 (cold) | restore |
+| operating points of the searches found only by the transient fallback, 20 samples, every corner (project row) | 0 | 0 | oppoints |
 
 Every configuration ends in SIGNOFF PASS. The four block configurations sign off each drawn block alone on its extraction. The recalibration pass takes 9 to 11 pulses at the four corners (20 at half and 7 at one and a half times the charge per pulse), about 0.1 ms at 10 MHz with the benches' 4-cycle pulses and 50 ms for 10 pulses at the hardened 50,000 cycles. A pass at -40 or 125 C leaves more of the aged drift than one at 27 C, at most 3.02 mV at slow with the pass at 125 C. Without a pass, 10 years at 125 C leave 6.0 to 7.2 mV of offset at 27 C (aged bench). The project's own items that are not met or not built yet stand in `signoff/pending`, which CI prints: the trim sensitivity at the crossing of fast devices with slow passives, the three blocks that are not drawn and the macro's assembly, and the buffer's own datasheet parameters.
 
