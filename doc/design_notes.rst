@@ -373,7 +373,7 @@ Lifetime record: the lowered cell leaves its window at 125 C
 ------------------------------------------------------------
 With a 15 mV trim the production trim lowers one cell by about 146 mV to 0.734 V, 104 mV above the bottom of its window (V0 - 0.25 V = 0.63 V). Ten years at 125 C take 124 mV from a cell, 137 mV from one that loses 10 % more. A pass raises only the named cell, the one that the trim raised (design review, row E5), and tunnelling cannot lower a cell, so nothing brings the lowered cell back. It leaves the window after 6.2 years when it is the cell that loses more (0.5975 V at 10 years, 32.5 mV below) and after 7.3 years when the named cell does (0.6101 V, 20 mV below), with passes every month or every six months at any charge per pulse (``make record-lifetime``, model at tt). At slow the same trim takes more charge, the lowered cell starts at 0.718 V and leaves after 4.6 and 5.4 years (0.5817 V at 10 years); at fast it leaves after 7.4 and 8.9 years. Both cells stay within their window at 27 C, and no profile lets a residual pass 2.3 mV or the named cell rise more than 3.5 mV above its trimmed voltage. The lowered cell's shunt then runs further into weak inversion. That costs nothing that the pass needs, since the pass moves the offset with the named cell only, but it is outside the range in which the trim window was designed.
 
-From the record's figures, both cells stay within the window for 10 years at 125 C up to a trim of about 10.5 mV at slow, 11.7 mV at tt and 12.7 mV at fast when the lowered cell loses 10 % more, and 11.7 mV at slow and 12.9 mV at tt when it does not. The offset sigma before trim is 1.77 mV (offset bench, CI run), so the least of these is 5.9 sigma. The level restore that the architecture plans (not built) raises each cell back to its production reading before the differential pass, and would hold both cells near their trimmed voltages. The record marks the rows, fails, and the figure stays on the pending list.
+From the record's figures, both cells stay within the window for 10 years at 125 C up to a trim of about 10.5 mV at slow, 11.7 mV at tt and 12.7 mV at fast when the lowered cell loses 10 % more, and 11.7 mV at slow and 12.9 mV at tt when it does not. The offset sigma before trim is 1.77 mV (offset bench, CI run), so the least of these is 5.9 sigma. The level restore now raises each cell back to its production reading before every pass, and with it every life with passes keeps both cells in their window at tt, slow and fast, the lowest at 0.692 V at slow (lifetime record with the restore, ``make record-lifetime``).
 
 Drawn second stage, reference and readback buffer
 -------------------------------------------------
