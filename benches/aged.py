@@ -159,6 +159,16 @@ class Restore:
         return self.final - self.target
 
 
+def reads_at_target(level, target, trip=TRIP_ERROR_V):
+    """cmp_lo high: the cell reads at or above its production reading."""
+    return level >= target - trip
+
+
+def reads_below_bound(level, target, trip=TRIP_ERROR_V):
+    """cmp_hi low: the cell reads more than the plausibility bound below its production reading."""
+    return level < target - PLAUSIBILITY_V + trip
+
+
 def restore_cell(measure, target, cell, trip=TRIP_ERROR_V):
     """One cell's level restore by operating points, decided as the sequencer does.
 
@@ -172,10 +182,10 @@ def restore_cell(measure, target, cell, trip=TRIP_ERROR_V):
     start_offset, *cells = measure(0.0)
     start = cells[index - 1]
     print(f"    restore cell {cell}: {start:.5f} V against its reading {target:.5f} V", flush=True)
-    if start < target - PLAUSIBILITY_V + trip:
+    if reads_below_bound(start, target, trip):
         raise SimulationError(f"cell {cell} lies {(target - start) * 1e3:.1f} mV below its reading at the "
                               f"first decision, beyond the plausibility bound: the restore fails")
-    if start >= threshold:
+    if reads_at_target(start, target, trip):
         print(f"    restore cell {cell}: above the threshold, no pulse", flush=True)
         return Restore(cell, target, start, start, 0, start_offset)
 
@@ -201,13 +211,14 @@ def restore_cell(measure, target, cell, trip=TRIP_ERROR_V):
         return levels[count]
 
     pulses = max(math.ceil(crossing / STEP_FC), 1)
-    if level(pulses - 1) >= threshold:
+    if reads_at_target(level(pulses - 1), target, trip):
         pulses -= 1
-    elif level(pulses) < threshold:
+    elif not reads_at_target(level(pulses), target, trip):
         pulses += 1
     if pulses > MAX_PULSES:
         raise SimulationError(f"cell {cell} needs {pulses} pulses, the restore fails after {MAX_PULSES}")
-    if pulses < 1 or level(pulses - 1) >= threshold or level(pulses) < threshold:
+    if (pulses < 1 or reads_at_target(level(pulses - 1), target, trip)
+            or not reads_at_target(level(pulses), target, trip)):
         raise SimulationError(f"cell {cell}: no two steps straddle the threshold {threshold:.5f} V near "
                               f"{crossing:.2f} fC")
     final = level(pulses)

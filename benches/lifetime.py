@@ -7,7 +7,9 @@ import aged
 import model
 import modelfit
 import residual
-from aged import ACTIVATION_K, LOSS_10Y_FC, LOSS_EXPONENT, MAX_PULSES, STEP_FC
+from aged import (ACTIVATION_K, LOSS_10Y_FC, LOSS_EXPONENT, MAX_PULSES, STEP_FC, TRIP_ERROR_V, reads_at_target,
+                  reads_below_bound)
+from aged import PLAUSIBILITY_V as BOUND_V
 from trimsearch import SimulationError, worst_abs
 
 YEARS = 10.0
@@ -22,12 +24,6 @@ SETTLE_CYCLES = 27
 OPEN_CYCLES = 64
 RESTORE_SETTLE_CYCLES = 64
 TUN_HIGH_V = 3.3
-
-# Level restore thresholds below the production reading. The comparators' trip error is the
-# comparator_trip row's limit, taken on the side that leaves the cell lowest: the restore
-# stops 10 mV early, and the plausibility bound fails a cell 10 mV sooner.
-TRIP_ERROR_V = 10e-3
-BOUND_V = 160e-3
 
 # A pulse may add its nominal charge (STEP_FC x the charge scale) within this fraction
 STEP_TOLERANCE = 0.01
@@ -161,16 +157,6 @@ def run_pass(decide, cell, step_fc, max_pulses=MAX_PULSES):
             return result
     result.outcome = "CAL_FAIL"
     return result
-
-
-def reads_at_target(level, target):
-    """cmp_lo high: the cell reads at or above its production reading."""
-    return level >= target - TRIP_ERROR_V
-
-
-def reads_below_bound(level, target):
-    """cmp_hi low: the cell reads more than the plausibility bound below its production reading."""
-    return level < target - BOUND_V + TRIP_ERROR_V
 
 
 @dataclass
