@@ -18,7 +18,7 @@ rin in_src inp 1k
 * Offset of the input pair
 * A bench current into the first stage's output stands for the pair's mismatch. Unlike a source
 * in series with INP, the pass sees it, because it lies inside the amplifier.
-iinject 0 xmacro.xamp.out1 {offset_current}
+iinject 0 xmacro.out1 {offset_current}
 
 * Tester pins on VDDD, 5 ns edges through 1 kOhm
 * The clock runs only from the reset release to the end of the pass. It reaches only the
@@ -110,16 +110,16 @@ let stop_at = @rsetting_stop[resistance]
 let step_at = @rsetting_step[resistance]
 let named_b = @rsetting_named[resistance] - 1
 let other_sign = @rsetting_other[resistance] - 1
-save vsupply#branch vdd vddd in_src inp out cal open pulse_a pulse_b cal_done cal_fail tun_a tun_b xmacro.open_hv xmacro.xamp.gate
-+ xmacro.fg_a xmacro.fg_b xmacro.xamp.xstore_a.stored xmacro.xamp.xstore_b.stored
+save vsupply#branch vdd vddd in_src inp out cal open pulse_a pulse_b cal_done cal_fail tun_a tun_b xmacro.open_hv xmacro.gate
++ xmacro.fg_a xmacro.fg_b xmacro.xstore_a.stored xmacro.xstore_b.stored
 tran 10n $&stop_at
 let half = 0.5 * v(vddd)[0]
 let half_hv = 0.5 * v(vdd)[0]
 let job_errors = 0
 
 * Check that the operating point left both gates on their stored voltages
-let charge_a_uv = 1e6 * (v(xmacro.fg_a)[0] - v(xmacro.xamp.xstore_a.stored)[0])
-let charge_b_uv = 1e6 * (v(xmacro.fg_b)[0] - v(xmacro.xamp.xstore_b.stored)[0])
+let charge_a_uv = 1e6 * (v(xmacro.fg_a)[0] - v(xmacro.xstore_a.stored)[0])
+let charge_b_uv = 1e6 * (v(xmacro.fg_b)[0] - v(xmacro.xstore_b.stored)[0])
 let job_errors = job_errors + (abs(charge_a_uv) gt 10) + (abs(charge_b_uv) gt 10)
 
 * Check that the pass ends with CAL_DONE and without CAL_FAIL
@@ -214,7 +214,7 @@ let offset_change_uv = abs(1e6 * offset_after - start_uv)
 let job_errors = job_errors + (settle_error_mv gt 1)
 
 * Check that INM closes the loop again, by a 50 mV input step
-meas tran gate_error avg v(xmacro.xamp.gate) from=$&window_start to=$&window_end
+meas tran gate_error avg v(xmacro.gate) from=$&window_start to=$&window_end
 let gate_error_mv = 1000 * abs(gate_error - out_settled)
 meas tran step_error avg offset from=$&step_window to=$&stop_at
 let step_error_mv = 1000 * abs(step_error - offset_after)

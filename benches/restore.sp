@@ -114,7 +114,7 @@ rsetting_wait setting_wait 0 {settle_a_cycles}
 .control
 set num_threads=1
 save vsupply#branch vdd vddd test_en lvl_req rb_out vth_lo vth_hi held pulse_a pulse_b tun_a tun_b done pass
-+ fail_a fail_b cal open xmacro.fg_a xmacro.fg_b xmacro.xamp.xstore_a.stored xmacro.xamp.xstore_b.stored
++ fail_a fail_b cal open xmacro.fg_a xmacro.fg_b xmacro.xstore_a.stored xmacro.xstore_b.stored
 tran 10n 78u
 let settle_cycles = @rsetting_settle[resistance]
 let wait_cycles = @rsetting_wait[resistance]
@@ -124,8 +124,8 @@ let half_hv = 0.5 * v(vdd)[0]
 let job_errors = 0
 
 * Check that the operating point left both gates on their stored voltages
-let charge_a_uv = 1e6 * (v(xmacro.fg_a)[0] - v(xmacro.xamp.xstore_a.stored)[0])
-let charge_b_uv = 1e6 * (v(xmacro.fg_b)[0] - v(xmacro.xamp.xstore_b.stored)[0])
+let charge_a_uv = 1e6 * (v(xmacro.fg_a)[0] - v(xmacro.xstore_a.stored)[0])
+let charge_b_uv = 1e6 * (v(xmacro.fg_b)[0] - v(xmacro.xstore_b.stored)[0])
 let job_errors = job_errors + (abs(charge_a_uv) gt 10) + (abs(charge_b_uv) gt 10)
 
 * Read the tester's thresholds

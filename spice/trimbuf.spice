@@ -4,39 +4,26 @@
 * cmp_lo for the test pass, and at cal, open, pulse_a, pulse_b and cmp_cal for recalibration,
 * all in the VDDD domain. tun_a and tun_b are the same pulses at VDD level, for the tunnelling
 * driver outside the macro.
+
+* The analog macro as drawn (layout/trimbuf_analog.tcl), whose FG nets are internal
+.subckt trimbuf_analog vdd vss vddd inp inm out cg rb_out vth_hi vth_lo tun_a tun_b
++ test_en sel_a sel_b cmp_hi cmp_lo cal open pulse_a pulse_b cmp_cal
+.include trimbuf_blocks.inc
+.ends
+
+* The macro with the charge on its two FG cells, for the benches
+* q0 is the baseline charge of both cells (fC, V0 = q0 / 1.45 pF), dq the differential trim:
+* cell a is raised by dq/2 and cell b lowered by dq/2. raise_a and raise_b are the charges that
+* recalibration added to one cell. Both cells have lost charge for age years at age_temp, cell a
+* loss_ratio times as much as cell b. The charge holds each FG at its voltage until time =
+* release, so a bench that ramps the supplies can still start from the voltages that a tester
+* programs with the macro powered.
 .subckt trimbuf vdd vss vddd inp inm out cg rb_out vth_hi vth_lo tun_a tun_b
 + test_en sel_a sel_b cmp_hi cmp_lo cal open pulse_a pulse_b cmp_cal
 + q0=1276 dq=0 raise_a=0 raise_b=0 age=0 age_temp=125 loss_ratio=1 tun_rate=5 release=0
-
-* Bias, always on
-xbias vdd vss vdd vbp vbn bias_gen
-
-* Trimmed amplifier
-xamp vdd vss inp inm out fg_a fg_b cg vbp open_hv open_n tun_a tun_b trimbuf_amp
-+ q0={q0} dq={dq} raise_a={raise_a} raise_b={raise_b} age={age} age_temp={age_temp}
+.include trimbuf_blocks.inc
+xstore_a fg_a cg vss tun_a fg_store q={q0+dq/2+raise_a} age={age} age_temp={age_temp}
 + loss_ratio={loss_ratio} tun_rate={tun_rate} release={release}
-
-* Test-mode controls to VDD
-xshift_en vddd vdd vss test_en en en_n level_up
-xshift_a vddd vdd vss sel_a sel_a_hv sel_a_n level_up
-xshift_b vddd vdd vss sel_b sel_b_hv sel_b_n level_up
-
-* Recalibration controls to VDD
-xshift_cal vddd vdd vss cal cal_hv cal_n level_up
-xshift_open vddd vdd vss open open_hv open_n level_up
-xshift_tun_a vddd vdd vss pulse_a tun_a tun_a_n level_up
-xshift_tun_b vddd vdd vss pulse_b tun_b tun_b_n level_up
-
-* Readback to the test pin
-xreadback vdd vss en en_n sel_a_hv sel_a_n sel_b_hv sel_b_n fg_a fg_b rb_out vbp readback_buf
-
-* Window comparators
-xcmp_hi vdd vss vddd en vbp rb_out vth_hi cmp_hi window_cmp
-xcmp_lo vdd vss vddd en vbp rb_out vth_lo cmp_lo window_cmp
-
-* Recalibration comparator, high while OUT is below INP
-* cmp_cal high asks for cell a to rise, which moves the offset up. Its small pair keeps the
-* gate load on OUT low while it is off, and its trip error divides by the open-loop gain of
-* the pass at the input.
-xcmp_cal vdd vss vddd cal_hv vbp inp out cmp_cal window_cmp pair_width=2.5u
+xstore_b fg_b cg vss tun_b fg_store q={q0-dq/2+raise_b} age={age} age_temp={age_temp}
++ loss_ratio=1 tun_rate={tun_rate} release={release}
 .ends
