@@ -139,19 +139,3 @@ C {devices/lab_pin.sym} 1170 -710 0 0 {name=l73 lab=cmp}
 C {devices/lab_pin.sym} 1130 -680 0 0 {name=l74 lab=o2}
 C {devices/lab_pin.sym} 1170 -650 0 0 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 1170 -680 0 0 {name=l76 lab=vss}
-T {estimated wire loads} 0 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 -60 0 0 {name=Cw1 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 0 -90 0 0 {name=l77 lab=tail}
-C {devices/lab_pin.sym} 0 -30 0 0 {name=l78 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 100 -60 0 0 {name=Cw2 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 100 -90 0 0 {name=l79 lab=dl}
-C {devices/lab_pin.sym} 100 -30 0 0 {name=l80 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 -60 0 0 {name=Cw3 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 200 -90 0 0 {name=l81 lab=o1}
-C {devices/lab_pin.sym} 200 -30 0 0 {name=l82 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 -60 0 0 {name=Cw4 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 300 -90 0 0 {name=l83 lab=o2}
-C {devices/lab_pin.sym} 300 -30 0 0 {name=l84 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 -60 0 0 {name=Cw5 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 400 -90 0 0 {name=l85 lab=cmp}
-C {devices/lab_pin.sym} 400 -30 0 0 {name=l86 lab=vss}
