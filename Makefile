@@ -4,7 +4,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
-NETLISTS := $(CELLS:%=build/spice/%.spice)
+NETLISTS := $(CELLS:%=build/spice/%.spice) build/spice/window_cmp_cal.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists rtl layout model plots test signoff crossings record-retention record-injection record-lifetime clean
@@ -22,6 +22,12 @@ build/spice/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@params=$$(sed -n 's/^template="name=[^ ]* *\(.*\)"$$/\1/p' xschem/$*.sym); \
 	  sed -i "s/^\.subckt $* .*/& $$params/" $@
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# The recalibration comparator is window_cmp at its narrow pair, drawn as a cell of its own,
+# so its netlist is window_cmp's renamed with that width as the default
+build/spice/window_cmp_cal.spice: build/spice/window_cmp.spice
+	sed 's/^\.subckt window_cmp \(.*\) pair_width=10u$$/.subckt window_cmp_cal \1 pair_width=2.5u/' $< > $@
+	@grep -q '^\.subckt window_cmp_cal .* pair_width=2.5u$$' $@ || { echo "no .subckt window_cmp_cal in $@"; rm -f $@; exit 1; }
 
 # Compile the sequencer for ngspice's d_cosim
 rtl: build/rtl/fg_check_seq_cosim

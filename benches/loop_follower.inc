@@ -13,7 +13,7 @@ xamp vdd 0 inp inm out fg_a fg_b 0 vbp 0 vdd 0 0 trimbuf_amp q0={q0} dq={dq}
 cload out 0 2p
 
 * Recalibration comparator on OUT, off as in operation
-xcmp_cal vdd 0 vddd 0 vbp inp out cmp_cal window_cmp pair_width=2.5u
+xcmp_cal vdd 0 vddd 0 vbp inp out cmp_cal window_cmp_cal
 ccmp_cal cmp_cal 0 5f
 .control
 set num_threads=1

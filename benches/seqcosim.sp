@@ -54,7 +54,7 @@ rout out_src out 1k
 
 * Recalibration comparator, high while OUT is below INP, powered by CAL through a level shifter
 xcal_up vddd vdd 0 cal cal_en cal_en_b level_up
-xcmp_cal vdd 0 vddd cal_en vbp inp out cmp_cal window_cmp pair_width=2.5u
+xcmp_cal vdd 0 vddd cal_en vbp inp out cmp_cal window_cmp_cal
 
 * Input cells and bridges into the sequencer
 xin_clk clk_b clk vddd 0 sg13g2_buf_1

@@ -38,5 +38,5 @@ xcmp_lo vdd vss vddd en vbp rb_out vth_lo cmp_lo window_cmp
 * cmp_cal high asks for cell a to rise, which moves the offset up. Its small pair keeps the
 * gate load on OUT low while it is off, and its trip error divides by the open-loop gain of
 * the pass at the input.
-xcmp_cal vdd vss vddd cal_hv vbp inp out cmp_cal window_cmp pair_width=2.5u
+xcmp_cal vdd vss vddd cal_hv vbp inp out cmp_cal window_cmp_cal
 .ends
