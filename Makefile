@@ -49,6 +49,9 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 DRAWN := $(basename $(notdir $(filter-out layout/draw.tcl,$(wildcard layout/*.tcl))))
 layout: $(DRAWN:%=build/layout/%.gds)
 
+# window_cmp_cal sets its pair width and draws with window_cmp's script
+build/layout/window_cmp_cal.gds: layout/window_cmp.tcl
+
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@rm -rf build/layout/$*.run && mkdir -p build/layout/$*.run && rm -f $@
 	cd build/layout/$*.run && LAYOUT_OUT=.. magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > magic.log 2>&1 </dev/null
