@@ -1,8 +1,8 @@
 window_cmp trip point
 .param ref_lo=0.3 ref_mid=0.9 ref_hi=1.5
 .param span=0.02
-.param cal_width=2.5u
 
+.include $ROOT/build/spice/bias_gen.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * Supplies, one sense source per comparator
@@ -53,9 +53,9 @@ rcal_in_hi cal_in_src_hi cal_in_hi 1k
 rcal_ref_lo ref_src_lo cal_ref_lo 1k
 rcal_ref_mid ref_src_mid cal_ref_mid 1k
 rcal_ref_hi ref_src_hi cal_ref_hi 1k
-xcal_lo vdd 0 vddd en vbp cal_in_lo cal_ref_lo cal_cmp_lo window_cmp pair_width={cal_width}
-xcal_mid vdd 0 vddd en vbp cal_in_mid cal_ref_mid cal_cmp_mid window_cmp pair_width={cal_width}
-xcal_hi vdd 0 vddd en vbp cal_in_hi cal_ref_hi cal_cmp_hi window_cmp pair_width={cal_width}
+xcal_lo vdd 0 vddd en vbp cal_in_lo cal_ref_lo cal_cmp_lo window_cmp_cal
+xcal_mid vdd 0 vddd en vbp cal_in_mid cal_ref_mid cal_cmp_mid window_cmp_cal
+xcal_hi vdd 0 vddd en vbp cal_in_hi cal_ref_hi cal_cmp_hi window_cmp_cal
 xcal_load_lo cal_q_lo cal_cmp_lo vddd 0 sg13g2_buf_1
 xcal_load_mid cal_q_mid cal_cmp_mid vddd 0 sg13g2_buf_1
 xcal_load_hi cal_q_hi cal_cmp_hi vddd 0 sg13g2_buf_1
@@ -125,6 +125,10 @@ foreach k lo mid hi
 end
 let cal_trip_error_mv = 1000*max(max(max(abs(cal_rise_lo), abs(cal_fall_lo)), max(abs(cal_rise_mid), abs(cal_fall_mid))), max(abs(cal_rise_hi), abs(cal_fall_hi)))
 print cal_trip_error_mv
+
+* Report the worst of both widths
+let worst_trip_error_mv = max(trip_error_mv, cal_trip_error_mv)
+print worst_trip_error_mv
 
 * Report supply current on and off, and cmp with en low
 let idd_ua = 1e6*max(idd_lo, max(idd_mid, idd_hi))
