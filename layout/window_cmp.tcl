@@ -48,12 +48,12 @@ dev Msrc2 sg13_hv_pmos 2 2 1 -1.6 $yA
 dev Mpd_o2 sg13_hv_pmos 1 0.5 1 2.2 $yA
 dev Mout_p sg13_hv_pmos 2 0.5 1 11.0 $yA
 
-# AB channel: tsw and cmp, en_b and o2, tail
+# Tracks below the supply row
 set aOne -3.7
 set aTwo [expr {$aOne - $P}]
 set aTail [expr {$aOne - 2*$P}]
 
-# Pair row in its own well on tail: d ref in in ref d, two fingers a unit
+# Pair row in its own well on tail, as d ref in in ref d with two fingers a unit
 set wBt [expr {$aTail - $P}]         ;# top of the pair's well ring
 set yB [expr {$wBt - $wf / 2.0 - 1.82}]
 set wBb [expr {$yB - $wf / 2.0 - 1.82}]
@@ -67,13 +67,13 @@ dev Min2 sg13_hv_pmos $wf 4 2 $ux $yB
 dev Mref2 sg13_hv_pmos $wf 4 2 $ur $yB
 dev Mdp2 sg13_hv_pmos $wf 4 1 $ud $yB
 
-# BC channel: in, ref, dl, o1
+# Tracks below the pair
 set bIn [expr {[gy Min1 -1] - 0.9}]
 set bRef [expr {$bIn - $P}]
 set bDl [expr {$bIn - 2*$P}]
 set bO1 [expr {$bIn - 3*$P}]
 
-# Mirror load: d D1 O1 O2 D2 d, the right half mirrored
+# Mirror load as d D1 O1 O2 D2 d, the right half mirrored
 set yC [expr {$bO1 - 0.9 - 2.22}]
 set lp 9.38
 dev Mdn1 sg13_hv_nmos 4 8 1 [expr {-2.5*$lp}] $yC
@@ -94,7 +94,7 @@ dev Mpd_o1 sg13_hv_nmos 1 0.5 1 -1.0 $yD
 dev Mgain sg13_hv_nmos 2 2 1 2.4 $yD
 dev Mout_n sg13_hv_nmos 1 0.5 1 5.8 $yD
 
-# E channel: en_b, tail and o2, en and o1, cmp
+# Tracks below the small NMOS row
 set eOne [expr {$yD - 2.1}]
 set eTwo [expr {$eOne - $P}]
 set eThree [expr {$eOne - 2*$P}]
@@ -129,14 +129,14 @@ set rNb [expr {$yD - 1.37 - 1.2}]
 box -${rN}um ${rNb}um ${rN}um ${rNt}um
 sg13g2::subconn_guard_draw
 
-# ---------------------------------------------------------------- edges, channels above
+# ---------------------------------------------------------------- edges and top tracks
 set xL -33.0
 set xR 33.0
 set tVbp 3.7
 set tEn [expr {$tVbp + $P}]
 set tVdd [expr {$tVbp + 2*$P}]
 
-# Trunks: en, en_b, tail on the left; o1, o2, cmp on the right
+# Trunks at both sides of the rows
 set kEn -30.4
 set kEnb -31.2
 set kTail -32.0
@@ -168,7 +168,7 @@ ring13 [expr {$wAl + 0.5}] $wAt
 cut via3 m3 m4 [expr {$wAl + 0.5}] $wAt
 stub [expr {$wAl + 0.5}] $wAt $tVdd
 
-# Inverter PMOS: source up to vddd, drain down to cmp, gate on o2
+# Inverter PMOS between vddd and cmp, gate on o2
 sd2bus Mout_p 0 $tVdd
 sd2bus Mout_p 1 $aOne
 gjog Mout_p -1 -1.0 $aTwo
