@@ -73,16 +73,3 @@ C {devices/lab_pin.sym} 920 -530 0 0 {name=l37 lab=yb}
 C {devices/lab_pin.sym} 880 -500 0 0 {name=l38 lab=n2}
 C {devices/lab_pin.sym} 920 -470 0 0 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 920 -500 0 0 {name=l40 lab=vss}
-T {estimated wire loads} 0 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 -320 0 0 {name=Cw1 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 0 -350 0 0 {name=l41 lab=n1}
-C {devices/lab_pin.sym} 0 -290 0 0 {name=l42 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 100 -320 0 0 {name=Cw2 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 100 -350 0 0 {name=l43 lab=n2}
-C {devices/lab_pin.sym} 100 -290 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 -320 0 0 {name=Cw3 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 200 -350 0 0 {name=l45 lab=y}
-C {devices/lab_pin.sym} 200 -290 0 0 {name=l46 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 -320 0 0 {name=Cw4 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 300 -350 0 0 {name=l47 lab=yb}
-C {devices/lab_pin.sym} 300 -290 0 0 {name=l48 lab=vss}
