@@ -11,9 +11,12 @@ vin in 0 pulse(0 {vddd} 20n 5n 5n 500n 2u)
 rin in ina 1k
 xdrv a ina vddd 0 sg13g2_buf_1
 
-* Load the shifter as a transmission gate or two would
+* Load each output as its worst instance in the macro sees it. y drives the 1 pF that the
+* macro's benches put on TUN_A and TUN_B for the tunnelling driver (xshift_tun_a, xshift_tun_b).
+* yb drives 50 fF, which covers en_n of xshift_en with its five gates in readback_buf (about
+* 10 fF) and their wiring.
 xshift vddd vdd 0 a y yb level_up
-xly y 0 cparasitic C=50f
+xly y 0 cparasitic C=1p
 xlyb yb 0 cparasitic C=50f
 
 .control
