@@ -158,28 +158,6 @@ T {A switch made with open_n rising before open falls, or the other way round,
 holds both NOR outputs low for the skew, so neither TG is on.
 Each dip on gate is undone within 4 ns at tt and 6 ns at slow. Its integral stays
 within 25 mV ns, 4 uV of decision error, at every corner from 0.5 to 1.5 V.} 0 120 0 0 0.2 0.2 {}
-T {estimated wire loads} 0 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 260 0 0 {name=Cw1 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 0 230 0 0 {name=l89 lab=gate}
-C {devices/lab_pin.sym} 0 290 0 0 {name=l90 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 100 260 0 0 {name=Cw2 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 100 230 0 0 {name=l91 lab=nor_inm}
-C {devices/lab_pin.sym} 100 290 0 0 {name=l92 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 260 0 0 {name=Cw3 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 200 230 0 0 {name=l93 lab=nor_inp}
-C {devices/lab_pin.sym} 200 290 0 0 {name=l94 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 260 0 0 {name=Cw4 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 300 230 0 0 {name=l95 lab=en_inm}
-C {devices/lab_pin.sym} 300 290 0 0 {name=l96 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 260 0 0 {name=Cw5 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 400 230 0 0 {name=l97 lab=en_inp}
-C {devices/lab_pin.sym} 400 290 0 0 {name=l98 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 500 260 0 0 {name=Cw6 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 500 230 0 0 {name=l99 lab=en_inm_b}
-C {devices/lab_pin.sym} 500 290 0 0 {name=l100 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 260 0 0 {name=Cw7 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 600 230 0 0 {name=l101 lab=en_inp_b}
-C {devices/lab_pin.sym} 600 290 0 0 {name=l102 lab=vss}
 T {dum_inm rises as en_inm falls, within 0.3 ns of the cut-off of Mtg_inm_n} 1200 -920 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -800 0 0 {name=Mdum_inm_inv_p l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -830 0 0 {name=ld1 lab=vdd}
@@ -220,9 +198,3 @@ C {devices/lab_pin.sym} 1420 -330 0 0 {name=ld29 lab=gate}
 C {devices/lab_pin.sym} 1380 -300 0 0 {name=ld30 lab=dum_inp}
 C {devices/lab_pin.sym} 1420 -270 0 0 {name=ld31 lab=gate}
 C {devices/lab_pin.sym} 1420 -300 0 0 {name=ld32 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 700 260 0 0 {name=Cw8 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 700 230 0 0 {name=ld41 lab=dum_inm}
-C {devices/lab_pin.sym} 700 290 0 0 {name=ld42 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 260 0 0 {name=Cw9 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 800 230 0 0 {name=ld43 lab=dum_inp}
-C {devices/lab_pin.sym} 800 290 0 0 {name=ld44 lab=vss}
