@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: netlists rtl layout model
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/spice/trimbuf_analog.spice
 
 # Netlist one leaf cell. xschem 3.4.7 leaves a top-level subcircuit's
 # parameters off its .subckt line, so the symbol's defaults are added here.
@@ -28,6 +28,14 @@ build/spice/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 build/spice/window_cmp_cal.spice: build/spice/window_cmp.spice
 	sed 's/^\.subckt window_cmp \(.*\) pair_width=10u$$/.subckt window_cmp_cal \1 pair_width=2.5u/' $< > $@
 	@grep -q '^\.subckt window_cmp_cal .* pair_width=2.5u$$' $@ || { echo "no .subckt window_cmp_cal in $@"; rm -f $@; exit 1; }
+
+# The analog macro for LVS: its subcircuit with the blocks' instances written in, and the
+# netlists of the drawn blocks (fg_store is a bench model, whose nets stay open here)
+LEAVES := $(filter-out fg_store,$(CELLS)) window_cmp_cal
+build/spice/trimbuf_analog.spice: spice/trimbuf.spice spice/trimbuf_blocks.inc $(LEAVES:%=build/spice/%.spice)
+	sed -n '/^\.subckt trimbuf_analog /,/^\.ends/p' spice/trimbuf.spice | \
+	  sed -e '/^\.include trimbuf_blocks.inc/{r spice/trimbuf_blocks.inc' -e 'd;}' > $@
+	cat $(LEAVES:%=build/spice/%.spice) >> $@
 
 # Compile the sequencer for ngspice's d_cosim
 rtl: build/rtl/fg_check_seq_cosim
@@ -51,6 +59,10 @@ layout: $(DRAWN:%=build/layout/%.gds)
 
 # window_cmp_cal sets its pair width and draws with window_cmp's script
 build/layout/window_cmp_cal.gds: layout/window_cmp.tcl
+
+# The macro places the drawn blocks as they are built
+MACRO := trimbuf_analog
+build/layout/$(MACRO).gds: $(filter-out build/layout/$(MACRO).gds,$(DRAWN:%=build/layout/%.gds))
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@rm -rf build/layout/$*.run && mkdir -p build/layout/$*.run && rm -f $@

@@ -1,5 +1,6 @@
 """Follower loop of the drawn analog macro."""
 
+import math
 import os
 import re
 import sys
@@ -38,7 +39,7 @@ xmacro vdd 0 vddd inp inm out 0 rb_out vth_hi vth_lo tun_a tun_b
 cload out 0 2p
 """
 
-FIGURE_LINE = re.compile(r"^state (\d+): gain ([-+.0-9eE]+) dB, unity gain ([-+.0-9eE]+) Hz, margin ([-+.0-9eE]+) deg$")
+FIGURE_LINE = re.compile(r"^state (\d+): gain (\S+) dB unity gain (\S+) Hz margin (\S+) deg$")
 
 
 def with_stores(netlist):
@@ -76,7 +77,7 @@ def control():
             "meas ac ugbw when mag=1 fall=1",
             "meas ac crossing find phase when mag=1 fall=1",
             "let margin = 180 + crossing",
-            f"echo state {number}: gain $&gain dB, unity gain $&ugbw Hz, margin $&margin deg",
+            f"echo state {number}: gain $&gain dB unity gain $&ugbw Hz margin $&margin deg",
         ]
     return "\n".join(lines)
 
@@ -85,9 +86,18 @@ def parse(text):
     """Worst gain, unity-gain frequency and margin over the states; every state must report."""
     found = {}
     for line in text.splitlines():
+        if not line.startswith("state "):
+            continue
         match = FIGURE_LINE.match(line.strip())
-        if match:
-            found[int(match.group(1))] = tuple(float(value) for value in match.groups()[1:])
+        if not match:
+            raise SimulationError(f"garbled line {line!r}")
+        try:
+            values = tuple(float(value) for value in match.groups()[1:])
+        except ValueError:
+            raise SimulationError(f"not a number in {line!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise SimulationError(f"not a finite number in {line!r}")
+        found[int(match.group(1))] = values
     if sorted(found) != list(range(len(STATES))):
         raise SimulationError(f"states reported: {sorted(found)}, expected {len(STATES)}")
     gains, ugbws, margins = zip(*found.values())
