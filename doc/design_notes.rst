@@ -514,3 +514,31 @@ With a restore of both cells and then a pass at 125 C, the aged bench at fast le
 CI time with the level restore
 ------------------------------
 A ``.ci/run`` on a clean clone with an empty HOME took 22 min 18 s on 8 cores with the restore, recal other-sign, aged restore and oppoints rows added, against 26.9 min for the landed build before them and 29.7 min in the review's run. The sign-off of trimbuf.toml took 19.4 min for its rows and 2.3 min for its planted faults. The longest single runs were the recal bench at half the charge per pulse (6.6 min, tt), the recal bench at cold, fast, slow and tt (5.0, 4.7, 4.1 and 4.1 min), the top bench (2.0 to 2.5 min a corner, from 11 min at tt before its clock left the logic cell) and the restore bench (1.6 to 1.9 min a corner). Summed over corners and samples, recal and readback take about 38 core-minutes each, cmptrip 18, aged 15.5, top 8.7, oppoints 8.1 and restore 6.9.
+
+Comparator trip error grew with its extraction
+----------------------------------------------
+Drawn, window_cmp carries more wiring than its schematic's estimates: 37 fF on dl, 46 fF on the tail, 20 fF on o1 and 16 fF on o2, against 10, 10, 10 and 5 fF. On the cmptrip bench's slow ramp each comparator decides later, so the spread between the rising and the falling trip at slow grew from 1.1 to 2.0 mV to 1.8 to 2.7 mV at the 10 um pair and from 1.4 to 2.1 mV to 2.3 to 3.0 mV at the 2.5 um pair, while the spread of the offset over mismatch stayed at about 1.2 and 2.3 mV. The recalibration comparator's worst trip at slow over 20 samples is now 9.17 mV against the 10 mV row of its configuration (``signoff run signoff/window_cmp.toml``), and the window's comparators, judged in trimbuf.toml, moved from 3.5 to 5.0 mV. Shorter o1 and dl runs, with the gain stage and Mpd_o1 beside the load row, would win the margin back. A wider recalibration pair would too, but it loads OUT. No more wiring should land on o1 or dl without that repair.
+
+The recalibration comparator is a drawn cell of its own
+-------------------------------------------------------
+An extraction holds one drawing with fixed sizes, so window_cmp's pair_width parameter can't reach the recalibration comparator once window_cmp is drawn. The build now makes window_cmp_cal's netlist from window_cmp's, renamed and with the 2.5 um pair as its default, and layout/window_cmp_cal.tcl draws it with window_cmp's script at that width. The circuit is unchanged, and every deck that placed window_cmp with pair_width=2.5u now places window_cmp_cal.
+
+Level shifter: the kit's narrow lv NMOS breaks M2.b
+---------------------------------------------------
+With gate vias on, the PCell of a 0.5 um sg13_lv_nmos puts its Metal2 gate pads 0.12 um from the stripes' Metal2, which the kit's DRC refuses. level_up places Mi_n with ``viagate 0`` and reaches its gate through a via1 on an extended Metal1 pad.
+
+Level shifter: its bench load missed the tunnelling outputs
+-----------------------------------------------------------
+The levelup bench loaded y and yb with 50 fF each, but the macro's benches hang 1 pF on TUN_A and TUN_B for the tunnelling driver, which xshift_tun_a and xshift_tun_b drive from y. With y into 1 pF, the slowest edge is hot, 7.61 ns at slow, against 5.79 ns at cold (the row's corner), and both are well within the 20 ns row. The bench now loads y with 1 pF and yb with 50 fF.
+
+Calibration switch: Metal2 and Metal3 under minimum area
+--------------------------------------------------------
+On the 0.45 um gates and the 0.5 um devices of cal_switch, the PCell's pads and stripes are under the kit's 0.144 um2 minimum metal area, and the 0.3 um patches of layout/draw.tcl break the 0.21 um spacing beside them. The cell places a via directly on the pad or stripe, uses a 0.72 um Metal3 patch and Metal2 tabs on the pads, and widens those stripes outwards. In a first draft the Metal2 tabs of the two switch NMOS met across the axis and shorted en_inm to en_inp, which LVS found as 16 nets against 17. A shorter, wider tab and 0.2 um more room at the axis fixed it. The second inverter's 1 um NMOS has a wider stripe pitch than its PMOS, so the two drains' via3 landed 0.275 um apart; the NMOS is shifted to line them up.
+
+Calibration switch: the latch carries more wiring than estimated
+----------------------------------------------------------------
+Drawn, en carries 17 fF against 3 fF estimated, en_b 9.6 against 3, nor 8.5 against 2 and gate 8.6 against 5. At tt the break-before-make gap grows from 1.2 to 1.9 ns and a dip on gate takes 6.0 ns to recover instead of 3.8 ns (calswitch designer bench), while the dip's integral stays at 20.5 mV ns and the recal bench's figures do not move. The schematic's notes on the gap and the dip still give the schematic's figures. Most of en's load is its track across the cell, which a layout with the crossings beside the inverter columns would cut.
+
+Macro assembly
+--------------
+layout/trimbuf_analog.tcl reads each drawn block's GDS as it is (``gds readonly true``, which keeps the EXTBlock layer that Magic does not know), places the blocks by their origins and wires them with Metal3 and Metal4 runs. The first pass over the assembly failed DRC at two places: two via3 of sel_b 0.36 um apart, where the shifter's output and the readback buffer's pin both met the sel_b trunk, and a Metal3 notch where the readback buffer's vdd tap met the shifters' vdd run on the vdd trunk. The shifter column moved 1 um down and the shifters' supply runs 0.5 um apart to clear them. An early assembly with copies of level_up and cal_switch taken while they were still being drawn left ports of theirs open (vdd, vddd, inp, inm, a); with the finished cells the assembly matched.

@@ -320,8 +320,8 @@ net $tTunB [list $yS] shift_tun_b y
 # Supplies and INP on the top edge, the shifters' inputs, OUT and CMP_CAL on the left edge,
 # INM, CG, RB_OUT and the window's outputs on the right edge, the thresholds and the
 # tunnelling gates on the bottom edge
-foreach {name x} [list vdd $tVdd vss $tVss inp $tInp] {
-    pin $name m4 [expr {$x-0.15}] [expr {$yN-0.5}] [expr {$x+0.15}] [expr {$yN+0.25}]
+foreach {name x w} [list vdd $tVdd 1.0 vss $tVss 1.0 inp $tInp 0.3] {
+    pin $name m4 [expr {$x-$w/2}] [expr {$yN-0.5}] [expr {$x+$w/2}] [expr {$yN+0.25}]
 }
 foreach {name x} [list vth_hi $tVthHi vth_lo $tVthLo tun_a $tTunA tun_b $tTunB] {
     pin $name m4 [expr {$x-0.15}] [expr {$yS-0.25}] [expr {$x+0.15}] [expr {$yS+0.5}]
