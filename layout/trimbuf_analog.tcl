@@ -344,6 +344,13 @@ pin inm m3 [expr {$xE-0.5}] [expr {[py switch inm]-0.15}] $xE [expr {[py switch 
 pin rb_out m3 [expr {$xE-0.5}] [expr {$yRb-0.15}] $xE [expr {$yRb+0.15}]
 pin cg m5 [expr {$xE-1.0}] [expr {$yCg-0.6}] $xE [expr {$yCg+0.6}]
 
+# Mark the supplies and the analog pins for the LEF
+foreach {name use} {vdd power vddd power vss ground inp analog inm analog out analog cg analog
+                    rb_out analog vth_hi analog vth_lo analog tun_a signal tun_b signal} {
+    findlabel $name
+    port use $use
+}
+
 select top cell
 gds write $out/trimbuf_analog.gds
 lef write $out/trimbuf_analog.lef -hide
