@@ -35,13 +35,19 @@ rref_lo ref_src_lo ref_lo 1k
 rref_mid ref_src_mid ref_mid 1k
 rref_hi ref_src_hi ref_hi 1k
 
-* Comparators, each loaded by a logic input on vddd
+* Comparators, each loaded by a logic input on vddd and 10 fF of wire
+* The macro's run from each comparator to its pin is about 3 fF and the route to the
+* sequencer adds more. Without it the extracted output, which o2 couples 4.5 fF into
+* while both inverter devices are nearly off, stopped two samples on a too small step.
 xcmp_lo vdd_lo 0 vddd en vbp in_lo ref_lo cmp_lo window_cmp
 xcmp_mid vdd_mid 0 vddd en vbp in_mid ref_mid cmp_mid window_cmp
 xcmp_hi vdd_hi 0 vddd en vbp in_hi ref_hi cmp_hi window_cmp
 xload_lo q_lo cmp_lo vddd 0 sg13g2_buf_1
 xload_mid q_mid cmp_mid vddd 0 sg13g2_buf_1
 xload_hi q_hi cmp_hi vddd 0 sg13g2_buf_1
+cwire_lo cmp_lo 0 10f
+cwire_mid cmp_mid 0 10f
+cwire_hi cmp_hi 0 10f
 
 * Recalibration comparators at their narrower pair, on their own ramps and thresholds
 vcal_in_lo cal_in_src_lo 0 pwl(0 {ref_lo+span} 10u {ref_lo+span} 90u {ref_lo-span} 170u {ref_lo+span}) ac 1
@@ -59,6 +65,9 @@ xcal_hi vdd 0 vddd en vbp cal_in_hi cal_ref_hi cal_cmp_hi window_cmp_cal
 xcal_load_lo cal_q_lo cal_cmp_lo vddd 0 sg13g2_buf_1
 xcal_load_mid cal_q_mid cal_cmp_mid vddd 0 sg13g2_buf_1
 xcal_load_hi cal_q_hi cal_cmp_hi vddd 0 sg13g2_buf_1
+cwire_cal_lo cal_cmp_lo 0 10f
+cwire_cal_mid cal_cmp_mid 0 10f
+cwire_cal_hi cal_cmp_hi 0 10f
 
 .control
 set num_threads=1
@@ -83,7 +92,10 @@ print cin_off_ff cal_cin_off_ff
 save in_lo in_mid in_hi ref_lo ref_mid ref_hi cmp_lo cmp_mid cmp_hi vddd vsense_lo#branch vsense_mid#branch vsense_hi#branch
 save cal_in_lo cal_in_mid cal_in_hi cal_ref_lo cal_ref_mid cal_ref_hi cal_cmp_lo cal_cmp_mid cal_cmp_hi
 echo "cmptrip: ramping in across 0.3, 0.9 and 1.5 V"
-tran 50n 180u
+
+* Allow 200 ns steps on the 0.5 mV/us ramps; 50 ns steps took half as long again for
+* trip points within 20 uV
+tran 50n 180u 0 200n
 
 * Take each trip as in less ref where cmp crosses half vddd
 let half = v(vddd)/2

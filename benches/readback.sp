@@ -86,7 +86,10 @@ foreach case 1 2 3
   alterparam cell_case = $case
   reset
   echo "readback: case $case of 3, tran to 29 us"
-  tran 5n 29u
+
+  * Allow 20 ns steps between the 5 ns edges; 5 ns steps throughout took twice the time
+  * for the same figures to 0.2 uV
+  tran 5n 29u 0 20n
 
   * Read the held values with test mode off
   meas tran held_a find v(fg_a) at=2.5u

@@ -141,7 +141,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures come from the ``signoff run signoff/trimbuf.toml`` of one ``.ci/run`` on a clean clone. trim_core, amp_output, bias_gen and readback_buf are simulated from their extracted layouts (Magic, wiring capacitance) and the other blocks from their schematics. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 125 C, wcs passives), fast (ff, 3.6 V, -40 C, bcs passives) and cold (ss, 3.0 V, -40 C, wcs passives). Rows with samples draw mismatch with fixed seeds, and the worst sample is given.
+The figures come from the ``signoff run signoff/trimbuf.toml`` of one ``.ci/run`` on a clean clone. Every block but fg_store, the bench model of the FG cells, is simulated from its own extracted layout (Magic, wiring capacitance), and the wiring between the blocks is judged on the assembled macro (section Layout). The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 125 C, wcs passives), fast (ff, 3.6 V, -40 C, bcs passives) and cold (ss, 3.0 V, -40 C, wcs passives). Rows with samples draw mismatch with fixed seeds, and the worst sample is given.
 
 .. list-table::
    :header-rows: 1
@@ -676,7 +676,7 @@ Residual against years at 125 C for the +15 mV part, with no pass and with a res
 Layout
 ------
 
-Four blocks are drawn, each by its own Magic script in layout/ with the kit's PCells (``make layout`` writes build/layout/NAME.gds). The scripts share the helpers of layout/draw.tcl. In every block the PCells' terminals are on Metal2, each terminal drops a Metal4 stub to a Metal3 bus in the channel beside its row, and the buses of one net meet on a Metal4 trunk. Metal3 runs only horizontally and Metal4 only vertically, so stubs and buses cross without a router. Magic writes rppd without its EXTBlock layer, so each script adds it to the GDS after writing. Each block passes the kit's DRC and matches its schematic in its own configuration (``signoff run signoff/NAME.toml``), which also judges one row on its extraction.
+Every block of the analog macro is drawn, each by its own Magic script in layout/ with the kit's PCells, and ``make layout`` writes build/layout/NAME.gds. The scripts share the helpers of layout/draw.tcl. In every block the PCells' terminals are on Metal2, each terminal drops a Metal4 stub to a Metal3 bus in the channel beside its row, and the buses of one net meet on a Metal4 trunk. Metal3 runs only horizontally and Metal4 only vertically, so stubs and buses cross without a router. Magic writes rppd without its EXTBlock layer, so each script adds it to the GDS after writing. Each block passes the kit's DRC and matches its schematic in its own configuration (``signoff run signoff/NAME.toml``), which also judges one row on its extraction. The recalibration comparator is window_cmp at its 2.5 um pair, drawn by the same script as a cell of its own, window_cmp_cal.
 
 .. list-table::
    :header-rows: 1
@@ -706,8 +706,63 @@ Four blocks are drawn, each by its own Magic script in layout/ with the kit's PC
      - 4558
      - 194
      - readback follower phase margin at fast, 68.8 deg (min 60)
+   * - window_cmp
+     - 66.5 x 35.3
+     - 2346
+     - 146
+     - trip error at slow over 20 samples, worst of both cells, 9.17 mV (max 10)
+   * - window_cmp_cal
+     - 66.5 x 31.5
+     - 2097
+     - 131
+     - (the row above)
+   * - level_up
+     - 15.6 x 13.0
+     - 203
+     - 26
+     - propagation delay at cold, y into 1 pF, 5.79 ns (max 20)
+   * - cal_switch
+     - 24.5 x 32.8
+     - 804
+     - 78
+     - follower phase margin at fast with the switch in its loop, 66.7 deg (min 60)
 
-window_cmp, level_up and cal_switch are not drawn yet, so they are simulated from their schematics with estimated wire loads, and the blocks are not yet assembled into one macro layout.
+fg_store is a bench model of the charge and the tunnelling junction, with no layout. The sequencer is hardened apart by the kit's stock OpenROAD flow (``flow/``) and meets the macro at its VDDD pins.
+
+Floor plan
+~~~~~~~~~~
+
+layout/trimbuf_analog.tcl reads the drawn blocks' GDS as they are and places them in two columns, with a channel of vertical Metal4 trunks between them, one for each net (VDD and VSS 1 um wide). The right column holds trim_core, readback_buf under trim_core's plates and the two window comparators, and cal_switch stands at trim_core's right edge, on its inverting input. The left column holds the recalibration comparator, bias_gen, amp_output and the seven level shifters, each mirrored so that its pins face the trunks. Every block pin reaches its trunk by a straight Metal3 run. Each FG net leaves its top plate on TopMetal1 and runs straight down to readback_buf's gate pin, so it touches no diffusion, and no switching net runs beside or under it (sel_b_n goes round readback_buf's right side). CG leaves the plates on Metal5. The FG nets are labelled fg_a and fg_b on TopMetal1, where a bench attaches fg_store. ``make layout`` writes the macro's GDS and its LEF, build/layout/trimbuf_analog.gds and build/layout/trimbuf_analog.lef.
+
+The macro is 216 x 257 um (55,512 um2, 1.61 pF of extracted wiring). Its configuration, signoff/trimbuf_analog.toml, checks DRC on the whole GDS, LVS against trimbuf_analog of spice/trimbuf.spice, which is trimbuf without the two fg_store instances, and the LEF against the layout, and judges one row on the whole extraction, with fg_store added on the FG nets: the follower's unity-gain frequency into 2 pF at slow, 5.37 MHz (min 5), with 91.6 dB of gain and 73.4 deg of margin at slow, worst of four trim states (CI run).
+
+.. image:: trimbuf_analog_layout.png
+
+Pins, from the LEF, in um from the macro's lower-left corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Layer
+     - Pins (position along the edge)
+   * - top
+     - Metal4
+     - VDD 104.5 (1 um wide), VSS 102.5 (1 um wide), INP 100.0
+   * - left
+     - Metal3
+     - CMP_CAL 239.07, OUT 146.27, TEST_EN 120.06, SEL_A 104.06, SEL_B 88.06, CAL 72.06, OPEN 56.06, PULSE_A 40.06, PULSE_B 24.06, VDDD 2.25
+   * - right
+     - Metal3
+     - INM 220.79, RB_OUT 84.25, CMP_HI 71.55, CMP_LO 33.27
+   * - right
+     - Metal5
+     - CG 144.75
+   * - bottom
+     - Metal4
+     - VTH_HI 97.0, VTH_LO 96.0, TUN_A 86.0, TUN_B 85.0
+
+The LEF marks VDD and VDDD as power, VSS as ground, INP, INM, OUT, CG, RB_OUT, VTH_HI and VTH_LO as analog. The digital pins are those of the analog macro: the sequencer's SEL_REQ, START, LVL_REQ and CAL_REQ stay at the sequencer, which drives TEST_EN, SEL_A, SEL_B, CAL, OPEN, PULSE_A and PULSE_B here and reads CMP_HI, CMP_LO and CMP_CAL.
 
 trim_core
 ~~~~~~~~~
@@ -764,4 +819,4 @@ The read devices and the feedback device are one row of 4u/2u units, d rd_a fb r
 Not covered
 -----------
 
-window_cmp, level_up and cal_switch are not drawn, so they are simulated from their schematics with estimated wire loads, and the macro is not assembled. The trim sensitivity reaches 67 mV/V with fast devices and slow passives at -40 C, above the 60 mV/V design target, and stays on the project's pending list.
+The trim sensitivity reaches 67 mV/V with fast devices and slow passives at -40 C, above the 60 mV/V design target, and stays on the project's pending list.

@@ -26,7 +26,7 @@ A pass restores the difference between the cells but not their level, so before 
 
 ## Drawn blocks
 
-trim_core, amp_output, bias_gen and readback_buf are drawn, each by its own Magic script in layout/ with the kit's PCells, and `make layout` writes build/layout/NAME.gds. Each has its own configuration, signoff/NAME.toml, which checks DRC and LVS and one row on the block's extraction. In signoff/trimbuf.toml every bench simulates the four drawn blocks from their extractions. window_cmp, level_up and cal_switch are not drawn yet, and the macro is not assembled.
+Every block of the analog macro is drawn, each by its own Magic script in layout/ with the kit's PCells, and `make layout` writes build/layout/NAME.gds. Each has its own configuration, signoff/NAME.toml, which checks DRC and LVS and one row on the block's extraction. In signoff/trimbuf.toml every bench simulates the drawn blocks from their extractions. The recalibration comparator is window_cmp at its narrow pair, drawn as a cell of its own, window_cmp_cal. fg_store is a bench model and has no layout, and the sequencer is hardened apart by the stock OpenROAD flow.
 
 | Block | Size (um) | Area (um2) | Own row on the extraction (CI run) |
 |---|---|---|---|
@@ -34,12 +34,17 @@ trim_core, amp_output, bias_gen and readback_buf are drawn, each by its own Magi
 | amp_output | 66.2 x 37.7 | 2496 | follower phase margin at fast, 66.2 deg (min 60) |
 | bias_gen | 69.7 x 36.6 | 2551 | start-up at cold, both ramps, 1.89 us (max 50) |
 | readback_buf | 91.4 x 49.9 | 4558 | readback follower phase margin at fast, 68.8 deg (min 60) |
+| window_cmp, window_cmp_cal | 66.5 x 35.3, 66.5 x 31.5 | 2346, 2097 | trip error at slow over 20 samples, 9.17 mV (max 10) |
+| level_up | 15.6 x 13.0 | 203 | propagation delay at cold, 5.79 ns (max 20) |
+| cal_switch | 24.5 x 32.8 | 804 | follower phase margin at fast with the switch in its loop, 66.7 deg (min 60) |
 
-![trim_core as drawn](doc/trim_core_layout.png)
+layout/trimbuf_analog.tcl places the drawn blocks as the analog macro's floor plan and wires them, and `make layout` also writes the macro's GDS and LEF, build/layout/trimbuf_analog.gds and build/layout/trimbuf_analog.lef. The macro is 216 x 257 um. Its configuration, signoff/trimbuf_analog.toml, checks DRC, LVS against the hand-written trimbuf_analog of spice/trimbuf.spice (the macro without its FG cells' models) and the LEF, and judges the follower's unity-gain frequency at slow on the whole extraction, with fg_store attached to the labelled FG nets: 5.37 MHz (min 5). The datasheet gives the floor plan and the pins.
+
+![The analog macro as drawn](doc/trimbuf_analog_layout.png)
 
 ## Results
 
-The datasheet, doc/datasheet.rst, gives every row with its typical and worst figures and the main curves. The figures below come from the `signoff run signoff/trimbuf.toml` of one `.ci/run` on a clean clone, with trim_core, amp_output, bias_gen and readback_buf simulated from their extracted layouts and the other blocks from their schematics. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 125 C), fast (ff, 3.6 V, -40 C) and cold (ss, 3.0 V, -40 C).
+The datasheet, doc/datasheet.rst, gives every row with its typical and worst figures and the main curves. The figures below come from the `signoff run signoff/trimbuf.toml` of one `.ci/run` on a clean clone, with every block but fg_store simulated from its extracted layout. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 125 C), fast (ff, 3.6 V, -40 C) and cold (ss, 3.0 V, -40 C).
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
@@ -80,7 +85,7 @@ The datasheet, doc/datasheet.rst, gives every row with its typical and worst fig
 | RB_OUT less VTH_LO at the end of that restore, every corner (project row) | 0 to 5 mV | 0.64 (tt), 1.39 (slow), 1.26 (fast), 0.12 (cold) | restore |
 | operating points of the searches found only by the transient fallback, 20 samples, every corner (project row) | 0 | 0 | oppoints |
 
-Every configuration ends in SIGNOFF PASS. The four block configurations sign off each drawn block alone on its extraction. The recalibration pass takes 9 to 11 pulses at the four corners (20 at half and 7 at one and a half times the charge per pulse), about 0.1 ms at 10 MHz with the benches' 4-cycle pulses and 50 ms for 10 pulses at the hardened 50,000 cycles. A pass at -40 or 125 C leaves more of the aged drift than one at 27 C, at most 3.02 mV at slow with the pass at 125 C. Without a pass, 10 years at 125 C leave 6.0 to 7.2 mV of offset at 27 C (aged bench). The project's own items that are not met or not built yet stand in `signoff/pending`, which CI prints: the trim sensitivity at the crossing of fast devices with slow passives, the three blocks that are not drawn and the macro's assembly, and the buffer's own datasheet parameters.
+Every configuration ends in SIGNOFF PASS. The block configurations sign off each drawn block alone on its extraction, and signoff/trimbuf_analog.toml the assembled macro. The recalibration pass takes 9 to 11 pulses at the four corners (20 at half and 7 at one and a half times the charge per pulse), about 0.1 ms at 10 MHz with the benches' 4-cycle pulses and 50 ms for 10 pulses at the hardened 50,000 cycles. A pass at -40 or 125 C leaves more of the aged drift than one at 27 C, at most 3.02 mV at slow with the pass at 125 C. Without a pass, 10 years at 125 C leave 6.0 to 7.2 mV of offset at 27 C (aged bench). The project's own items that are not met or not built yet stand in `signoff/pending`, which CI prints: the trim sensitivity at the crossing of fast devices with slow passives, and the buffer's own datasheet parameters.
 
 The retention, injected-offset and lifetime records, too long for CI, run on the Verilog-A model with `make record-retention`, `make record-injection` and `make record-lifetime` and write doc/records. The lifetime record stores a trimmed part for 10 years at 125 C and at 27 C with no pass, a pass every six months and a pass every month, and with six-monthly passes alternating between 125 and -40 C. Before each pass it restores the level of both cells, and it runs each restore and each pass decision by decision at the hardened 50,000-cycle pulse. At 125 C the worst residual from -40 to 125 C stays within 1.75 mV with a restore and a pass every six months and 0.86 mV every month, against 7.54 mV with none (model at tt), and within 2.42 mV at slow and 1.80 mV at fast. Every life with passes keeps both cells within V0 ± 0.25 V, the lowest at 0.692 V at slow, where without the restore the cell that a 15 mV trim lowered left its window after 4.6 years.
 
@@ -89,12 +94,12 @@ The retention, injected-offset and lifetime records, too long for CI, run on the
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells, schematics and symbols |
-| spice/ | hand-written parents: trimbuf_amp (amplifier with cal_switch and both FG cells), trimbuf (analog macro) |
+| spice/ | hand-written parents: trimbuf_amp (amplifier with cal_switch and both FG cells), trimbuf_analog (the analog macro as drawn) and trimbuf (the macro with both FG cells), which share the blocks and wiring of trimbuf_blocks.inc |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | model/ | the Verilog-A model of the trimmed amplifier, compiled by OpenVAF |
 | benches/ | ngspice testbenches, the residual trim search, the aged and recalibration benches, the model's fit bench and records, and the sequencer's Icarus bench |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| layout/ | the Magic script of each drawn block, their shared helpers, and the plot script |
+| layout/ | the Magic script of each drawn block and of the macro's floor plan, their shared helpers, and the plot script |
 | flow/ | the sequencer's OpenROAD flow script, constraints and report parser |
 | doc/ | datasheet, design review and design notes, and the script that draws the curves |
 | tests/ | tests of the project's own measurement code |
