@@ -36,9 +36,8 @@ rref_mid ref_src_mid ref_mid 1k
 rref_hi ref_src_hi ref_hi 1k
 
 * Comparators, each loaded by a logic input on vddd and 10 fF of wire
-* The macro's run from each comparator to its pin is about 3 fF and the route to the
-* sequencer adds more. Without it the extracted output, which o2 couples 4.5 fF into
-* while both inverter devices are nearly off, stopped two samples on a too small step.
+* The macro's run from each comparator to its pin is about 3 fF, and the route to the
+* sequencer adds more.
 xcmp_lo vdd_lo 0 vddd en vbp in_lo ref_lo cmp_lo window_cmp
 xcmp_mid vdd_mid 0 vddd en vbp in_mid ref_mid cmp_mid window_cmp
 xcmp_hi vdd_hi 0 vddd en vbp in_hi ref_hi cmp_hi window_cmp
@@ -92,6 +91,10 @@ print cin_off_ff cal_cin_off_ff
 save in_lo in_mid in_hi ref_lo ref_mid ref_hi cmp_lo cmp_mid cmp_hi vddd vsense_lo#branch vsense_mid#branch vsense_hi#branch
 save cal_in_lo cal_in_mid cal_in_hi cal_ref_lo cal_ref_mid cal_ref_hi cal_cmp_lo cal_cmp_mid cal_cmp_hi
 echo "cmptrip: ramping in across 0.3, 0.9 and 1.5 V"
+
+* Tighten the charge tolerance: with the default, a few mismatch samples stopped on a too
+* small step while a comparator's output switched
+option chgtol=1e-15
 
 * Allow 200 ns steps on the 0.5 mV/us ramps; 50 ns steps took half as long again for
 * trip points within 20 uV

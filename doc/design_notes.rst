@@ -542,3 +542,15 @@ Drawn, en carries 17 fF against 3 fF estimated, en_b 9.6 against 3, nor 8.5 agai
 Macro assembly
 --------------
 layout/trimbuf_analog.tcl reads each drawn block's GDS as it is (``gds readonly true``, which keeps the EXTBlock layer that Magic does not know), places the blocks by their origins and wires them with Metal3 and Metal4 runs. The first pass over the assembly failed DRC at two places: two via3 of sel_b 0.36 um apart, where the shifter's output and the readback buffer's pin both met the sel_b trunk, and a Metal3 notch where the readback buffer's vdd tap met the shifters' vdd run on the vdd trunk. The shifter column moved 1 um down and the shifters' supply runs 0.5 um apart to clear them. An early assembly with copies of level_up and cal_switch taken while they were still being drawn left ports of theirs open (vdd, vddd, inp, inm, a); with the finished cells the assembly matched.
+
+Comparator bench stopped on a too small step
+--------------------------------------------
+With window_cmp extracted, two of the 80 cmptrip runs of a full sign-off (cold sample 8 and fast sample 20) stopped with "timestep too small" while a comparator's output switched on the rising ramp, and a later draw stopped fast sample 3 the same way. In the extraction o2 couples 4.5 fF into cmp, and on 1.08 V of VDDD both hv devices of the output inverter are nearly off while o2 passes through the middle, so cmp is barely driven for a moment. ngspice's default charge tolerance of 1e-14 C let the step shrink to nothing there. The deck now sets chgtol to 1e-15, which lets all three finish, moving the worst trip error of the samples that did finish by at most 5 uV. The bench also loads each output with 10 fF for its wire to the pin and the route to the sequencer, which the schematic's estimate carried before the block was drawn and which alone cured two of the three.
+
+Level restore voided by a time reversal
+---------------------------------------
+With level_up and cal_switch extracted, the restore bench at slow printed the Icarus shim's "Error: time reversal (2.104 us -> 2.1034 us)", which signoff takes, as any error of a plain deck, to void the run. The reversal is the logic running 0.55 ns ahead of a step that ngspice rejected, harmless against the 100 ns clock. The restore now runs as a command (benches/restore.py) that runs the same deck, fails on any other error, and bounds the reversals at 5 ns as the recal bench does; it prints their count and size. The slow run then gives 5 pulses and 1.394 mV, as before.
+
+CI time with every block extracted
+----------------------------------
+With window_cmp, level_up and cal_switch extracted, the rows of trimbuf.toml took 26.3 min on 8 cores (with two block configurations run beside it), against 21.5 min before. The readback bench grew from 41 to 65 core-minutes and cmptrip from 19 to 29. Both decks ran at their print step as the largest time step: readback at 5 ns over three 29 us transients and cmptrip at 50 ns over 180 us. readback now allows 20 ns between its 5 ns edges, which halves its time with every figure within 0.2 uV, and cmptrip 200 ns on its 0.5 mV/us ramps, a third less time with trip points within 20 uV. ``.ci/run`` also runs trimbuf.toml in the background while the blocks' configurations run, so that they use the cores that its last recal runs leave idle.
