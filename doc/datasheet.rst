@@ -190,14 +190,14 @@ The figures come from the ``signoff run signoff/trimbuf.toml`` of one ``.ci/run`
      - loop
    * - Unity-gain bandwidth into 2 pF
      - 5 min at slow
-     - 6.64
-     - 5.38 (slow)
+     - 6.63
+     - 5.37 (slow)
      - MHz
      - loop
    * - Phase margin as a follower, worst trim state
      - 60 min
-     - 70.3
-     - 64.8 (fast)
+     - 70.2
+     - 64.7 (fast)
      - deg
      - loop
    * - Readback buffer phase margin into the test pin
@@ -214,8 +214,8 @@ The figures come from the ``signoff run signoff/trimbuf.toml`` of one ``.ci/run`
      - readback
    * - Comparator trip error, 0.3 to 1.5 V, 20 samples a corner
      - 10 max
-     - 3.3
-     - 3.5 (slow)
+     - 4.8
+     - 5.0 (slow)
      - mV
      - cmptrip
    * - Wrong window decisions, 20 samples a corner
@@ -308,13 +308,13 @@ Charge loss and its recalibration are judged by the project's own rows in the sa
      - recal
    * - Same, with 0.5 and 1.5 times the charge per pulse
      - 0.2 max
-     - 0.042, 0.098
+     - 0.014, 0.099
      -
      - mV
      - recal
    * - Same, from a -15 mV mismatch
      - 0.2 max
-     - 0.041
+     - 0.042
      - 0.048 (slow)
      - mV
      - recal
@@ -326,8 +326,8 @@ Charge loss and its recalibration are judged by the project's own rows in the sa
      - recal
    * - Offset moved by a pass that starts about five steps on the side that the named cell can't correct (one decision, no pulse)
      - 20 max
-     - 0.016
-     - 0.039 (slow)
+     - 0.006
+     - 0.023 (slow)
      - uV
      - recal
    * - Failed checks of that pass, tt and slow
@@ -351,7 +351,7 @@ Charge loss and its recalibration are judged by the project's own rows in the sa
    * - RB_OUT less VTH_LO at the end of that restore
      - 0 to 5
      - 0.64
-     - 0.12 to 1.39 (cold, slow)
+     - 0.64 to 1.42 (tt, cold)
      - mV
      - restore
    * - Operating points of the searches found only by the transient fallback, 20 mismatch samples
@@ -361,7 +361,7 @@ Charge loss and its recalibration are judged by the project's own rows in the sa
      -
      - oppoints
 
-A pass took 9 to 11 pulses at the four corners, 20 at half and 7 at one and a half times the charge per pulse, and 0.08 to 0.2 ms at 10 MHz with the benches' 4-cycle pulses, and every pulse went to the named cell. The transistor rows above (drawn blocks extracted) run the pass and its aged states at 4-cycle pulses. The section on recalibration below gives its interface and timing for the chip team. A level restore took 4 pulses at tt, fast and cold and 5 at slow (restore bench, 4-cycle pulses), and the section on the level restore gives its interface.
+A pass took 9 to 11 pulses at the four corners, 19 at half and 7 at one and a half times the charge per pulse, and 0.08 to 0.2 ms at 10 MHz with the benches' 4-cycle pulses, and every pulse went to the named cell. The transistor rows above (drawn blocks extracted) run the pass and its aged states at 4-cycle pulses. The section on recalibration below gives its interface and timing for the chip team. A level restore took 4 pulses at tt and fast and 5 at slow and cold (restore bench, 4-cycle pulses), and the section on the level restore gives its interface.
 
 The offset sigma and the supply current are specified at tt alone, and the unity-gain bandwidth at slow alone. The comparator trip error and the window decisions are the project's own rows, which carry the review's 10 mV trip budget.
 
@@ -487,7 +487,7 @@ PULSE_CYCLES is a parameter of the sequencer's RTL. The hardened sequencer has 5
 
 TUN_A and TUN_B are outputs at VDD level (3.3 V) for the tunnelling driver outside the macro, one for each cell; the benches load each with 1 pF. Only the named cell's pin pulses. It rises one clock cycle after a later decision's closed phase begins, stays high for PULSE_CYCLES cycles and falls 27 cycles before OPEN rises, and neither pin is high while OPEN is high or at a sample. The driver must tunnel while its pin is high and deliver about 2 fC a pulse (1.4 mV of FG, about 0.07 mV of offset at tt). The pass holds its 0.2 mV row with the charge per pulse from half to one and a half times nominal (recal bench at 4 cycles, transistors), and the lifetime record below ends every pass on a change of sign at those charges with the hardened 50,000 cycles (model). A pulse's charge is its length times the tunnelling rate, so the pass needs the clock at 10 MHz within 5 % for the PULSE_CYCLES that the flow hardened.
 
-During a pass, with test mode off, the macro draws on average from VDD, from CAL's rise to its fall and with the recalibration comparator, 56.8 uA at tt, 67.1 uA at slow (68.4 uA from a -15 mV mismatch), 52.3 uA at fast and 38.8 uA at cold (recal bench with 4-cycle pulses, CI run, transistors with the drawn blocks extracted). The tunnelling driver's own current is outside the macro.
+During a pass, with test mode off, the macro draws on average from VDD, from CAL's rise to its fall and with the recalibration comparator, 56.9 uA at tt, 67.4 uA at slow (68.4 uA from a -15 mV mismatch), 52.3 uA at fast and 38.8 uA at cold (recal bench with 4-cycle pulses, CI run, transistors with the drawn blocks extracted). The tunnelling driver's own current is outside the macro.
 
 Run a pass on a schedule, no more than once a month and at least every six months. Every pass whose first decision has the sign that the named cell corrects ends one pulse past the null, so passes that come more often than the drift needs only add such steps: at 27 C, where a cell loses 0.57 fC in 10 years, 120 monthly passes added a single pulse in 10 years (lifetime record). A first decision of the other sign ends a pass with no pulse, which stops the walk. The loss is fastest at first, since it grows as the age to the power 0.55: at 125 C a cell loses 35 fC in the first six months, and the residual just before the first six-monthly pass reaches 1.55 mV. Without passes a part trimmed for 15 mV is over the 4 mV row by 3 or 4 years at 125 C.
 
@@ -550,11 +550,11 @@ The sequencer waits 128 cycles for the readback to settle and then decides on th
      - 40.0 us
      - 1.75 ms
 
-The times are at 10 MHz. A cell above its reading at the first decision takes no pulse, since tunnelling can't lower it, and the recalibration pass that follows corrects the difference. Each pulse raises the cell by about 1.4 mV at the nominal 2 fC, so a restore ends within one step above the target plus the comparator's trip error (within 10 mV, 3.5 mV worst in the cmptrip bench). In the lifetime record below a restore before a six-monthly pass at 125 C took at most 12 pulses (24 at half the charge per pulse), about 60 ms at the hardened setting.
+The times are at 10 MHz. A cell above its reading at the first decision takes no pulse, since tunnelling can't lower it, and the recalibration pass that follows corrects the difference. Each pulse raises the cell by about 1.4 mV at the nominal 2 fC, so a restore ends within one step above the target plus the comparator's trip error (within 10 mV, 5.0 mV worst in the cmptrip bench). In the lifetime record below a restore before a six-monthly pass at 125 C took at most 12 pulses (24 at half the charge per pulse), about 60 ms at the hardened setting.
 
 DONE with the FAIL flag after about 130 cycles means that the first decision found RB_OUT more than 160 mV below the target: a wrong target, the wrong cell, a grounded or loaded RB_OUT, or a cell that has lost far more than the 10-year loss at 125 C (about 125 mV). No charge was added. Check the thresholds, SEL_REQ and the pin's load, read the cell on RB_OUT and compare it with the stored reading before you try again. DONE with the FAIL flag after 255 pulses (1.28 s at the hardened setting) means that the driver did not move the cell, and the host should act as on a CAL_FAIL of the recalibration pass: read the cell, repair the driver, and do not repeat the restore blindly.
 
-Keep RB_OUT free of loads beyond 10 pF and 10 MOhm in the field, the load at which the readback's phase margin and error are specified, because the restore compares RB_OUT with the reading that your tester took. During a restore the macro draws the test-mode current, 82.3 uA at tt, 97.4 uA at slow, 76.3 uA at fast and 55.7 uA at cold (restore bench, CI run, transistors with the drawn blocks extracted).
+Keep RB_OUT free of loads beyond 10 pF and 10 MOhm in the field, the load at which the readback's phase margin and error are specified, because the restore compares RB_OUT with the reading that your tester took. During a restore the macro draws the test-mode current, 82.3 uA at tt, 97.4 uA at slow, 76.3 uA at fast and 55.8 uA at cold (restore bench, CI run, transistors with the drawn blocks extracted).
 
 The restore bench runs the whole macro with the sequencer at every corner, with the readback buffer and the comparators as transistors and cell b 5 mV below the reading that the tester takes on RB_OUT:
 
@@ -575,11 +575,11 @@ The restore bench runs the whole macro with the sequencer at every corner, with 
      - 0
    * - fast
      - 4
-     - 1.26
+     - 1.27
      - 0
    * - cold
-     - 4
-     - 0.12
+     - 5
+     - 1.42
      - 0
 
 Each restore ended with DONE and PASS, pulsed only cell b, with no pulse while TEST_EN was low and none within the 128 and 64 cycles before a decision, and each pulse lasted 400 ns at the junction.
@@ -690,7 +690,7 @@ Every block of the analog macro is drawn, each by its own Magic script in layout
      - 64 x 100
      - 6418
      - 142
-     - follower unity-gain bandwidth at slow, 5.37 MHz (min 5)
+     - follower unity-gain bandwidth at slow, 5.38 MHz (min 5)
    * - amp_output
      - 66.2 x 37.7
      - 2496
@@ -710,7 +710,7 @@ Every block of the analog macro is drawn, each by its own Magic script in layout
      - 66.5 x 35.3
      - 2346
      - 146
-     - trip error at slow over 20 samples, worst of both cells, 9.17 mV (max 10)
+     - trip error at slow over 20 samples, worst of both cells, 9.18 mV (max 10)
    * - window_cmp_cal
      - 66.5 x 31.5
      - 2097

@@ -517,7 +517,7 @@ A ``.ci/run`` on a clean clone with an empty HOME took 22 min 18 s on 8 cores wi
 
 Comparator trip error grew with its extraction
 ----------------------------------------------
-Drawn, window_cmp carries more wiring than its schematic's estimates: 37 fF on dl, 46 fF on the tail, 20 fF on o1 and 16 fF on o2, against 10, 10, 10 and 5 fF. On the cmptrip bench's slow ramp each comparator decides later, so the spread between the rising and the falling trip at slow grew from 1.1 to 2.0 mV to 1.8 to 2.7 mV at the 10 um pair and from 1.4 to 2.1 mV to 2.3 to 3.0 mV at the 2.5 um pair, while the spread of the offset over mismatch stayed at about 1.2 and 2.3 mV. The recalibration comparator's worst trip at slow over 20 samples is now 9.17 mV against the 10 mV row of its configuration (``signoff run signoff/window_cmp.toml``), and the window's comparators, judged in trimbuf.toml, moved from 3.5 to 5.0 mV. Shorter o1 and dl runs, with the gain stage and Mpd_o1 beside the load row, would win the margin back. A wider recalibration pair would too, but it loads OUT. No more wiring should land on o1 or dl without that repair.
+Drawn, window_cmp carries more wiring than its schematic's estimates: 37 fF on dl, 46 fF on the tail, 20 fF on o1 and 16 fF on o2, against 10, 10, 10 and 5 fF. On the cmptrip bench's slow ramp each comparator decides later, so the spread between the rising and the falling trip at slow grew from 1.1 to 2.0 mV to 1.8 to 2.7 mV at the 10 um pair and from 1.4 to 2.1 mV to 2.3 to 3.0 mV at the 2.5 um pair, while the spread of the offset over mismatch stayed at about 1.2 and 2.3 mV. The recalibration comparator's worst trip at slow over 20 samples is now 9.18 mV against the 10 mV row of its configuration (window_cmp.toml in the CI run, with the bench's 10 fF output load below), and the window's comparators, judged in trimbuf.toml, moved from 3.5 to 5.0 mV. Shorter o1 and dl runs, with the gain stage and Mpd_o1 beside the load row, would win the margin back. A wider recalibration pair would too, but it loads OUT. No more wiring should land on o1 or dl without that repair.
 
 The recalibration comparator is a drawn cell of its own
 -------------------------------------------------------
@@ -553,4 +553,4 @@ With level_up and cal_switch extracted, the restore bench at slow printed the Ic
 
 CI time with every block extracted
 ----------------------------------
-With window_cmp, level_up and cal_switch extracted, the rows of trimbuf.toml took 26.3 min on 8 cores (with two block configurations run beside it), against 21.5 min before. The readback bench grew from 41 to 65 core-minutes and cmptrip from 19 to 29. Both decks ran at their print step as the largest time step: readback at 5 ns over three 29 us transients and cmptrip at 50 ns over 180 us. readback now allows 20 ns between its 5 ns edges, which halves its time with every figure within 0.2 uV, and cmptrip 200 ns on its 0.5 mV/us ramps, a third less time with trip points within 20 uV. ``.ci/run`` also runs trimbuf.toml in the background while the blocks' configurations run, so that they use the cores that its last recal runs leave idle.
+With window_cmp, level_up and cal_switch extracted, the rows of trimbuf.toml took 26.3 min on 8 cores (with two block configurations run beside it), against 21.5 min before. The readback bench grew from 41 to 65 core-minutes and cmptrip from 19 to 29. Both decks ran at their print step as the largest time step: readback at 5 ns over three 29 us transients and cmptrip at 50 ns over 180 us. readback now allows 20 ns between its 5 ns edges, which halves its time with every figure within 0.2 uV, and cmptrip 200 ns on its 0.5 mV/us ramps, a third less time with trip points within 20 uV. ``.ci/run`` also runs trimbuf.toml in the background while the blocks' configurations run, so that they use the cores that its last recal runs leave idle. The next ``.ci/run`` on a clean clone with an empty HOME took 23 min 14 s, with 20.5 min for the rows of trimbuf.toml and 2.6 min for its planted faults, and the other eight configurations finished beside it. Summed over corners and samples, recal took 45 core-minutes, readback 28, cmptrip 24 (its 20 slow samples run once more in window_cmp.toml), aged 17, top 10, oppoints 8 and restore 8. The longest single runs were recal at half the charge per pulse (7.6 min), recal at cold and fast (6.0 and 5.7 min), top at cold (3.0 min) and restore at cold (2.3 min).

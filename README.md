@@ -30,11 +30,11 @@ Every block of the analog macro is drawn, each by its own Magic script in layout
 
 | Block | Size (um) | Area (um2) | Own row on the extraction (CI run) |
 |---|---|---|---|
-| trim_core | 64 x 100 | 6418 | follower unity-gain bandwidth at slow, 5.37 MHz (min 5) |
+| trim_core | 64 x 100 | 6418 | follower unity-gain bandwidth at slow, 5.38 MHz (min 5) |
 | amp_output | 66.2 x 37.7 | 2496 | follower phase margin at fast, 66.2 deg (min 60) |
 | bias_gen | 69.7 x 36.6 | 2551 | start-up at cold, both ramps, 1.89 us (max 50) |
 | readback_buf | 91.4 x 49.9 | 4558 | readback follower phase margin at fast, 68.8 deg (min 60) |
-| window_cmp, window_cmp_cal | 66.5 x 35.3, 66.5 x 31.5 | 2346, 2097 | trip error at slow over 20 samples, 9.17 mV (max 10) |
+| window_cmp, window_cmp_cal | 66.5 x 35.3, 66.5 x 31.5 | 2346, 2097 | trip error at slow over 20 samples, 9.18 mV (max 10) |
 | level_up | 15.6 x 13.0 | 203 | propagation delay at cold, 5.79 ns (max 20) |
 | cal_switch | 24.5 x 32.8 | 804 | follower phase margin at fast with the switch in its loop, 66.7 deg (min 60) |
 
@@ -54,11 +54,11 @@ The datasheet, doc/datasheet.rst, gives every row with its typical and worst fig
 | trim reach up, 20 samples, every corner | 15 mV min | 18.0 worst (cold), 21.0 (tt) | trim |
 | trim reach down, 20 samples, every corner | 15 mV min | 19.7 worst (cold), 23.0 (tt) | trim |
 | DC gain into 2 pF, worst trim state, aged state included | 70 dB min | 91.6 worst (slow), 93.0 (tt) | loop |
-| unity-gain bandwidth into 2 pF, slow | 5 MHz min | 5.38 (aged state) | loop |
-| phase margin, worst trim state | 60 deg min | 64.8 worst (fast), 70.3 (tt) | loop |
+| unity-gain bandwidth into 2 pF, slow | 5 MHz min | 5.37 (aged state) | loop |
+| phase margin, worst trim state | 60 deg min | 64.7 worst (fast), 70.2 (tt) | loop |
 | readback phase margin into 10 pF and 10 MOhm | 60 deg min | 68.8 worst (fast), 71.7 (tt) | rbloop |
 | readback error, 0.3 to 1.5 V, 20 samples, every corner | 15 mV max | 8.7 worst (fast), 8.4 (tt) | readback |
-| comparator trip error, 20 samples, every corner (project row) | 10 mV max | 3.5 worst (slow) | cmptrip |
+| comparator trip error, 20 samples, every corner (project row) | 10 mV max | 5.0 worst (slow) | cmptrip |
 | wrong window decisions, 20 samples, every corner (project row) | 0 | 0 | readback |
 | supply current, test mode on, trim at a window end | 110 uA max | 83.3 (tt) | supply |
 | start-up, 2 us and 200 us ramps | 50 us max | 1.89 worst (cold) | startup |
@@ -75,17 +75,18 @@ The datasheet, doc/datasheet.rst, gives every row with its typical and worst fig
 | pulses of a second pass right after the first, pass at -40, 27 and 125 C (project row) | 0 | 0 | aged |
 | residual after eight passes alternating between 125 and -40 C, fresh part, both signs (project row) | 4 mV max | 0.89 (tt), 0.89 (slow), 1.83 (fast) | alternating |
 | rise of the named cell above its trimmed voltage after those passes (project row) | 30 mV max | 11.0 (tt), 11.0 (slow), 17.9 (fast) | alternating |
-| follower offset after a recalibration pass, every corner (project row) | 0.2 mV max | 0.042 (tt), 0.049 (slow), 0.011 (fast), 0.043 (cold) | recal |
+| follower offset after a recalibration pass, every corner (project row) | 0.2 mV max | 0.042 (tt), 0.049 (slow), 0.013 (fast), 0.044 (cold) | recal |
 | failed checks of the recalibration pass, every corner (project row) | 0 | 0 | recal |
-| offset after a pass at 0.5 and 1.5 times the charge per pulse, tt (project row) | 0.2 mV max | 0.042, 0.098 | recal |
-| offset and failed checks after a pass from a -15 mV mismatch, tt and slow (project rows) | 0.2 mV max, 0 | 0.041 and 0.048, 0 | recal |
-| offset moved and failed checks of a pass whose first decision the named cell can't correct, tt and slow (project rows) | 20 uV max, 0 | 0.016 and 0.039, 0 | recal |
+| offset after a pass at 0.5 and 1.5 times the charge per pulse, tt (project row) | 0.2 mV max | 0.014, 0.099 | recal |
+| offset and failed checks after a pass from a -15 mV mismatch, tt and slow (project rows) | 0.2 mV max, 0 | 0.042 and 0.048, 0 | recal |
+| offset moved and failed checks of a pass whose first decision the named cell can't correct, tt and slow (project rows) | 20 uV max, 0 | 0.006 and 0.023, 0 | recal |
 | residual after 10 years at 125 C, a level restore of both cells and a pass at -40, 27 and 125 C (project row) | 2 mV max | 0.70 (tt), 1.01 (slow), 1.65 (fast) | aged |
 | failed checks of a level restore from 5 mV below the reading, every corner (project row) | 0 | 0 | restore |
-| RB_OUT less VTH_LO at the end of that restore, every corner (project row) | 0 to 5 mV | 0.64 (tt), 1.39 (slow), 1.26 (fast), 0.12 (cold) | restore |
+| RB_OUT less VTH_LO at the end of that restore, every corner (project row) | 0 to 5 mV | 0.64 (tt), 1.39 (slow), 1.27 (fast), 1.42 (cold) | restore |
 | operating points of the searches found only by the transient fallback, 20 samples, every corner (project row) | 0 | 0 | oppoints |
+| follower unity-gain bandwidth into 2 pF at slow on the whole macro's extraction, worst trim state (project row, trimbuf_analog.toml) | 5 MHz min | 5.37 | macro loop |
 
-Every configuration ends in SIGNOFF PASS. The block configurations sign off each drawn block alone on its extraction, and signoff/trimbuf_analog.toml the assembled macro. The recalibration pass takes 9 to 11 pulses at the four corners (20 at half and 7 at one and a half times the charge per pulse), about 0.1 ms at 10 MHz with the benches' 4-cycle pulses and 50 ms for 10 pulses at the hardened 50,000 cycles. A pass at -40 or 125 C leaves more of the aged drift than one at 27 C, at most 3.02 mV at slow with the pass at 125 C. Without a pass, 10 years at 125 C leave 6.0 to 7.2 mV of offset at 27 C (aged bench). The project's own items that are not met or not built yet stand in `signoff/pending`, which CI prints: the trim sensitivity at the crossing of fast devices with slow passives, and the buffer's own datasheet parameters.
+Every configuration ends in SIGNOFF PASS. The block configurations sign off each drawn block alone on its extraction, and signoff/trimbuf_analog.toml the assembled macro. The recalibration pass takes 9 to 11 pulses at the four corners (19 at half and 7 at one and a half times the charge per pulse), about 0.1 ms at 10 MHz with the benches' 4-cycle pulses and 50 ms for 10 pulses at the hardened 50,000 cycles. A pass at -40 or 125 C leaves more of the aged drift than one at 27 C, at most 3.02 mV at slow with the pass at 125 C. Without a pass, 10 years at 125 C leave 6.0 to 7.2 mV of offset at 27 C (aged bench). The project's own items that are not met or not built yet stand in `signoff/pending`, which CI prints: the trim sensitivity at the crossing of fast devices with slow passives, and the buffer's own datasheet parameters.
 
 The retention, injected-offset and lifetime records, too long for CI, run on the Verilog-A model with `make record-retention`, `make record-injection` and `make record-lifetime` and write doc/records. The lifetime record stores a trimmed part for 10 years at 125 C and at 27 C with no pass, a pass every six months and a pass every month, and with six-monthly passes alternating between 125 and -40 C. Before each pass it restores the level of both cells, and it runs each restore and each pass decision by decision at the hardened 50,000-cycle pulse. At 125 C the worst residual from -40 to 125 C stays within 1.75 mV with a restore and a pass every six months and 0.86 mV every month, against 7.54 mV with none (model at tt), and within 2.42 mV at slow and 1.80 mV at fast. Every life with passes keeps both cells within V0 ± 0.25 V, the lowest at 0.692 V at slow, where without the restore the cell that a 15 mV trim lowered left its window after 4.6 years.
 
