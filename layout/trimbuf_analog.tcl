@@ -174,8 +174,6 @@ hrun $yShiftVdd $lVdd $tVdd 0.6
 hrun $yShiftVss $lVss $tVss 0.6
 joint $lVdd $yShiftVdd
 joint $lVss $yShiftVss
-joint $tVdd $yShiftVdd
-joint $tVss $yShiftVss
 
 net $tVdd [list $hVdd $yN $yShiftVdd] core vdd cmp_cal vdd bias vdd bias en out vdd \
     readback vdd cmp_hi vdd cmp_lo vdd
@@ -185,9 +183,7 @@ net $tVss [list $hVss $yN $yShiftVss] core vss cmp_cal vss bias vss out vss \
 # vdd and vss to the switch over the top
 foreach {h r t pin} [list $hVdd $rVdd $tVdd vdd $hVss $rVss $tVss vss] {
     hrun $h $t $r
-    joint $t $h
     net $r [list $h] switch $pin
-    joint $r $h
 }
 
 # vddd along the bottom: the shifters, the comparators' right edge and the recalibration
@@ -199,9 +195,7 @@ hrun $yVddd $xW $rVddd
 vrun $lVddd $yVddd [py shift_en vddd]
 joint $lVddd $yVddd
 net $rVddd [list $yVddd] cmp_hi vddd cmp_lo vddd
-joint $rVddd $yVddd
 net $xVdddW [list $yVddd] cmp_cal vddd
-joint $xVdddW $yVddd
 
 # ---------------------------------------------------------------- bias
 # vbp to every block, and over the top to the core's right edge
@@ -218,7 +212,6 @@ net $tVbp [list $hVbp] bias vbp cmp_cal vbp out vbp readback vbp cmp_hi vbp cmp_
 net $tInp [list $hInp $yN] core inp cmp_cal in
 hrun $hInp $tInp $rInp
 net $rInp [list $hInp] switch inp
-joint $rInp $hInp
 
 # gate: the switch's output straight onto the core's inverting input
 hrun [py core inm] [px core inm] [px switch gate]
@@ -246,7 +239,7 @@ hrun [py switch inm] [px switch inm] $xE
 # ---------------------------------------------------------------- FG nets
 # Each top plate leaves on TopMetal1 straight down to the readback buffer's pin, with no
 # other net on TopMetal1 or Metal5 near it, and drops through TopVia1 and via4 onto it.
-foreach {s name} {-1 fg_a 1 fg_b} {
+foreach name {fg_a fg_b} {
     set x [px readback $name]
     set yp [py readback $name]
     set yv [expr {$yp + 2.35}]
@@ -284,7 +277,6 @@ net $tCal {} shift_cal y cmp_cal en
 set ySelAn -97.0
 net $tSelAn [list $ySelAn] shift_a yb
 hrun $ySelAn $tSelAn [px readback sel_a_n]
-joint $tSelAn $ySelAn
 joint [px readback sel_a_n] $ySelAn
 vrun [px readback sel_a_n] $ySelAn [py readback sel_a_n]
 
@@ -294,7 +286,6 @@ set ySelBnN -99.6
 set xSelBn 70.0
 net $tSelBn [list $ySelBnS] shift_b yb
 hrun $ySelBnS $tSelBn $xSelBn
-joint $tSelBn $ySelBnS
 joint $xSelBn $ySelBnS
 vrun $xSelBn $ySelBnS $ySelBnN
 joint $xSelBn $ySelBnN
@@ -309,7 +300,6 @@ foreach {t h r pin} [list $tOpen $hOpen $rOpen open $tOpenN $hOpenN $rOpenN open
     joint $t $h
     hrun $h $t $r
     net $r [list $h] switch $pin
-    joint $r $h
 }
 
 # Tunnelling gates down to the bottom edge
