@@ -64,7 +64,7 @@ def with_stores(netlist):
 
 def control():
     """AC of each state, one line each."""
-    lines = ["let index = 0"]
+    lines = []
     for number, state in enumerate(STATES):
         lines += [f"alterparam {name} = {value}" for name, value in state.items()]
         lines += [
